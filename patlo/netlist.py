@@ -1,0 +1,67 @@
+"""Netlister: placement description -> SPICE subcircuit with the kit's device names.
+
+MOS units are written one instance a unit (parallel), resistor units as a series string in slot
+order, MIM units in parallel with the top plate (PLUS) first. A dummy has every terminal on its
+rail. Rings are taps: LVS reads ptap1/ntap1 as wires, so a ring adds no element, only its net.
+"""
+from . import kit as kitmod
+from .placement import TERMINALS, validate
+
+# Parameters each kit subcircuit takes from the PCell strings (resistors: w, l, b; MOS: w, l, ng).
+SPICE_PARAMS = {
+    "sg13_hv_nmos": ("w", "l", "ng"),
+    "sg13_hv_pmos": ("w", "l", "ng"),
+    "rhigh": ("w", "l", "b"),
+    "rppd": ("w", "l", "b"),
+    "cap_cmim": ("w", "l"),
+}
+
+
+def _params(dev):
+    return " ".join("%s=%s" % (k, dev.params[k]) for k in SPICE_PARAMS[dev.kind] if k in dev.params)
+
+
+def series_nodes(desc, dev):
+    """Node list n0..nN of a resistor string of N units: n0 on terminal 1, nN on terminal 2."""
+    n = len(desc.units(dev.name))
+    inner = ["%s_%d" % (dev.name.lower(), i) for i in range(1, n)]
+    return [dev.nets["1"]] + inner + [dev.nets["2"]]
+
+
+def subckt(desc, header=None):
+    validate(desc)
+    lines = []
+    if header:
+        lines += ["* " + h for h in header]
+    lines.append(".subckt %s %s" % (desc.name, " ".join(desc.ports)))
+    for dev in desc.devices:
+        units = desc.units(dev.name)
+        terms = TERMINALS[dev.kind]
+        p = _params(dev)
+        if dev.kind in kitmod.RESISTORS:
+            nodes = series_nodes(desc, dev)
+            for i in range(len(units)):
+                lines.append("X%s_%d %s %s %s %s %s" % (dev.name, i + 1, nodes[i], nodes[i + 1],
+                                                         dev.nets["bn"], dev.kind, p))
+        else:
+            for i in range(len(units)):
+                lines.append("X%s_%d %s %s %s" % (dev.name, i + 1,
+                                                  " ".join(dev.nets[t] for t in terms), dev.kind, p))
+    dummies = [s for s in desc.slots if s.dummy]
+    for i, s in enumerate(sorted(dummies, key=lambda s: (s.row, s.col))):
+        dev = desc.device(s.device)
+        nodes = " ".join(s.rail for _ in TERMINALS[dev.kind])
+        lines.append("XDUM_%d %s %s %s" % (i + 1, nodes, dev.kind, _params(dev)))
+    for c in desc.children:
+        lines.append("* child %s at (%g, %g) um" % (c.description.name, c.x, c.y))
+    lines.append(".ends %s" % desc.name)
+    return "\n".join(lines) + "\n"
+
+
+def netlist(desc, header=None):
+    """Every subcircuit of the tree, children first."""
+    out = []
+    for c in desc.children:
+        out.append(netlist(c.description))
+    out.append(subckt(desc, header))
+    return "\n".join(out)

@@ -1,0 +1,212 @@
+"""The placement description (architecture section 2): one plain data object that both the
+netlister and the tiler read. Nothing else describes a circuit.
+
+Fields of a description: name, devices, slots, rings, nets, children, ports.
+Lengths are in um; device parameters are the kit's PCell strings ('4u').
+"""
+import json
+from dataclasses import dataclass, field, asdict
+from typing import Dict, List, Optional
+
+from . import kit as kitmod
+
+RING_KINDS = ("ptap", "ntap")
+ORIENTS = ("R0", "MX", "MY", "R180")
+TERMINALS = {
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "rhigh": ("1", "2", "bn"),
+    "rppd": ("1", "2", "bn"),
+    "cap_cmim": ("plus", "minus"),
+}
+
+
+class DescriptionError(ValueError):
+    """A description that cannot be drawn or netlisted; the message names the field."""
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str                      # kit device name
+    params: Dict[str, str]         # the kit's PCell strings, one unit
+    nets: Dict[str, str]           # terminal -> net
+
+
+@dataclass
+class Slot:
+    row: int
+    col: int
+    device: str                    # device name; a dummy copies this device's unit
+    dummy: bool = False
+    rail: str = ""                 # a dummy's every terminal goes here
+    orient: str = "R0"
+
+
+@dataclass
+class Ring:
+    kind: str                      # ptap or ntap
+    net: str
+    spacing: float                 # um from the enclosed devices' outline to the ring's diffusion
+    width: float                   # um of diffusion
+    encloses: List[str]            # device names
+
+
+@dataclass
+class Net:
+    name: str
+    pins: List[str]                # 'device.terminal'
+    current_ma: float = 0.0        # DC current, for metal sizing
+
+
+@dataclass
+class Child:
+    description: "Description"
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Description:
+    name: str
+    devices: List[Device] = field(default_factory=list)
+    slots: List[Slot] = field(default_factory=list)
+    rings: List[Ring] = field(default_factory=list)
+    nets: List[Net] = field(default_factory=list)
+    children: List[Child] = field(default_factory=list)
+    ports: List[str] = field(default_factory=list)
+
+    # -- helpers ------------------------------------------------------------
+    def device(self, name):
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise DescriptionError("devices: no device named '%s'" % name)
+
+    def units(self, name):
+        """Active slots of one device, in row-major order (the order of a series string)."""
+        return sorted((s for s in self.slots if s.device == name and not s.dummy),
+                      key=lambda s: (s.row, s.col))
+
+    def net(self, name):
+        for n in self.nets:
+            if n.name == name:
+                return n
+        return None
+
+    def rows(self):
+        return 1 + max(s.row for s in self.slots) if self.slots else 0
+
+    def cols(self):
+        return 1 + max(s.col for s in self.slots) if self.slots else 0
+
+    # -- JSON ---------------------------------------------------------------
+    def to_dict(self):
+        return asdict(self)
+
+    def to_json(self):
+        return json.dumps(self.to_dict(), indent=1, sort_keys=True)
+
+    @classmethod
+    def from_dict(cls, d):
+        try:
+            return cls(
+                name=d["name"],
+                devices=[Device(**x) for x in d.get("devices", [])],
+                slots=[Slot(**x) for x in d.get("slots", [])],
+                rings=[Ring(**x) for x in d.get("rings", [])],
+                nets=[Net(**x) for x in d.get("nets", [])],
+                children=[Child(description=cls.from_dict(c["description"]), x=c.get("x", 0.0),
+                                y=c.get("y", 0.0)) for c in d.get("children", [])],
+                ports=list(d.get("ports", [])),
+            )
+        except (KeyError, TypeError) as e:
+            raise DescriptionError("description: unreadable field (%s)" % e)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            d = json.loads(text)
+        except ValueError as e:
+            raise DescriptionError("description: not JSON (%s)" % e)
+        desc = cls.from_dict(d)
+        validate(desc)
+        return desc
+
+
+def _num(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def validate(desc):
+    """Raise DescriptionError naming the first bad field; return desc when sound."""
+    if not desc.name or not str(desc.name).replace("_", "").isalnum():
+        raise DescriptionError("name: '%s' is not a cell name" % desc.name)
+    names = set()
+    for i, d in enumerate(desc.devices):
+        where = "devices[%d]" % i
+        if d.name in names:
+            raise DescriptionError("%s.name: '%s' twice" % (where, d.name))
+        names.add(d.name)
+        try:
+            kitmod.check_device(d.kind)
+        except kitmod.KitError as e:
+            raise DescriptionError("%s.kind: %s" % (where, e))
+        for k, v in d.params.items():
+            if not isinstance(v, str):
+                raise DescriptionError("%s.params.%s: %r is not a PCell string" % (where, k, v))
+        terms = TERMINALS[d.kind]
+        if sorted(d.nets) != sorted(terms):
+            raise DescriptionError("%s.nets: terminals %s, expected %s"
+                                   % (where, sorted(d.nets), list(terms)))
+    seen = set()
+    for i, s in enumerate(desc.slots):
+        where = "slots[%d]" % i
+        if s.device not in names:
+            raise DescriptionError("%s.device: no device '%s'" % (where, s.device))
+        if not (isinstance(s.row, int) and isinstance(s.col, int)) or s.row < 0 or s.col < 0:
+            raise DescriptionError("%s.row/col: (%r, %r) is not a grid place" % (where, s.row, s.col))
+        if (s.row, s.col) in seen:
+            raise DescriptionError("%s: place (%d, %d) holds two units" % (where, s.row, s.col))
+        seen.add((s.row, s.col))
+        if s.orient not in ORIENTS:
+            raise DescriptionError("%s.orient: '%s' not one of %s" % (where, s.orient, ORIENTS))
+        if s.dummy and not s.rail:
+            raise DescriptionError("%s.rail: a dummy needs a rail" % where)
+    for d in desc.devices:
+        if desc.slots and not desc.units(d.name):
+            raise DescriptionError("devices: '%s' has no unit in slots" % d.name)
+    for i, r in enumerate(desc.rings):
+        where = "rings[%d]" % i
+        if r.kind not in RING_KINDS:
+            raise DescriptionError("%s.kind: unknown ring kind '%s' (ptap or ntap)" % (where, r.kind))
+        for f in ("spacing", "width"):
+            v = getattr(r, f)
+            if not _num(v) or v <= 0:
+                raise DescriptionError("%s.%s: %r must be a positive length in um" % (where, f, v))
+        for e in r.encloses:
+            if e not in names:
+                raise DescriptionError("%s.encloses: no device '%s'" % (where, e))
+    all_nets = {n for d in desc.devices for n in d.nets.values()}
+    all_nets |= {s.rail for s in desc.slots if s.dummy}
+    all_nets |= {r.net for r in desc.rings}
+    for i, n in enumerate(desc.nets):
+        where = "nets[%d]" % i
+        if not _num(n.current_ma) or n.current_ma < 0:
+            raise DescriptionError("%s.current_ma: %r must be a current >= 0" % (where, n.current_ma))
+        for p in n.pins:
+            dev, _, term = p.partition(".")
+            if dev not in names or term not in TERMINALS[desc.device(dev).kind]:
+                raise DescriptionError("%s.pins: no pin '%s'" % (where, p))
+            if desc.device(dev).nets[term] != n.name:
+                raise DescriptionError("%s.pins: '%s' is on net %s" % (where, p, desc.device(dev).nets[term]))
+    child_ports = set()
+    for i, c in enumerate(desc.children):
+        validate(c.description)
+        child_ports |= set(c.description.ports)
+    if len(set(desc.ports)) != len(desc.ports):
+        raise DescriptionError("ports: a port is listed twice")
+    for p in desc.ports:
+        if p not in all_nets and p not in child_ports:
+            raise DescriptionError("ports: '%s' is on no device, dummy or ring" % p)
+    return desc
