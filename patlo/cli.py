@@ -1,0 +1,198 @@
+"""patlo command line.
+
+    patlo tile pair  --dev sg13_hv_nmos --w 4 --l 1 --units 8 --pattern ABBA/BAAB --dummies 1 --ring ptap
+    patlo tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
+    patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
+    patlo check rings build/gds/CELL.gds --cell CELL
+
+`tile` writes build/gds/NAME.gds, build/gds/NAME.json (the description) and cells/NAME.spice, all
+or none, and prints the cell's figures as name = value. Errors: one line on stderr, exit 2.
+"""
+import argparse
+import os
+import shlex
+import sys
+import tempfile
+
+# Unit size where the command gives none: rhigh and rppd strips of 100 squares (architecture
+# section 10, rhigh units of about 100 squares), MIM units of 20 x 20 um (same section).
+DEFAULT_UNIT = {"rhigh": (0.5, 50.0), "rppd": (0.5, 50.0), "cap_cmim": (20.0, 20.0)}
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def _parser():
+    p = Parser(prog="patlo", description="layout primitives on IHP SG13G2")
+    sub = p.add_subparsers(dest="cmd")
+    t = sub.add_parser("tile", help="tile one primitive into GDS and SPICE")
+    t.add_argument("kind", choices=["pair", "array", "mirror"])
+    t.add_argument("--name", help="cell name (default: the primitive's kind)")
+    t.add_argument("--dev", required=True)
+    t.add_argument("--w", type=float)
+    t.add_argument("--l", type=float)
+    t.add_argument("--units", type=int)
+    t.add_argument("--pattern")
+    t.add_argument("--ratio", help="mirror ratio A:B, e.g. 1:4")
+    t.add_argument("--dummies", type=int, default=0)
+    t.add_argument("--ring", help="ptap or ntap (array default: ptap on the substrate)")
+    t.add_argument("--gds-dir", default="build/gds")
+    t.add_argument("--spice-dir", default="cells")
+    c = sub.add_parser("check", help="check a built cell")
+    c.add_argument("what", choices=["rings"])
+    c.add_argument("gds")
+    c.add_argument("--cell", required=True)
+    c.add_argument("--desc", help="the cell's description (default: GDS path with .json)")
+    return p
+
+
+def _canonical(args):
+    """The tile command as written in the header of the generated SPICE (no output folders)."""
+    parts = ["patlo", "tile", args.kind]
+    if args.name:
+        parts += ["--name", args.name]
+    parts += ["--dev", args.dev]
+    for k in ("w", "l"):
+        v = getattr(args, k)
+        if v is not None:
+            parts += ["--" + k, "%g" % v]
+    for k in ("units", "pattern", "ratio"):
+        v = getattr(args, k)
+        if v is not None:
+            parts += ["--" + k, str(v)]
+    if args.dummies:
+        parts += ["--dummies", str(args.dummies)]
+    if args.ring:
+        parts += ["--ring", args.ring]
+    return shlex.join(parts)
+
+
+def describe(args):
+    from . import primitives as P
+    from . import kit as kitmod
+    from .placement import DescriptionError, RING_KINDS
+    kitmod.check_device(args.dev)
+    if args.ring is not None and args.ring not in RING_KINDS:
+        raise DescriptionError("unknown ring kind '%s' (ptap or ntap)" % args.ring)
+    for k in ("w", "l"):
+        v = getattr(args, k)
+        if v is not None and v <= 0:
+            raise DescriptionError("--%s must be a positive size in um, not %g" % (k, v))
+    if args.units is not None and args.units <= 0:
+        raise DescriptionError("--units must be positive, not %d" % args.units)
+    if args.dummies < 0:
+        raise DescriptionError("--dummies must be 0 or more, not %d" % args.dummies)
+    w, l = args.w, args.l
+    if w is None or l is None:
+        if args.dev not in DEFAULT_UNIT:
+            raise DescriptionError("--w and --l are needed for %s" % args.dev)
+        dw, dl = DEFAULT_UNIT[args.dev]
+        w = dw if w is None else w
+        l = dl if l is None else l
+    name = args.name or args.kind
+    if args.kind == "mirror":
+        if not args.ratio:
+            raise DescriptionError("mirror needs --ratio A:B")
+        try:
+            ratio = tuple(int(x) for x in args.ratio.split(":"))
+        except ValueError:
+            raise DescriptionError("--ratio '%s' is not A:B in whole numbers" % args.ratio)
+        return P.Mirror(args.dev, w, l, ratio=ratio, dummies=args.dummies, ring=args.ring, name=name)
+    if args.units is None or args.pattern is None:
+        raise DescriptionError("%s needs --units and --pattern" % args.kind)
+    if args.kind == "pair":
+        return P.Pair(args.dev, w, l, args.units, args.pattern, args.dummies, args.ring, name=name)
+    ring = args.ring if args.ring is not None else "ptap"
+    return P.UnitArray(args.dev, args.units, args.pattern, args.dummies, name=name, ring=ring,
+                       w=w, l=l)
+
+
+def _write_all(files):
+    """Write every (path, bytes) or none: each goes to a temporary file first."""
+    tmps = []
+    try:
+        for path, data in files:
+            d = os.path.dirname(path) or "."
+            os.makedirs(d, exist_ok=True)
+            fd, tmp = tempfile.mkstemp(dir=d, prefix=".patlo-")
+            with os.fdopen(fd, "wb") as f:
+                f.write(data)
+            tmps.append((tmp, path))
+        for tmp, path in tmps:
+            os.replace(tmp, path)
+    finally:
+        for tmp, _ in tmps:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+
+
+def tile(args):
+    from .tiler import Tiler
+    desc = describe(args)
+    tiler = Tiler()
+    placed = tiler.place(desc)
+    header = ["generated by: " + _canonical(args), "placement description: %s/%s.json (built)"
+              % (args.gds_dir, desc.name)]
+    spice = tiler.netlist(desc, header=header)
+    fd, tmpgds = tempfile.mkstemp(suffix=".gds")
+    os.close(fd)
+    try:
+        placed.write(tmpgds)
+        gds = open(tmpgds, "rb").read()
+    finally:
+        os.unlink(tmpgds)
+    _write_all([(os.path.join(args.gds_dir, desc.name + ".gds"), gds),
+                (os.path.join(args.gds_dir, desc.name + ".json"), desc.to_json().encode()),
+                (os.path.join(args.spice_dir, desc.name + ".spice"), spice.encode())])
+    b = placed.bbox
+    print("cell = %s" % desc.name)
+    print("width_um = %.3f" % b.w)
+    print("height_um = %.3f" % b.h)
+    print("area_um2 = %.2f" % placed.area_um2)
+    for letter, err in sorted(placed.centroid_error_um().items()):
+        print("centroid_err_%s_um = %.4f" % (letter.lower(), abs(round(err, 4))))
+    return 0
+
+
+def check(args):
+    from . import checks
+    desc = args.desc or os.path.splitext(args.gds)[0] + ".json"
+    report = checks.check_rings(args.gds, args.cell, desc)
+    for line in report:
+        print(line)
+    print("rings = PASS")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    from .kit import KitError
+    from .placement import DescriptionError
+    from .patterns import PatternError
+    from .metal import MetalError
+    try:
+        args = _parser().parse_args(argv)
+        if args.cmd == "tile":
+            return tile(args)
+        if args.cmd == "check":
+            return check(args)
+        raise UsageError("give a command: tile or check")
+    except (UsageError, KitError, DescriptionError, PatternError, MetalError) as e:
+        print("patlo: error: %s" % e, file=sys.stderr)
+        return 2
+    except Exception as e:
+        from . import checks
+        if isinstance(e, checks.CheckError):
+            print("patlo: check failed: %s" % e, file=sys.stderr)
+            return 1
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())
