@@ -241,6 +241,7 @@ class Tiler:
         # units
         centres = {}
         m1stubs = []
+        stub_x = {}
         for s in desc.slots:
             d = desc.device(s.device)
             cell, bbox, pins, gap = units[d.name]
@@ -268,11 +269,15 @@ class Tiler:
                 self._box("Metal1", stub)
                 self._via_row("Via1", cx, ty, nv, "Metal1")
                 m1stubs.append((net, stub))
+                stub_x.setdefault((c, net), []).append(cx)
         # keep stubs of different nets apart
+        # (a sweep along x: only stubs whose x spans come within M1_b are compared)
+        m1stubs.sort(key=lambda s: s[1].x0)
         for i, (na, a) in enumerate(m1stubs):
             for nb, b in m1stubs[i + 1:]:
-                if na != nb and a.x0 < b.x1 + m1sp and b.x0 < a.x1 + m1sp and \
-                        a.y0 < b.y1 + m1sp and b.y0 < a.y1 + m1sp:
+                if b.x0 >= a.x1 + m1sp:
+                    break
+                if na != nb and a.y0 < b.y1 + m1sp and b.y0 < a.y1 + m1sp:
                     raise RoutingError("routing: Metal1 stubs of %s and %s meet" % (na, nb))
         self._covers()
         b = self.top.dbbox()
@@ -305,7 +310,7 @@ class Tiler:
         # tracks
         for c in range(nrows + 1):
             for n, ty in chan_y[c].items():
-                xs = [(st.x0 + st.x1) / 2 for nn, st in m1stubs if nn == n and st.y0 <= ty <= st.y1]
+                xs = stub_x[(c, n)]
                 x0 = min(xs) - pad1 / 2
                 x1 = max(xs) + pad1 / 2
                 if n in trunk_x:

@@ -1,0 +1,65 @@
+# patlo flows. Every target calls the tools directly; `signoff` is the project's sign-off.
+#   make all    set up .venv, build every cell, run signoff on signoff/ldo.toml
+#   make test   set up .venv, make gds, unit tests, signoff run, print signoff/pending
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+PATLO    := $(PY) -m patlo.cli
+SIGNOFF  ?= signoff
+CONFIG   := signoff/ldo.toml
+GDS_DIR  := build/gds
+
+# The two tile cells of issue 2; their commands are also the headers of cells/*.spice.
+PAIR_CMD  := tile pair --dev sg13_hv_nmos --w 4 --l 1 --units 8 --pattern ABBA/BAAB --dummies 1 --ring ptap
+ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
+
+.PHONY: all test venv gds views check-rings unit signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+
+all: venv gds signoff
+
+test: venv gds check-rings unit signoff pending
+
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# GDS is built, never committed (DR-10); the SPICE written beside it goes to build/cells so that
+# the committed views in cells/ change only through `make views`.
+gds: venv
+	$(PATLO) $(PAIR_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
+	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
+
+views: venv
+	$(PATLO) $(PAIR_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+
+# Each ring of each tile cell is a closed tap loop on its net round its devices.
+check-rings: venv
+	$(PATLO) check rings $(GDS_DIR)/pair.gds --cell pair
+	$(PATLO) check rings $(GDS_DIR)/array.gds --cell array
+
+unit: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+# Seconds to tile 100 and 1,000 units (docs/ci-time.md); a benchmark, not a test.
+bench-tiler: venv
+	$(PY) tests/bench_tiler.py
+
+# Not built yet: each stands in signoff/pending as patlo:make:TARGET.
+drc lvs pex sim corners mc ldo release:
+	@echo "make $@: not built yet; see signoff/pending (patlo:make:$@)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+# patlo
+
+Layout primitives for quiet, microwatt analog circuits on IHP SG13G2, proved on a capless LDO
+(VIN 2.7 to 3.6 V, 1.2 V out from a 0.6 V reference pin, 0 to 2 mA, 20 to 100 pF, 12 uA).
+The plan is architecture.md of the shared folder; the specification is the locked
+`signoff/ldo.limits.toml`; what is not met or not built stands in `signoff/pending`.
+
+## On a fresh machine
+
+    make all     # sets up .venv, builds every cell that exists, runs signoff run signoff/ldo.toml
+    make test    # the same set-up, make gds, ring check, unit tests, signoff run, prints signoff/pending
+
+`.ci/run` installs what the machine lacks (apt: make, patch, python3-venv; pip: the package and
+pytest into `.venv`) and calls `make test`.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off (`signoff help`). Its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means all that fails is listed in `signoff/pending` |
+| KLayout (Python module `klayout`, from pip), Magic, Netgen, ngspice | drawing, and signoff's DRC, LVS and extraction |
+| the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | PCells, rule values, current densities, layers, models |
+
+## Commands
+
+    patlo tile pair --dev sg13_hv_nmos --w 4 --l 1 --units 8 --pattern ABBA/BAAB --dummies 1 --ring ptap
+    patlo tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
+    patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
+    patlo check rings build/gds/CELL.gds --cell CELL
+
+`tile` writes `build/gds/NAME.gds`, `build/gds/NAME.json` (the placement description) and
+`cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
+width, height, area and the centroid error of each device in um. An array of rhigh or rppd
+without `--w/--l` uses 0.5 x 50 um units (100 squares); an array gets a ptap ring unless
+`--ring` names another kind.
+
+From Python:
+
+    import patlo
+    d = patlo.Pair("sg13_hv_nmos", 4, 1, 8, "ABBA/BAAB", dummies=1, ring="ptap")
+    m = patlo.Mirror("sg13_hv_nmos", 2, 2, ratio=(1, 4), dummies=1, ring="ptap")
+    r = patlo.UnitArray("rhigh", 12, "ABBBBA", 2, ring="ptap", w=0.5, l=50)
+    g = patlo.GuardRing("ptap", r, net="VSS")
+    placed = patlo.Tiler().place(d)          # klayout.db cell; placed.write("pair.gds")
+    spice = patlo.Tiler().netlist(d)
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make gds` | tiles the cells into `build/gds` (GDS is never committed) |
+| `make views` | rewrites the committed `cells/*.spice` |
+| `make check-rings` | `patlo check rings` on every tile cell |
+| `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
+| `make signoff` | `signoff run signoff/ldo.toml` |
+| `make bench-tiler` | seconds to tile 100 and 1,000 units (docs/ci-time.md) |
+| `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
+
+## Layout
+
+    patlo/      placement.py patterns.py primitives.py netlist.py tiler.py kit.py metal.py checks.py cli.py
+    cells/      generated SPICE views, each headed with the command that made it
+    signoff/    ldo.toml ldo.limits.toml (locked) pending
+    tests/      unit tests, faults/*.patch (deliberate test bugs), misses.txt
+    benches/    ngspice decks (README.md lists them; none built yet)
+    docs/       review.md (design review table), ci-time.md
