@@ -10,9 +10,13 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/ldo.toml
 GDS_DIR  := build/gds
 
-# The two tile cells of issue 2; their commands are also the headers of cells/*.spice.
+# The tile cells; their commands are also the headers of cells/*.spice.
 PAIR_CMD  := tile pair --dev sg13_hv_nmos --w 4 --l 1 --units 8 --pattern ABBA/BAAB --dummies 1 --ring ptap
 ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
+# 1:4 mirrors, the error amplifier's loads and sinks to come (architecture section 3)
+MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
+MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
+CELLS := pair array mirror_p mirror_n
 
 .PHONY: all test venv gds views check-rings unit signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
 
@@ -33,15 +37,18 @@ $(VENV)/.stamp: pyproject.toml
 gds: venv
 	$(PATLO) $(PAIR_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
+	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
+	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 
 views: venv
 	$(PATLO) $(PAIR_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 
 # Each ring of each tile cell is a closed tap loop on its net round its devices.
 check-rings: venv
-	$(PATLO) check rings $(GDS_DIR)/pair.gds --cell pair
-	$(PATLO) check rings $(GDS_DIR)/array.gds --cell array
+	for c in $(CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
