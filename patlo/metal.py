@@ -23,7 +23,8 @@ def _grid_up(x, grid):
 
 
 def _current(i_ma):
-    if isinstance(i_ma, bool) or not isinstance(i_ma, (int, float)) or i_ma < 0 or i_ma != i_ma:
+    if isinstance(i_ma, bool) or not isinstance(i_ma, (int, float)) or not math.isfinite(i_ma) \
+            or i_ma < 0:
         raise MetalError("current must be a number of mA >= 0, not %r" % (i_ma,))
     return float(i_ma)
 
@@ -42,5 +43,7 @@ def width_um(kit, layer, i_ma):
 def via_count(kit, via_layer, i_ma):
     """Least number of cuts of `via_layer` that carry i_ma."""
     i = _current(i_ma)
+    if not (via_layer.startswith("Via") or via_layer.startswith("TopVia")):
+        raise MetalError("%s is not a via layer" % via_layer)
     j = kit.density(via_layer)
     return max(1, math.ceil(round(i / j, 9)))

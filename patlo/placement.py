@@ -5,6 +5,7 @@ Fields of a description: name, devices, slots, rings, nets, children, ports.
 Lengths are in um; device parameters are the kit's PCell strings ('4u').
 """
 import json
+import math
 from dataclasses import dataclass, field, asdict
 from typing import Dict, List, Optional
 
@@ -135,16 +136,20 @@ class Description:
 
 
 def _num(v):
-    return isinstance(v, (int, float)) and not isinstance(v, bool)
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
 def validate(desc):
     """Raise DescriptionError naming the first bad field; return desc when sound."""
-    if not desc.name or not str(desc.name).replace("_", "").isalnum():
+    if not isinstance(desc.name, str) or not desc.name.replace("_", "").isalnum():
         raise DescriptionError("name: '%s' is not a cell name" % desc.name)
     names = set()
     for i, d in enumerate(desc.devices):
         where = "devices[%d]" % i
+        if not isinstance(d.name, str) or not isinstance(d.kind, str):
+            raise DescriptionError("%s: name and kind must be strings" % where)
+        if not isinstance(d.params, dict) or not isinstance(d.nets, dict):
+            raise DescriptionError("%s.params/nets: must be mappings" % where)
         if d.name in names:
             raise DescriptionError("%s.name: '%s' twice" % (where, d.name))
         names.add(d.name)
@@ -162,7 +167,7 @@ def validate(desc):
     seen = set()
     for i, s in enumerate(desc.slots):
         where = "slots[%d]" % i
-        if s.device not in names:
+        if not isinstance(s.device, str) or s.device not in names:
             raise DescriptionError("%s.device: no device '%s'" % (where, s.device))
         if not (isinstance(s.row, int) and isinstance(s.col, int)) or s.row < 0 or s.col < 0:
             raise DescriptionError("%s.row/col: (%r, %r) is not a grid place" % (where, s.row, s.col))
@@ -184,8 +189,10 @@ def validate(desc):
             v = getattr(r, f)
             if not _num(v) or v <= 0:
                 raise DescriptionError("%s.%s: %r must be a positive length in um" % (where, f, v))
+        if not isinstance(r.encloses, list):
+            raise DescriptionError("%s.encloses: must be a list of device names" % where)
         for e in r.encloses:
-            if e not in names:
+            if not isinstance(e, str) or e not in names:
                 raise DescriptionError("%s.encloses: no device '%s'" % (where, e))
     all_nets = {n for d in desc.devices for n in d.nets.values()}
     all_nets |= {s.rail for s in desc.slots if s.dummy}
@@ -194,6 +201,8 @@ def validate(desc):
         where = "nets[%d]" % i
         if not _num(n.current_ma) or n.current_ma < 0:
             raise DescriptionError("%s.current_ma: %r must be a current >= 0" % (where, n.current_ma))
+        if not isinstance(n.pins, list) or not all(isinstance(p, str) for p in n.pins):
+            raise DescriptionError("%s.pins: must be a list of 'device.terminal'" % where)
         for p in n.pins:
             dev, _, term = p.partition(".")
             if dev not in names or term not in TERMINALS[desc.device(dev).kind]:

@@ -4,6 +4,7 @@ MOS units of one device are in parallel, resistor units in series (in slot order
 parallel; the netlister and the tiler both read this from the description.
 """
 import copy
+import math
 
 from . import kit as kitmod
 from . import patterns
@@ -11,7 +12,7 @@ from .placement import Description, Device, Slot, Ring, Net, validate, Descripti
 
 
 def _um(v, what):
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
         raise DescriptionError("%s must be a positive size in um, not %r" % (what, v))
     return "%gu" % v
 

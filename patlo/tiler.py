@@ -327,8 +327,8 @@ class Tiler:
             if not any(r.net in cy for cy in chan_y):
                 ty = _g(k, (rb.y0 + rb.y1) / 2)
                 xr = rb.x1 - r.width / 2
-                self._box("Metal2", Box(xr - pad1 / 2, ty - w2.get(r.net, 0.2) / 2,
-                                        trunk_x[r.net] + pad2 / 2, ty + w2.get(r.net, k.rule("Mn_a")) / 2))
+                ws = metal.width_um(k, "Metal2", cur.get(r.net, 0.0))
+                self._box("Metal2", Box(xr - pad1 / 2, ty - ws / 2, trunk_x[r.net] + pad2 / 2, ty + ws / 2))
                 self._via_row("Via1", xr, ty, 1, "Metal1")
                 self._via_row("Via2", trunk_x[r.net], ty, 1, "Metal2")
         # trunks and port labels
