@@ -295,7 +295,8 @@ class Tiler:
         ring_out = inner
         ring_boxes = []
         for r in desc.rings:
-            ring_in = Box(_g(k, inner.x0 - r.spacing), _g(k, inner.y0 - r.spacing),
+            # rounded outwards, so no side comes nearer the units than r.spacing
+            ring_in = Box(-_g(k, r.spacing - inner.x0), -_g(k, r.spacing - inner.y0),
                           _g(k, inner.x1 + r.spacing), _g(k, inner.y1 + r.spacing))
             ring_boxes.append((r, self._ring(r, ring_in)))
             ring_out = ring_out.union(ring_in.grow(r.width))
