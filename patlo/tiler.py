@@ -47,6 +47,18 @@ def ring_defaults(kit, kind):
     return _g(kit, spacing), _g(kit, width)
 
 
+def _si_um(text):
+    """'4u' -> 4.0, '600n' -> 0.6 (um); None where the string is no size."""
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    t = str(text).strip()
+    try:
+        if t and t[-1] in scale:
+            return float(t[:-1]) * scale[t[-1]]
+        return float(t) * 1e6
+    except ValueError:
+        return None
+
+
 class Box:
     __slots__ = ("x0", "y0", "x1", "y1")
 
@@ -112,6 +124,7 @@ class Tiler:
         if key not in self._units:
             if dev.kind in kitmod.CAPACITORS:
                 raise DescriptionError("devices: the tiler does not draw %s units yet" % dev.kind)
+            self._check_size(dev)
             cell = self.layout.create_cell(self.kit.pcell(dev.kind), "SG13_dev", dict(dev.params))
             if cell is None:
                 raise DescriptionError("devices: the kit's PCell for %s did not build" % dev.kind)
@@ -128,6 +141,25 @@ class Tiler:
                         gap = max(gap, self.kit.rule(rule))
             self._units[key] = (cell, bbox, pins, _g(self.kit, gap))
         return self._units[key]
+
+    def _check_size(self, dev):
+        """Refuse sizes the PCell draws broken (signoff help drawn, traps): a width or length
+        under the PCell's own Wmin or Lmin, or off the kit's grid."""
+        decl = self.kit.library.layout().pcell_declaration(self.kit.pcell(dev.kind))
+        defaults = {p.name: p.default for p in decl.get_parameters()}
+        grid = self.kit.rule("grid")
+        for key, least in (("w", "Wmin"), ("l", "Lmin")):
+            if key not in dev.params:
+                continue
+            v = _si_um(dev.params[key])
+            lo = _si_um(defaults.get(least, "0"))
+            if v is None or lo is None:
+                raise DescriptionError("devices: %s.%s = '%s' is not a size" % (dev.name, key, dev.params[key]))
+            if v < lo - 1e-9:
+                raise DescriptionError("devices: %s.%s = %gu is under the PCell's %s of %gu"
+                                       % (dev.name, key, v, least, lo))
+            if abs(v / grid - round(v / grid)) > 1e-6:
+                raise DescriptionError("devices: %s.%s = %gu is off the %g um grid" % (dev.name, key, v, grid))
 
     def _pins(self, dev, cell):
         """Terminal -> (Metal1 box in unit coordinates, exit side) of one unit."""

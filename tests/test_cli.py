@@ -96,3 +96,28 @@ def test_good_pair_writes_three_files(outdirs, capsys):
     assert len(area) == 1 and float(area[0].split("=")[1]) > 0, out
     assert "centroid_err_a_um = 0.0000" in lines, out
     assert "centroid_err_b_um = 0.0000" in lines, out
+
+
+def test_width_under_pcell_minimum_fails(tmp_path, capfd):
+    """A finger of 0.25 um is under the PCell's Wmin (0.30u) and would be drawn without
+    contacts (signoff help drawn, traps); the tiler refuses it and writes nothing."""
+    from patlo import cli
+    out = tmp_path / "out"
+    rc = cli.main(["tile", "pair", "--dev", "sg13_hv_nmos", "--w", "0.25", "--l", "1",
+                   "--units", "8", "--pattern", "ABBA/BAAB", "--gds-dir", str(out),
+                   "--spice-dir", str(out)])
+    err = capfd.readouterr().err.strip().splitlines()
+    assert rc != 0
+    assert len(err) == 1 and "Wmin" in err[0]
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_width_off_grid_fails(tmp_path, capfd):
+    from patlo import cli
+    out = tmp_path / "out"
+    rc = cli.main(["tile", "pair", "--dev", "sg13_hv_nmos", "--w", "4.002", "--l", "1",
+                   "--units", "8", "--pattern", "ABBA/BAAB", "--gds-dir", str(out),
+                   "--spice-dir", str(out)])
+    err = capfd.readouterr().err.strip().splitlines()
+    assert rc != 0
+    assert len(err) == 1 and "grid" in err[0]

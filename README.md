@@ -2,7 +2,7 @@
 
 Layout primitives for quiet, microwatt analog circuits on IHP SG13G2, proved on a capless LDO
 (VIN 2.7 to 3.6 V, 1.2 V out from a 0.6 V reference pin, 0 to 2 mA, 20 to 100 pF, 12 uA).
-The plan is architecture.md of the shared folder; the specification is the locked
+The plan is the architecture document (patlo: architecture); the specification is the locked
 `signoff/ldo.limits.toml`; what is not met or not built stands in `signoff/pending`.
 
 ## On a fresh machine

@@ -2,7 +2,7 @@
 
 Budget: `.ci/run` within 60 min on 2 cores (architecture section 10). Figures below are from one
 run of `.ci/run` on a clean clone with an empty HOME, 2026-12-24, on an 8-core machine of this
-kind (run "ci-2026-12-24a", `.ci/run` printed `ci: make test took 65 s`), and from timing each
+kind (the run of commit 69cb5e2; `.ci/run` printed `ci: make test took 65 s`), and from timing each
 make target once in that clone afterwards. signoff's own per-check seconds are from its output in
 the same run.
 
