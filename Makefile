@@ -1,6 +1,6 @@
 # patlo flows. Every target calls the tools directly; `signoff` is the project's sign-off.
 #   make all    set up .venv, build every cell, run signoff on signoff/ldo.toml
-#   make test   set up .venv, make gds, unit tests, signoff run, print signoff/pending
+#   make test   set up .venv, make gds, unit tests, analysis at tt, signoff run, print signoff/pending
 
 PYTHON   ?= python3
 VENV     := .venv
@@ -17,12 +17,14 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
 CELLS := pair array mirror_p mirror_n
+# The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
+LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds views check-rings unit signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds views check-rings unit analyse analyse-tt signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
-test: venv gds check-rings unit signoff pending
+test: venv gds check-rings unit analyse-tt signoff pending
 
 venv: $(VENV)/.stamp
 
@@ -45,6 +47,7 @@ views: venv
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	$(PATLO) build ldo --spec $(LDO_SPEC)
 
 # Each ring of each tile cell is a closed tap loop on its net round its devices.
 check-rings: venv
@@ -52,6 +55,13 @@ check-rings: venv
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
+
+# Hand analysis beside ngspice (docs/analysis.md): every corner, or tt alone in make test.
+analyse: venv
+	$(PATLO) analyse ldo --spec $(LDO_SPEC)
+
+analyse-tt: venv
+	$(PATLO) analyse ldo --spec $(LDO_SPEC) --corner tt
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -5,7 +5,7 @@ order, MIM units in parallel with the top plate (PLUS) first. A dummy has every 
 rail. Rings are taps: LVS reads ptap1/ntap1 as wires, so a ring adds no element, only its net.
 """
 from . import kit as kitmod
-from .placement import TERMINALS, validate
+from .placement import TERMINALS, validate, DescriptionError
 
 # Parameters each kit subcircuit takes from the PCell strings (resistors: w, l, b; MOS: w, l, ng).
 SPICE_PARAMS = {
@@ -53,15 +53,29 @@ def subckt(desc, header=None):
         nodes = " ".join(s.rail for _ in TERMINALS[dev.kind])
         lines.append("XDUM_%d %s %s %s" % (i + 1, nodes, dev.kind, _params(dev)))
     for c in desc.children:
-        lines.append("* child %s at (%g, %g) um" % (c.description.name, c.x, c.y))
+        lines.append("X%s %s %s" % (c.instance(), " ".join(c.net_of(p) for p in c.description.ports),
+                                     c.description.name))
     lines.append(".ends %s" % desc.name)
     return "\n".join(lines) + "\n"
 
 
 def netlist(desc, header=None):
-    """Every subcircuit of the tree, children first."""
-    out = []
+    """Every subcircuit of the tree, children first, each once; the header heads the file."""
+    out, seen = [], {}
+    _walk(desc, out, seen)
+    text = "\n".join(out)
+    if header:
+        text = "".join("* " + h + "\n" for h in header) + text
+    return text
+
+
+def _walk(desc, out, seen):
     for c in desc.children:
-        out.append(netlist(c.description))
-    out.append(subckt(desc, header))
-    return "\n".join(out)
+        _walk(c.description, out, seen)
+    body = subckt(desc)
+    if desc.name in seen:
+        if seen[desc.name] != body:
+            raise DescriptionError("children: two different cells named '%s'" % desc.name)
+        return
+    seen[desc.name] = body
+    out.append(body)

@@ -65,6 +65,14 @@ class Child:
     description: "Description"
     x: float = 0.0
     y: float = 0.0
+    nets: Dict[str, str] = field(default_factory=dict)   # child port -> parent net; default same name
+    name: str = ""                                        # instance name; default the child's name
+
+    def net_of(self, port):
+        return self.nets.get(port, port)
+
+    def instance(self):
+        return self.name or self.description.name
 
 
 @dataclass
@@ -118,7 +126,9 @@ class Description:
                 rings=[Ring(**x) for x in d.get("rings", [])],
                 nets=[Net(**x) for x in d.get("nets", [])],
                 children=[Child(description=cls.from_dict(c["description"]), x=c.get("x", 0.0),
-                                y=c.get("y", 0.0)) for c in d.get("children", [])],
+                                y=c.get("y", 0.0), nets=dict(c.get("nets", {})),
+                                name=c.get("name", ""))
+                          for c in d.get("children", [])],
                 ports=list(d.get("ports", [])),
             )
         except (KeyError, TypeError) as e:
@@ -210,9 +220,21 @@ def validate(desc):
             if desc.device(dev).nets[term] != n.name:
                 raise DescriptionError("%s.pins: '%s' is on net %s" % (where, p, desc.device(dev).nets[term]))
     child_ports = set()
+    instances = set()
     for i, c in enumerate(desc.children):
+        where = "children[%d]" % i
         validate(c.description)
-        child_ports |= set(c.description.ports)
+        if not isinstance(c.nets, dict) or not all(isinstance(k, str) and isinstance(v, str)
+                                                   for k, v in c.nets.items()):
+            raise DescriptionError("%s.nets: must map child port -> parent net" % where)
+        bad = sorted(set(c.nets) - set(c.description.ports))
+        if bad:
+            raise DescriptionError("%s.nets: '%s' is no port of %s" % (where, bad[0], c.description.name))
+        inst = c.instance()
+        if inst in instances or inst in names:
+            raise DescriptionError("%s.name: instance '%s' twice" % (where, inst))
+        instances.add(inst)
+        child_ports |= {c.net_of(p) for p in c.description.ports}
     if len(set(desc.ports)) != len(desc.ports):
         raise DescriptionError("ports: a port is listed twice")
     for p in desc.ports:

@@ -1,0 +1,651 @@
+"""Hand analysis of the capless LDO beside ngspice (`patlo analyse ldo`).
+
+Every small-signal value comes from one ngspice .op of the generated netlist (cells/ldo.spice) at
+each corner and load; nothing is typed by hand. The small-signal model has four nodes: the pass
+gate VGP, the output VOUT, the pass source VMID and the follower gate VG_F (equations in
+docs/analysis.md). From it come the loop gain T and the supply transfer VOUT/VIN; the closed forms
+of the poles, the zero, the unity-gain frequency and the margin are printed beside them, and both
+beside the benches' .ac figures (lstb, psrr) and the transient PSRR (psrr_tran).
+
+Supply paths (first reference, section 3): the reference path is the VREF pin, ideal in every
+bench, so it is not modelled; the pass-source path is VIN -> VG_F -> VMID through the filtered
+follower; the error-amplifier path is VMID -> VGP through the top mirror, whose sources sit on
+VMID. PSRR regions (second reference, section 2): low (10 Hz, set by the loop gain), mid (1 kHz,
+the loop gain falling and the filter rising), high (1 MHz, output capacitance and parasitics).
+"""
+import cmath
+import math
+import os
+import shutil
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+
+from . import design, sim
+from ..netlist import netlist
+
+# Tolerances of the hand-vs-ngspice comparison: each catches a factor of 2 (6 dB, 2x in a
+# frequency); a margin of 60 deg moves by about 20 deg when its second pole halves, so 10 deg.
+TOL_DB = 6.0
+TOL_RATIO = 2.0
+TOL_DEG = 10.0
+# psrr_tran against psrr (DR-8).
+TOL_TRAN_DB = 2.0
+
+LOADS = (("0", "20p"), ("0", "100p"), ("100u", "20p"), ("100u", "100p"), ("2m", "20p"), ("2m", "100p"))
+IQ_LIMIT_UA = 12.0
+PSRR_1K_LIMIT_DB = 40.0
+PM_LIMIT_DEG = 45.0
+I_LOAD_MAX_A = 2e-3
+VOUT_HIGH_V = 1.224          # VOUT at +2 % of 1.2 V: the pass device's least VSD (DR-7)
+LOW_VDD_CORNERS = ("ss_cold", "ss_hot", "sf")
+FOLLOWER_CORNERS = ("tt", "ss_hot")
+
+# MOS units read from the .op: (key, child instance, unit instance, kit device).
+MOS = (("pass", "pass_array", "ma_1", "sg13_hv_pmos"),
+       ("fol", "follower", "ma_1", "sg13_hv_nmos"),
+       ("pair", "ea_pair", "ma_1", "sg13_hv_pmos"),
+       ("lda", "ea_load_a", "mb_1", "sg13_hv_nmos"),
+       ("ldb", "ea_load_b", "mb_1", "sg13_hv_nmos"),
+       ("lda_d", "ea_load_a", "ma_1", "sg13_hv_nmos"),
+       ("ldb_d", "ea_load_b", "ma_1", "sg13_hv_nmos"),
+       ("topd", "ea_top", "ma_1", "sg13_hv_pmos"),
+       ("topo", "ea_top", "mb_1", "sg13_hv_pmos"),
+       ("bleed", "bias_n", "mc_1", "sg13_hv_nmos"),
+       ("bpa", "bias_p", "ma_1", "sg13_hv_pmos"),
+       ("bpb", "bias_p", "mb_1", "sg13_hv_pmos"),
+       ("bpc", "bias_p", "mc_1", "sg13_hv_pmos"),
+       ("sup", "startup_p", "ma_1", "sg13_hv_pmos"),
+       ("sun", "startup_n", "ma_1", "sg13_hv_nmos"))
+MOS_PARAMS = ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
+RES = (("rf", "vg_filter_r", "ra_1"), ("rtop", "divider", "ra_1"), ("rbot", "divider", "rb_1"),
+       ("rbias", "bias_r", "ra_1"))
+CAP = (("cf", "vg_filter_c", "ca_1"), ("cm", "miller_cap", "ca_1"))
+NODES = ("vout", "vmid", "vgp", "vg_f", "rs", "nb", "pb", "su", "tail")
+
+
+class AnalysisError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- the .op table
+
+def unit_counts(desc):
+    """{key: units} of every value read per unit, from the description tree."""
+    child = {c.instance(): c.description for c in desc.children}
+    out = {}
+    for key, inst, unit, _ in MOS:
+        out[key] = len(child[inst].units(unit.split("_")[0].upper()))
+    for key, inst, unit in RES + CAP:
+        out[key] = len(child[inst].units(unit.split("_")[0].upper()))
+    return out
+
+
+def op_deck():
+    """The .op deck (a bench in form: title, DUT, sources; the runner adds models and cells)."""
+    lines = ["patlo analyse: operating point and small-signal values of the LDO",
+             "XDUT VIN 0 VREF VOUT VSENSE ldo",
+             "VIN VIN 0 dc {vdd}", "VREF VREF 0 dc 0.6", "VSENSE VSENSE VOUT dc 0",
+             "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}", ".control", "op",
+             "let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6"]
+    names = ["iq_ua"]
+    for n in NODES:
+        lines.append("let v_%s = v(%s)" % (n, "VOUT" if n == "vout" else "xdut." + n))
+        names.append("v_" + n)
+    for key, inst, unit, dev in MOS:
+        for p in MOS_PARAMS:
+            lines.append("let %s_%s = @n.xdut.x%s.x%s.n%s[%s]" % (key, p, inst, unit, dev, p))
+            names.append("%s_%s" % (key, p))
+    for key, inst, unit in RES:
+        lines.append("let %s_r = @n.xdut.x%s.x%s.nr1[r_ac]" % (key, inst, unit))
+        names.append(key + "_r")
+    for key, inst, unit in CAP:
+        lines.append("let %s_c = @c.xdut.x%s.x%s.c1[capacitance]" % (key, inst, unit))
+        names.append(key + "_c")
+    for i in range(0, len(names), 8):
+        lines.append("print " + " ".join(names[i:i + 8]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def read_op(text, names):
+    """{name: value} from the printed .op table; a missing or unparsed value fails."""
+    try:
+        vals = sim.parse(text, names)
+    except sim.SimError as e:
+        raise AnalysisError("op table: %s" % e)
+    for n in names:
+        if not math.isfinite(vals[n]):
+            raise AnalysisError("op table: %s is not a number" % n)
+    return vals
+
+
+def small_signal(op, counts, cload):
+    """Totals of the model from the per-unit .op values (signs: PSP's cgx = -dQg/dVx >= 0)."""
+    def tot(key, p):
+        return op["%s_%s" % (key, p)] * counts[key]
+    def pos(x):
+        return max(x, 0.0)
+    m = {}
+    m["gm_p"] = tot("pass", "gm")
+    m["gds_p"] = tot("pass", "gds")
+    # gate to source: intrinsic cgs, gate-bulk (bulk = source = VMID) and overlap
+    m["cgs_p"] = counts["pass"] * (pos(op["pass_cgs"]) + pos(op["pass_cgb"]) + op["pass_cgsol"])
+    m["cgd_p"] = counts["pass"] * (pos(op["pass_cgd"]) + op["pass_cgdol"])
+    m["cdb_p"] = tot("pass", "cjd")
+    m["gm_f"] = tot("fol", "gm")
+    m["gmb_f"] = tot("fol", "gmb")
+    m["gds_f"] = tot("fol", "gds")
+    m["cgs_f"] = counts["fol"] * (pos(op["fol_cgs"]) + op["fol_cgsol"])
+    m["gm_1"] = tot("pair", "gm")
+    m["g_na"] = tot("lda", "gds")
+    m["g_nb"] = tot("ldb", "gds")
+    m["g_t"] = tot("topo", "gds")
+    m["gm_t"] = tot("topd", "gm")
+    m["g_bleed"] = tot("bleed", "gds")
+    # mirror nodes of the EA: D1 and D2 (NMOS diodes), M6D (PMOS diode on VMID); each holds its
+    # diode's gm against the gates of both mirror halves, the diode's drain junction and, at D1
+    # and D2, the pair's drain junction
+    def gate(key):
+        return counts[key] * (pos(op[key + "_cgs"]) + pos(op[key + "_cgb"]) + op[key + "_cgsol"]
+                              + op[key + "_cgdol"])
+    m["gm_d1"] = tot("lda_d", "gm")
+    m["c_d1"] = gate("lda_d") + gate("lda") + tot("lda_d", "cjd") + tot("pair", "cjd")
+    m["gm_d2"] = tot("ldb_d", "gm")
+    m["c_d2"] = gate("ldb_d") + gate("ldb") + tot("ldb_d", "cjd") + tot("pair", "cjd")
+    m["c_m6d"] = gate("topd") + gate("topo") + tot("topd", "cjd") + tot("ldb", "cjd")
+    m["r_top"] = op["rtop_r"] * counts["rtop"]
+    m["r_bot"] = op["rbot_r"] * counts["rbot"]
+    m["beta"] = m["r_bot"] / (m["r_top"] + m["r_bot"])
+    m["g_2"] = m["g_bleed"] + 1.0 / (m["r_top"] + m["r_bot"])
+    m["r_f"] = op["rf_r"] * counts["rf"]
+    m["c_f"] = op["cf_c"] * counts["cf"]
+    m["c_m"] = op["cm_c"] * counts["cm"]
+    m["c_l"] = cload
+    for k, v in m.items():
+        if not math.isfinite(v) or (v <= 0 and k not in ("cdb_p",)):
+            raise AnalysisError("small-signal value %s = %g is not positive" % (k, v))
+    return m
+
+
+# ---------------------------------------------------------------- the nodal model
+
+def _solve(a, b):
+    """Gaussian elimination of a small complex system."""
+    n = len(b)
+    a = [row[:] + [b[i]] for i, row in enumerate(a)]
+    for c in range(n):
+        p = max(range(c, n), key=lambda r: abs(a[r][c]))
+        if abs(a[p][c]) == 0:
+            raise AnalysisError("singular small-signal model")
+        a[c], a[p] = a[p], a[c]
+        for r in range(n):
+            if r != c:
+                f = a[r][c] / a[c][c]
+                for k in range(c, n + 1):
+                    a[r][k] -= f * a[c][k]
+    return [a[i][n] / a[i][i] for i in range(n)]
+
+
+def ea_gm(m, f):
+    """EA transconductance with its mirror poles: half the signal reaches VGP through D1, half
+    through D2 and M6D (symmetrical OTA, 1:1 mirrors):
+      Gm(s) = gm_1 / 2 [1 / (1 + s/w_d1) + 1 / ((1 + s/w_d2)(1 + s/w_m6d))],  w = gm_diode / C_node"""
+    s = 2j * math.pi * f
+    d1 = 1 + s * m["c_d1"] / m["gm_d1"]
+    d2 = 1 + s * m["c_d2"] / m["gm_d2"]
+    d3 = 1 + s * m["c_m6d"] / m["gm_t"]
+    return m["gm_1"] / 2 * (1 / d1 + 1 / (d2 * d3))
+
+
+def nodal(m, f, vin=0.0, vs=0.0, closed=True, follower=True):
+    """Node voltages [VGP, VOUT, VMID, VG_F] at frequency f.
+
+    KCL, currents leaving each node (s = j 2 pi f):
+      VGP : g_na v0 + g_t (v0 - v2) - g_nb v2 + s cgs_p (v0 - v2) + s (c_m + cgd_p)(v0 - v1) = Gm(s) v_fb
+      VOUT: -gm_p (v2 - v0) - gds_p (v2 - v1) + (g_2 + s c_l) v1 + s (c_m + cgd_p)(v1 - v0)
+            + s cdb_p (v1 - v2) = 0
+      VMID: -gm_f (v3 - v2) + gmb_f v2 + gds_f (v2 - vin) + gm_p (v2 - v0) + gds_p (v2 - v1)
+            + 2 g_nb v2 + g_t (v2 - v0) + s cgs_p (v2 - v0) + s cdb_p (v2 - v1) + s cgs_f (v2 - v3) = 0
+      VG_F: (v3 - vin) / r_f + s c_f v3 + s cgs_f (v3 - v2) = 0
+    with v_fb = beta v1 (closed) or beta vs (loop opened at VSENSE). The top mirror's diode follows
+    VMID, so its output adds g_nb v2 into VGP. Without the follower VMID is VIN."""
+    s = 2j * math.pi * f
+    cmg = m["c_m"] + m["cgd_p"]
+    a = [[0j] * 4 for _ in range(4)]
+    b = [0j] * 4
+    a[0][0] = m["g_na"] + m["g_t"] + s * m["cgs_p"] + s * cmg
+    a[0][1] = -s * cmg
+    a[0][2] = -m["g_t"] - m["g_nb"] - s * m["cgs_p"]
+    a[1][0] = m["gm_p"] - s * cmg
+    a[1][1] = m["gds_p"] + m["g_2"] + s * m["c_l"] + s * cmg + s * m["cdb_p"]
+    a[1][2] = -m["gm_p"] - m["gds_p"] - s * m["cdb_p"]
+    gm = ea_gm(m, f)
+    if closed:
+        a[0][1] -= gm * m["beta"]
+    else:
+        b[0] += gm * m["beta"] * vs
+    if follower:
+        a[2][0] = -m["gm_p"] - m["g_t"] - s * m["cgs_p"]
+        a[2][1] = -m["gds_p"] - s * m["cdb_p"]
+        a[2][2] = (m["gm_f"] + m["gmb_f"] + m["gds_f"] + m["gm_p"] + m["gds_p"] + 2 * m["g_nb"]
+                   + m["g_t"] + s * m["cgs_p"] + s * m["cdb_p"] + s * m["cgs_f"])
+        a[2][3] = -m["gm_f"] - s * m["cgs_f"]
+        b[2] += m["gds_f"] * vin
+        a[3][2] = -s * m["cgs_f"]
+        a[3][3] = 1.0 / m["r_f"] + s * m["c_f"] + s * m["cgs_f"]
+        b[3] += vin / m["r_f"]
+    else:
+        a[2][2] = 1.0
+        b[2] = vin
+        a[3][3] = 1.0
+    return _solve(a, b)
+
+
+def loop_gain(m, f, follower=True):
+    """Return ratio T at the VSENSE line: -VOUT / VSENSE with the loop opened there."""
+    v = nodal(m, f, vs=1.0, closed=False, follower=follower)
+    return -v[1]
+
+
+def psrr_db(m, f, follower=True):
+    v = nodal(m, f, vin=1.0, closed=True, follower=follower)
+    return -20 * math.log10(abs(v[1]))
+
+
+def crossings(m, follower=True, f0=0.1, f1=1e9, per_decade=40):
+    """Every 0 dB crossing of |T| on a log grid: [(f, margin_deg)], phase referenced to DC."""
+    n = int(round(math.log10(f1 / f0) * per_decade))
+    fs = [f0 * 10 ** (i / per_decade) for i in range(n + 1)]
+    ts = [loop_gain(m, f, follower) for f in fs]
+    ph, prev = [], None
+    for t in ts:
+        p = math.degrees(cmath.phase(t))
+        if prev is not None:
+            p += 360 * round((prev - p) / 360)
+        ph.append(p)
+        prev = p
+    ph = [p - 360 * math.floor((ph[0] + 180) / 360) for p in ph]
+    out = []
+    for i in range(1, len(fs)):
+        a, b = 20 * math.log10(abs(ts[i - 1])), 20 * math.log10(abs(ts[i]))
+        if (a >= 0) != (b >= 0):
+            x = a / (a - b)
+            fx = math.exp(math.log(fs[i - 1]) + x * (math.log(fs[i]) - math.log(fs[i - 1])))
+            out.append((fx, 180 + ph[i - 1] + x * (ph[i] - ph[i - 1])))
+    return out
+
+
+def margin(m, follower=True):
+    """(pm_deg, ugf_hz) of the crossing with the least margin; no crossing fails."""
+    return least_margin(crossings(m, follower))
+
+
+def least_margin(cross):
+    """(pm_deg, f_hz) of the crossing with the least margin (DR-3); none fails."""
+    if not cross:
+        raise AnalysisError("the loop gain has no 0 dB crossing")
+    f, pm = min(cross, key=lambda x: x[1])
+    return pm, f
+
+
+# ---------------------------------------------------------------- closed forms
+
+def closed_forms(m):
+    """Two-stage Miller LDO with the pass device degenerated by the follower's 1/gm at VMID.
+
+      gm_pe = gm_p g_f / (g_f + gm_p),  g_f = gm_f + gmb_f + gds_f
+      R1 = 1 / (g_na + g_t),  R2 = 1 / (gds_p + g_2)
+      T0 = beta gm_1 R1 gm_pe R2
+      p1 = 1 / (2 pi R1 gm_pe R2 Cm)                      (Miller)
+      p2 = gm_pe Cm / (2 pi (C1 C2 + Cm (C1 + C2))),  C1 = cgs_p, C2 = c_l + cdb_p
+      z  = gm_pe / (2 pi Cm)                               (right half plane)
+      fu = beta gm_1 / (2 pi Cm);  the crossing fc solves
+           (fu / fc) sqrt(1 + (fc/z)^2) / sqrt(1 + (fc/p2)^2) = 1
+      pm = 90 - atan(fc/p2) - atan(fc/z) + arg(Gm(j fc) / gm_1)   (the EA's mirror poles)
+    """
+    g_f = m["gm_f"] + m["gmb_f"] + m["gds_f"]
+    gm_pe = m["gm_p"] * g_f / (g_f + m["gm_p"])
+    r1 = 1 / (m["g_na"] + m["g_t"])
+    r2 = 1 / (m["gds_p"] + m["g_2"])
+    cm = m["c_m"] + m["cgd_p"]
+    c1 = m["cgs_p"]
+    c2 = m["c_l"] + m["cdb_p"]
+    out = {"t0_db": 20 * math.log10(m["beta"] * m["gm_1"] * r1 * gm_pe * r2),
+           "p1_hz": 1 / (2 * math.pi * r1 * gm_pe * r2 * cm),
+           "p2_hz": gm_pe * cm / (2 * math.pi * (c1 * c2 + cm * (c1 + c2))),
+           "z_hz": gm_pe / (2 * math.pi * cm),
+           "fu_hz": m["beta"] * m["gm_1"] / (2 * math.pi * cm)}
+    fu, p2, z = out["fu_hz"], out["p2_hz"], out["z_hz"]
+    def mag(f):
+        return (fu / f) * math.sqrt(1 + (f / z) ** 2) / math.sqrt(1 + (f / p2) ** 2)
+    lo, hi = out["p1_hz"], 1e10
+    if mag(lo) <= 1:
+        raise AnalysisError("closed form: no gain above the dominant pole")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if mag(mid) > 1 else (lo, mid)
+    fc = math.sqrt(lo * hi)
+    out["fc_hz"] = fc
+    out["pm_deg"] = (90 - math.degrees(math.atan(fc / p2)) - math.degrees(math.atan(fc / z))
+                     + math.degrees(cmath.phase(ea_gm(m, fc))))
+    out["p_d1_hz"] = m["gm_d1"] / (2 * math.pi * m["c_d1"])
+    out["p_m6d_hz"] = m["gm_t"] / (2 * math.pi * m["c_m6d"])
+    out["f_filter_hz"] = 1 / (2 * math.pi * m["r_f"] * m["c_f"])
+    return out
+
+
+def psrr_split(m, f=1e3):
+    """PSRR at f split into the loop's |1 + T|, the follower's attenuation VMID/VIN and the
+    open-loop coupling VOUT/VMID (second reference, section 2: Zo-reg against Ro-pass); the three
+    add up to the model's PSRR only approximately, as opening the loop moves VMID's load."""
+    t = loop_gain(m, f)
+    closed = nodal(m, f, vin=1.0, closed=True)
+    opened = nodal(m, f, vin=1.0, closed=False)
+    return {"loop_db": 20 * math.log10(abs(1 + t)),
+            "follower_db": -20 * math.log10(abs(closed[2])),
+            "coupling_db": 20 * math.log10(abs(opened[1] / opened[2])),
+            "psrr_db": psrr_db(m, f)}
+
+
+def low_freq_psrr_db(m):
+    """Low region at DC (second reference, section 2): PSRR(0) = (1 + T0) / (H_mid G_ol). At DC the
+    filter passes VIN, so the follower's share is H_mid = (gm_f + gds_f) / (gm_f + gmb_f + gds_f);
+    the open-loop coupling is G_ol = (gm_p (1 - k) + gds_p) R2, with the gate's share
+    k = (g_t + g_nb) / (g_t + g_na) of VMID. Above the dominant pole (a few Hz) T and G_ol fall
+    together, as both are set by the Miller capacitor at VGP, so this holds only below p1; at
+    10 Hz and above, the nodal model gives the figure."""
+    cf = closed_forms(m)
+    h = (m["gm_f"] + m["gds_f"]) / (m["gm_f"] + m["gmb_f"] + m["gds_f"])
+    k = (m["g_t"] + m["g_nb"]) / (m["g_t"] + m["g_na"])
+    g_ol = (m["gm_p"] * (1 - k) + m["gds_p"]) / (m["gds_p"] + m["g_2"])
+    return 20 * math.log10(1 + 10 ** (cf["t0_db"] / 20)) - 20 * math.log10(h * abs(g_ol))
+
+
+# ---------------------------------------------------------------- comparisons
+
+def compare(hand, ngspice, kind):
+    """True where the hand figure is within the tolerance of its kind of the ngspice figure."""
+    if not (math.isfinite(hand) and math.isfinite(ngspice)):
+        raise AnalysisError("comparison of a non-number")
+    if kind == "db":
+        return abs(hand - ngspice) <= TOL_DB
+    if kind == "tran_db":
+        return abs(hand - ngspice) <= TOL_TRAN_DB
+    if kind == "deg":
+        return abs(hand - ngspice) <= TOL_DEG
+    if kind == "hz":
+        if hand <= 0 or ngspice <= 0:
+            raise AnalysisError("frequency comparison of a non-positive value")
+        return max(hand / ngspice, ngspice / hand) <= TOL_RATIO
+    raise AnalysisError("unknown comparison kind '%s'" % kind)
+
+
+# ---------------------------------------------------------------- runs
+
+def _value(s):
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    s = str(s)
+    return float(s[:-1]) * mult[s[-1]] if s and s[-1] in mult else float(s)
+
+
+class Runner:
+    def __init__(self, spec_path, workdir=None, cells_dir=None):
+        self.spec = design.load(spec_path)
+        self.desc = design.build(self.spec, follower=True)
+        self.counts = unit_counts(self.desc)
+        self.root = workdir or tempfile.mkdtemp(prefix="patlo-analyse-")
+        os.makedirs(self.root, exist_ok=True)
+        # the netlist is generated here from the spec, as `patlo build ldo` writes it
+        self.cells = os.path.join(self.root, "ldo.spice")
+        with open(self.cells, "w") as f:
+            f.write(netlist(self.desc, ["generated by: patlo analyse ldo --spec %s" % spec_path]))
+        self.bench_dir = os.path.join(os.path.dirname(__file__), "..", "..", "benches")
+
+    def folder(self, *parts):
+        return os.path.join(self.root, "_".join(parts).replace("=", ""))
+
+    def op(self, corner, iload):
+        deck, names = op_deck()
+        _, out = sim.run(sim.compose(deck, corner, {"iload": iload}, [self.cells]),
+                         workdir=self.folder("op", corner, iload))
+        return read_op(out, names)
+
+    def bench(self, name, corner, iload, cload, want):
+        f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
+                             {"iload": iload, "cload": cload}, [self.cells], want,
+                             workdir=self.folder(name, corner, iload, cload))
+        return f
+
+    def fault_bench(self, fault, name, corner, iload, cload, want):
+        """A bench on a copy of the netlist with one planted fault of architecture section 9, to
+        confirm the model's prediction by a second simulation. The copy is the analysis's own
+        (never a product view): filter_short ties VG_F to VIN by 1 Ohm in place of the filter
+        resistor; miller_open leaves the capacitor's VOUT plate on a node of its own, held by
+        1 TOhm to VSS so that the .op has a path."""
+        with open(self.cells) as f:
+            text = f.read()
+        edits = {"filter_short": ("Xvg_filter_r VIN VG_F VSS ldo_vg_filter_r\n",
+                                  "Rfilter_short VIN VG_F 1\n"),
+                 "miller_open": ("Xmiller_cap VGP VOUT ldo_miller_cap\n",
+                                 "Xmiller_cap VGP MILLER_OPEN ldo_miller_cap\n"
+                                 "Rmiller_open MILLER_OPEN VSS 1e12\n")}
+        old, new = edits[fault]
+        if text.count(old) != 1:
+            raise AnalysisError("fault %s: the netlist has no single line '%s'" % (fault, old.strip()))
+        path = os.path.join(self.root, "ldo_%s.spice" % fault)
+        with open(path, "w") as f:
+            f.write(text.replace(old, new))
+        f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
+                             {"iload": iload, "cload": cload}, [path], want,
+                             workdir=self.folder("fault", fault, name, corner, iload, cload))
+        return f
+
+    def nofollower_bench(self, name, corner, iload, cload, want):
+        """A bench on ldo_nofollower, under the name `ldo` the benches instantiate."""
+        path = os.path.join(self.root, "ldo_nofollower_as_ldo.spice")
+        if not os.path.isfile(path):
+            d = design.build(self.spec, follower=False)
+            text = netlist(d, ["generated by: patlo analyse ldo (ldo_nofollower named ldo for the benches)"])
+            text += ("\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
+                     "X1 VIN VSS VREF VOUT VSENSE %s\n.ends ldo\n" % d.name)
+            with open(path, "w") as f:
+                f.write(text)
+        if name == "op_nofollower":
+            # the op bench probes VMID, which ldo_nofollower lacks: its pass source is VIN
+            deck = ("patlo analyse: pass device headroom of ldo_nofollower\n"
+                    "XDUT VIN 0 VREF VOUT VSENSE ldo\nVIN VIN 0 dc {vdd}\nVREF VREF 0 dc 0.6\n"
+                    "VSENSE VSENSE VOUT dc 0\nIL VOUT 0 dc {iload}\nCL VOUT 0 {cload}\n"
+                    ".control\nop\nlet vsd_pass_v = v(VIN) - v(VOUT)\nprint vsd_pass_v\n.endc\n.end\n")
+            f, _ = sim.run(sim.compose(deck, corner, {"iload": iload, "cload": cload}, [path]), want,
+                           workdir=self.folder("nofollower", name, corner, iload, cload))
+            return f
+        f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
+                             {"iload": iload, "cload": cload}, [path], want,
+                             workdir=self.folder("nofollower", name, corner, iload, cload))
+        return f
+
+    def pass_current(self, corner, vmid, vgp, half):
+        """Largest pass current at VSD = VMID - 1.224 V with the EA's lowest gate voltage (DR-7)."""
+        spec = dict(self.spec)
+        p = dict(spec["pass_array"])
+        if half:
+            p["units"] = p["units"] // 2
+        spec["pass_array"] = p
+        d = design.build(spec, follower=True)
+        child = [c.description for c in d.children if c.instance() == "pass_array"][0]
+        path = os.path.join(self.root, "pass_%s_%s.spice" % (corner, "half" if half else "full"))
+        with open(path, "w") as f:
+            f.write(netlist(child, ["generated by: patlo analyse ldo (pass array, %s)" %
+                                    ("half" if half else "full")]))
+        deck = ("patlo analyse: pass array current at the least VSD\n"
+                "XP VD VG VS %s\nVS VS 0 dc %.6f\nVG VG 0 dc %.6f\nVD VD 0 dc %.6f\n"
+                ".control\nop\nlet i_pass_ma = i(VD) * 1e3\nprint i_pass_ma\n.endc\n.end\n"
+                % (child.name, vmid, vgp, VOUT_HIGH_V))
+        f, _ = sim.run(sim.compose(deck, corner, {}, [path]), want=["i_pass_ma"],
+                       workdir=self.folder("pass", corner, "half" if half else "full"))
+        # the drain current flows out of the PMOS into VD, i.e. into VD's + node: positive
+        if not f["i_pass_ma"] > 0:
+            raise AnalysisError("pass array current %g mA is not positive" % f["i_pass_ma"])
+        return f["i_pass_ma"]
+
+    def ea_lowest(self, corner):
+        """The EA's lowest output: VREF at 0.8 V drives VGP down as far as the EA can, at 2 mA."""
+        deck = ("patlo analyse: lowest pass gate voltage the error amplifier reaches\n"
+                "XDUT VIN 0 VREF VOUT VSENSE ldo\nVIN VIN 0 dc {vdd}\nVREF VREF 0 dc 0.8\n"
+                "VSENSE VSENSE VOUT dc 0\nIL VOUT 0 dc 2m\n"
+                ".control\nop\nlet vgp_min_v = v(xdut.vgp)\nprint vgp_min_v\n.endc\n.end\n")
+        f, _ = sim.run(sim.compose(deck, corner, {}, [self.cells]), want=["vgp_min_v"],
+                       workdir=self.folder("ealow", corner))
+        return f["vgp_min_v"]
+
+
+def analyse_corner(r, corner, tran=False):
+    """All figures of one corner: [(name, hand, ngspice or None, kind or None)] and notes."""
+    rows = []
+    ops = {il: r.op(corner, il) for il in ("0", "100u", "2m")}
+    o0 = ops["0"]
+    # Iq budget (DR-2): bias branches, bleed, divider, start-up, from the .op's device currents
+    ib = o0["v_rs"] / (o0["rbias_r"] * r.counts["rbias"])
+    parts = {"iq_bias_ua": (abs(o0["bpa_ids"]) * r.counts["bpa"] + abs(o0["bpb_ids"]) * r.counts["bpb"]) * 1e6,
+             "iq_tail_ua": abs(o0["bpc_ids"]) * r.counts["bpc"] * 1e6,
+             "iq_divider_ua": o0["v_vout"] / ((o0["rtop_r"] * r.counts["rtop"]) +
+                                             (o0["rbot_r"] * r.counts["rbot"])) * 1e6,
+             "iq_startup_ua": abs(o0["sup_ids"]) * r.counts["sup"] * 1e6}
+    # the bleed and the EA's share of VOUT's current flow through the pass device: at zero load
+    # the pass current is bleed + divider, and VIN also carries the EA's top and load branches
+    parts["iq_pass_ua"] = abs(o0["pass_ids"]) * r.counts["pass"] * 1e6
+    iq_hand = parts["iq_bias_ua"] + parts["iq_tail_ua"] + parts["iq_startup_ua"] + parts["iq_pass_ua"] \
+        + (abs(o0["topd_ids"]) * r.counts["topd"] + abs(o0["topo_ids"]) * r.counts["topo"]) * 1e6
+    rows.append(("i_bias_ua", ib * 1e6, None, None))
+    for k, v in parts.items():
+        rows.append((k, v, None, None))
+    rows.append(("iq_ua", iq_hand, o0["iq_ua"], "iq"))
+    rows.append(("vout_v", o0["v_vout"], None, None))
+    rows.append(("ratio_err_pct", (o0["v_vout"] / 0.6 / 2 - 1) * 100, None, None))
+    points = []
+    for il, cl in LOADS:
+        m = small_signal(ops[il], r.counts, _value(cl))
+        points.append((il, cl, m))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {(il, cl): (ex.submit(r.bench, "lstb", corner, il, cl, ["pm_deg", "ugf_hz"]),
+                           ex.submit(r.bench, "psrr", corner, il, cl,
+                                     ["psrr_10_db", "psrr_1k_db", "psrr_1m_db"]))
+                for il, cl, _ in points}
+        res = {k: (a.result(), b.result()) for k, (a, b) in futs.items()}
+    worst_pm, worst_psrr = None, None
+    for il, cl, m in points:
+        tag = "%s_%s" % (il, cl)
+        lstb, ps = res[(il, cl)]
+        cf = closed_forms(m)
+        pm, fc = margin(m)
+        rows.append(("p1_hz@" + tag, cf["p1_hz"], None, None))
+        rows.append(("p2_hz@" + tag, cf["p2_hz"], None, None))
+        rows.append(("z_rhp_hz@" + tag, cf["z_hz"], None, None))
+        rows.append(("p_d1_hz@" + tag, cf["p_d1_hz"], None, None))
+        rows.append(("p_m6d_hz@" + tag, cf["p_m6d_hz"], None, None))
+        rows.append(("t0_db@" + tag, cf["t0_db"], None, None))
+        rows.append(("ugf_hz@" + tag, cf["fc_hz"], lstb["ugf_hz"], "hz"))
+        rows.append(("pm_deg@" + tag, cf["pm_deg"], lstb["pm_deg"], "deg"))
+        rows.append(("pm_model_deg@" + tag, pm, lstb["pm_deg"], "deg"))
+        rows.append(("psrr_dc_db@" + tag, low_freq_psrr_db(m), None, None))
+        rows.append(("psrr_10_db@" + tag, psrr_db(m, 10.0), ps["psrr_10_db"], "db"))
+        rows.append(("psrr_1k_db@" + tag, psrr_db(m, 1e3), ps["psrr_1k_db"], "db"))
+        rows.append(("psrr_1m_db@" + tag, psrr_db(m, 1e6), ps["psrr_1m_db"], "db"))
+        if worst_pm is None or lstb["pm_deg"] < worst_pm[0]:
+            worst_pm = (lstb["pm_deg"], tag, m)
+        if worst_psrr is None or ps["psrr_1k_db"] < worst_psrr[0]:
+            worst_psrr = (ps["psrr_1k_db"], tag, m)
+    # PSRR budget at 1 kHz at the worst load (DR-1); the filter's corner frequency
+    _, tag, m = worst_psrr
+    sp = psrr_split(m)
+    rows.append(("filter_corner_hz", closed_forms(m)["f_filter_hz"], None, None))
+    for k in ("loop_db", "follower_db", "coupling_db", "psrr_db"):
+        rows.append(("psrr_1k_split_%s@%s" % (k, tag), sp[k], None, None))
+    # planted faults, predicted before the layout
+    short = dict(m, r_f=1.0)
+    if tran:
+        il, cl = tag.split("_")
+        fs = r.fault_bench("filter_short", "psrr", corner, il, cl, ["psrr_1k_db"])
+        rows.append(("fault_filter_short_psrr_1k_db@" + tag, psrr_db(short, 1e3), fs["psrr_1k_db"], "db"))
+    else:
+        rows.append(("fault_filter_short_psrr_1k_db@" + tag, psrr_db(short, 1e3), None, None))
+    _, tagp, mp = worst_pm
+    opened = dict(mp, c_m=1e-18)
+    try:
+        pm_open = margin(opened)[0]
+    except AnalysisError:
+        pm_open = float("nan")
+    if tran:
+        il, cl = tagp.split("_")
+        fm = r.fault_bench("miller_open", "lstb", corner, il, cl, ["pm_deg"])
+        rows.append(("fault_miller_open_pm_deg@" + tagp, pm_open, fm["pm_deg"], "deg"))
+    else:
+        rows.append(("fault_miller_open_pm_deg@" + tagp, pm_open, None, None))
+    # DR-7 at the 2.7 V corners: pass current full and half at the least VSD
+    if corner in LOW_VDD_CORNERS:
+        vgp_min = r.ea_lowest(corner)
+        vmid = ops["2m"]["v_vmid"]
+        i_full = r.pass_current(corner, vmid, vgp_min, half=False)
+        i_half = r.pass_current(corner, vmid, vgp_min, half=True)
+        rows.append(("vgp_min_v", vgp_min, None, None))
+        rows.append(("vsd_least_v", vmid - VOUT_HIGH_V, None, None))
+        rows.append(("i_pass_full_ma", i_full, None, None))
+        rows.append(("i_pass_half_ma", i_half, None, None))
+        rows.append(("pass_margin_full", i_full / (I_LOAD_MAX_A * 1e3), None, None))
+        rows.append(("pass_margin_half", i_half / (I_LOAD_MAX_A * 1e3), None, None))
+    # what the follower buys and costs (architecture section 4), at the worst PSRR point
+    if corner in FOLLOWER_CORNERS:
+        il, cl = tag.split("_")
+        nf = r.nofollower_bench("psrr", corner, il, cl, ["psrr_1k_db", "psrr_1m_db"])
+        nfo = r.nofollower_bench("op_nofollower", corner, "2m", "20p", ["vsd_pass_v"])
+        wf = res[(il, cl)][1]
+        rows.append(("nofollower_psrr_1k_db@" + tag, nf["psrr_1k_db"], None, None))
+        rows.append(("nofollower_psrr_1m_db@" + tag, nf["psrr_1m_db"], None, None))
+        rows.append(("follower_buys_1k_db@" + tag, wf["psrr_1k_db"] - nf["psrr_1k_db"], None, None))
+        rows.append(("follower_buys_1m_db@" + tag, wf["psrr_1m_db"] - nf["psrr_1m_db"], None, None))
+        rows.append(("vsd_pass_v@2m", ops["2m"]["v_vmid"] - ops["2m"]["v_vout"], None, None))
+        rows.append(("nofollower_vsd_pass_v@2m", nfo["vsd_pass_v"], None, None))
+    if tran:
+        t = r.bench("psrr_tran", corner, "2m", "100p", ["psrr_1k_db"])
+        a = res[("2m", "100p")][1]
+        rows.append(("psrr_tran_1k_db@2m_100p", t["psrr_1k_db"], a["psrr_1k_db"], "tran_db"))
+    return rows
+
+
+def verdict(kind, hand, ngs):
+    if kind is None:
+        return ""
+    if kind == "iq":
+        # the Iq sum is of the same .op's branch currents: it must close to 1 %
+        return "within 1 %" if abs(hand - ngs) <= 0.01 * abs(ngs) else "MISS (over 1 %)"
+    ok = compare(hand, ngs, kind)
+    tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x"}[kind]
+    return ("within " + tol) if ok else ("MISS (over %s)" % tol)
+
+
+def main(spec_path, corners=None, workdir=None, out=sys.stdout):
+    corners = corners or list(sim.CORNERS)
+    for c in corners:
+        if c not in sim.CORNERS:
+            raise AnalysisError("unknown corner '%s'" % c)
+    r = Runner(spec_path, workdir)
+    misses = 0
+    for c in corners:
+        try:
+            rows = analyse_corner(r, c, tran=(c == "tt"))
+        except sim.SimError as e:
+            raise AnalysisError("ngspice at %s: %s" % (c, e))
+        print("# corner %s" % c, file=out)
+        for name, hand, ngs, kind in rows:
+            v = verdict(kind, hand, ngs)
+            if v.startswith("MISS"):
+                misses += 1
+            if ngs is None:
+                print("%s.%s = %.6g" % (c, name, hand), file=out)
+            else:
+                print("%s.%s = %.6g  (ngspice %.6g, %s)" % (c, name, hand, ngs, v), file=out)
+    print("analysis_misses = %d" % misses, file=out)
+    if workdir is None:
+        shutil.rmtree(r.root, ignore_errors=True)
+    return 1 if misses else 0

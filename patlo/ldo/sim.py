@@ -1,0 +1,129 @@
+"""Own ngspice runs for the analysis and the bench tests (signoff runs the sign-off itself).
+
+A run is one folder, one ngspice process in batch mode with one thread, the kit's models by corner
+(cornerMOShv, cornerRES, cornerCAP) and its osdi files loaded from a .spiceinit in that folder.
+Figures are the lines `name = number` the deck prints. An ngspice error, a non-zero exit, a
+control block without its .endc, a deck that prints no figure at all or none of one it was asked
+for raises SimError.
+"""
+import os
+import re
+import subprocess
+import tempfile
+
+from .. import kit as kitmod
+
+# The specification's corners (signoff/ldo.limits.toml): process, vdd, temp, res, cap.
+CORNERS = {
+    "tt": ("tt", 3.3, 27, "typ", "typ"),
+    "ss_cold": ("ss", 2.7, -40, "wcs", "wcs"),
+    "ss_hot": ("ss", 2.7, 125, "bcs", "bcs"),
+    "ff_cold": ("ff", 3.6, -40, "wcs", "wcs"),
+    "ff_hot": ("ff", 3.6, 125, "bcs", "bcs"),
+    "sf": ("sf", 2.7, 27, "typ", "typ"),
+    "fs": ("fs", 3.6, 27, "typ", "typ"),
+}
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"(?im)^\s*(error|.*\berror\b:|.*fatal|.*undefined|.*unknown parameter|"
+                   r".*could not find|.*no such|.*measure .* failed|.*doAnalyses:)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def header(corner, params=None):
+    """Model sections, temperature and parameters of one corner (vdd from the corner)."""
+    if corner not in CORNERS:
+        raise SimError("unknown corner '%s'; the specification's are %s" % (corner, ", ".join(CORNERS)))
+    proc, vdd, temp, res, cap = CORNERS[corner]
+    models = os.path.join(kitmod.kit_root(), "libs.tech", "ngspice", "models")
+    p = {"vdd": vdd}
+    p.update(params or {})
+    lines = ["* corner %s" % corner,
+             ".lib '%s/cornerMOShv.lib' mos_%s" % (models, proc),
+             ".lib '%s/cornerRES.lib' res_%s" % (models, res),
+             ".lib '%s/cornerCAP.lib' cap_%s" % (models, cap),
+             ".temp %g" % temp]
+    lines += [".param %s=%s" % (k, v) for k, v in p.items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = os.path.join(kitmod.kit_root(), "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for f in OSDI:
+        path = os.path.join(osdi, f)
+        if not os.path.isfile(path):
+            raise SimError("kit osdi file missing: %s" % f)
+        lines.append("osdi '%s'" % path)
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, want=()):
+    """{name: value} of every `name = number` line; every name in `want` must be there."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    missing = [w for w in want if w not in out]
+    if missing:
+        raise SimError("ngspice printed no %s" % ", ".join(missing))
+    return out
+
+
+def run(deck, want=(), workdir=None):
+    """Run one deck text; return (figures, stdout). `want`: figures that must be printed."""
+    import shutil
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH")
+    d = workdir or tempfile.mkdtemp(prefix="patlo-sim-")
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(spiceinit())
+    path = os.path.join(d, "deck.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=d)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
+    text = p.stdout + "\n" + p.stderr
+    with open(os.path.join(d, "run.out"), "w") as f:
+        f.write(text)
+    if p.returncode != 0:
+        raise SimError("ngspice exit %d in %s: %s" % (p.returncode, d, _first_error(text)))
+    bad = _first_error(text)
+    if bad:
+        raise SimError("ngspice error in %s: %s" % (d, bad))
+    figures = parse(p.stdout, want)
+    if not figures:
+        raise SimError("ngspice printed no figure in %s" % d)
+    return figures, p.stdout
+
+
+def _first_error(text):
+    for line in text.splitlines():
+        if "missing .endc" in line.lower():
+            return line.strip()
+        if ERROR.match(line) and "warning" not in line.lower():
+            return line.strip()
+    return ""
+
+
+def compose(bench_text, corner, params=None, cells=()):
+    """A bench deck as signoff would run it: the bench's title line, then the corner's models,
+    temperature and parameters, then the cell netlists, then the rest of the bench."""
+    lines = bench_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise SimError("a bench deck starts with a title line")
+    inc = "".join(".include '%s'\n" % os.path.abspath(c) for c in cells)
+    return lines[0] + "\n" + header(corner, params) + inc + "\n".join(lines[1:]) + "\n"
+
+
+def run_bench(bench_path, corner, params=None, cells=(), want=(), workdir=None):
+    if not os.path.isfile(bench_path):
+        raise SimError("bench deck missing: %s" % bench_path)
+    with open(bench_path) as f:
+        text = f.read()
+    return run(compose(text, corner, params, cells), want=want, workdir=workdir)

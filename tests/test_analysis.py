@@ -1,0 +1,165 @@
+"""Hand analysis (patlo/ldo/analysis.py): closed forms against hand sums, the nodal model against
+its own low-frequency limit, the .op table reader and the tolerances of the comparison."""
+import math
+
+import pytest
+
+from patlo.ldo import analysis as A
+
+# A round small-signal point (not the design's): pass 100 uA/V, follower 1 mA/V, EA 10 uA/V.
+M = {"gm_p": 100e-6, "gds_p": 1e-6, "cgs_p": 1e-12, "cgd_p": 0.0, "cdb_p": 0.0,
+     "gm_f": 1e-3, "gmb_f": 0.0, "gds_f": 0.0, "cgs_f": 0.0,
+     "gm_1": 10e-6, "g_na": 5e-9, "g_nb": 0.0, "g_t": 5e-9, "gm_t": 10e-6, "g_bleed": 0.0,
+     "r_top": 0.5e6, "r_bot": 0.5e6, "beta": 0.5, "g_2": 1e-6,
+     "r_f": 50e6, "c_f": 25e-12, "c_m": 10e-12, "c_l": 100e-12,
+     # EA mirror poles at 159 MHz, far above this loop's crossing
+     "gm_d1": 10e-6, "c_d1": 10e-15, "gm_d2": 10e-6, "c_d2": 10e-15, "c_m6d": 10e-15}
+
+
+def test_dominant_pole_against_hand_sum():
+    # gm_pe = 100u * 1m / 1.1m = 90.909 uA/V; R1 = 1 / 10 nS = 100 MOhm; R2 = 1 / 2 uS = 500 kOhm
+    # p1 = 1 / (2 pi R1 gm_pe R2 Cm) = 1 / (2 pi 1e8 * 90.909e-6 * 5e5 * 1e-11) = 3.5014 Hz
+    cf = A.closed_forms(M)
+    assert cf["p1_hz"] == pytest.approx(3.5014, rel=1e-4)
+    # fu = beta gm_1 / (2 pi Cm) = 0.5 * 10e-6 / (2 pi 1e-11) = 79577 Hz
+    assert cf["fu_hz"] == pytest.approx(79577.5, rel=1e-4)
+    # p2 = gm_pe Cm / (2 pi (C1 C2 + Cm (C1 + C2))) = 9.0909e-16 / (2 pi 1.111e-21) = 130.2 kHz
+    assert cf["p2_hz"] == pytest.approx(130218, rel=1e-3)
+
+
+def test_low_frequency_psrr_against_hand_sum():
+    # T0 = 0.5 * 10e-6 * 1e8 * 90.909e-6 * 5e5 = 22727 (87.13 dB); H_mid = 1; k = 5n / 10n = 0.5
+    # G_ol = (100u * 0.5 + 1u) / 2u = 25.5 (28.13 dB); PSRR(0) = 20 log10(1 + 22727) - 28.13 = 59.00 dB
+    assert A.low_freq_psrr_db(M) == pytest.approx(59.00, abs=0.01)
+
+
+def test_nodal_model_meets_the_low_region_closed_form():
+    # below the dominant pole (3.5 Hz here) the nodal solve and the closed form agree
+    assert A.psrr_db(M, 1e-3) == pytest.approx(A.low_freq_psrr_db(M), abs=1.0)
+
+
+def test_nodal_loop_gain_at_dc_is_t0():
+    # the closed form leaves out the gate's share of VMID through the top mirror (g_t to VMID),
+    # which here is half of VGP's conductance: 0.6 dB apart at this point, a factor 2 is 6 dB
+    t = A.loop_gain(M, 1e-4)
+    assert 20 * math.log10(abs(t)) == pytest.approx(A.closed_forms(M)["t0_db"], abs=1.0)
+    assert abs(cmath_phase_deg(t)) < 1.0
+
+
+def cmath_phase_deg(z):
+    import cmath
+    return math.degrees(cmath.phase(z))
+
+
+def test_shorting_the_filter_costs_psrr_at_1k():
+    short = dict(M, r_f=1.0)
+    assert A.psrr_db(short, 1e3) < A.psrr_db(M, 1e3) - 10
+
+
+def test_opening_the_miller_capacitor_loses_the_margin():
+    opened = dict(M, c_m=1e-18)
+    assert A.margin(opened)[0] < A.margin(M)[0] - 30
+
+
+@pytest.mark.parametrize("cross", [[(1e3, 60.0), (1e4, 30.0)], [(1e4, 30.0), (1e3, 60.0)]])
+def test_least_margin_in_both_orders(cross):
+    assert A.least_margin(cross) == (30.0, 1e4)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(A.AnalysisError):
+        A.least_margin([])
+
+
+# --- the .op table
+
+def op_text(names, leave_out=None, garble=None):
+    lines = []
+    for i, n in enumerate(names):
+        if n == leave_out:
+            continue
+        lines.append("%s = %s" % (n, "1.2.3e-6" if n == garble else "%g" % (1e-6 * (i + 1))))
+    return "\n".join(lines) + "\n"
+
+
+def test_complete_op_table_reads():
+    _, names = A.op_deck()
+    vals = A.read_op(op_text(names), names)
+    assert vals[names[1]] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("which", ["first", "last"])
+def test_missing_op_value_fails(which):
+    _, names = A.op_deck()
+    n = names[0] if which == "first" else names[-1]
+    with pytest.raises(A.AnalysisError, match=n):
+        A.read_op(op_text(names, leave_out=n), names)
+
+
+def test_garbled_op_value_fails():
+    _, names = A.op_deck()
+    with pytest.raises(A.AnalysisError, match="pass_gm"):
+        A.read_op(op_text(names, garble="pass_gm"), names)
+
+
+def test_empty_op_table_fails():
+    _, names = A.op_deck()
+    with pytest.raises(A.AnalysisError):
+        A.read_op("", names)
+
+
+def test_non_positive_small_signal_value_fails():
+    _, names = A.op_deck()
+    op = {n: 1e-6 for n in names}
+    op["pass_gm"] = 0.0
+    counts = {k: 1 for k in ("pass", "fol", "pair", "lda", "ldb", "lda_d", "ldb_d", "topd", "topo", "bleed", "bpa",
+                             "bpb", "bpc", "sup", "sun", "rf", "rtop", "rbot", "rbias", "cf", "cm")}
+    with pytest.raises(A.AnalysisError, match="gm_p"):
+        A.small_signal(op, counts, 20e-12)
+
+
+# --- tolerances: at the limit passes, just past fails, in both orders
+
+@pytest.mark.parametrize("kind,at,past", [("db", 6.0, 6.01), ("deg", 10.0, 10.01),
+                                          ("tran_db", 2.0, 2.01)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_additive_tolerance(kind, at, past, sign):
+    assert A.compare(50.0 + sign * at, 50.0, kind)
+    assert not A.compare(50.0 + sign * past, 50.0, kind)
+    assert not A.compare(50.0, 50.0 + sign * past, kind)
+
+
+@pytest.mark.parametrize("order", ["hand_high", "hand_low"])
+def test_frequency_tolerance(order):
+    pairs = [(2e4, 1e4), (2.01e4, 1e4)]
+    if order == "hand_low":
+        pairs = [(b, a) for a, b in pairs]
+    assert A.compare(*pairs[0], "hz")
+    assert not A.compare(*pairs[1], "hz")
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 1.0, "db"), (1.0, float("inf"), "deg"),
+                                  (0.0, 1e3, "hz"), (1.0, 1.0, "nokind")])
+def test_bad_comparison_fails(args):
+    with pytest.raises(A.AnalysisError):
+        A.compare(*args)
+
+
+def test_iq_closure_just_past_one_percent():
+    assert A.verdict("iq", 5.05, 5.0).startswith("within")
+    assert A.verdict("iq", 5.0505, 5.0).startswith("MISS")
+    assert A.verdict("iq", 4.9495, 5.0).startswith("MISS")
+
+
+def test_mirror_poles_against_hand_sum():
+    # w = gm / C = 10 uA/V / 10 fF: 159.15 MHz; at that frequency the D1 half is 1/(1+j) and the
+    # D2-M6D half 1/(1+j)^2 = -j/2: Gm = gm_1/2 (0.5 - 0.5j - 0.5j) = gm_1 (0.25 - 0.5j)
+    f = 10e-6 / 10e-15 / (2 * math.pi)
+    assert A.closed_forms(M)["p_d1_hz"] == pytest.approx(f, rel=1e-9)
+    g = A.ea_gm(M, f) / M["gm_1"]
+    assert g.real == pytest.approx(0.25, abs=1e-9) and g.imag == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_filter_corner_against_hand_sum():
+    # 1 / (2 pi 50 MOhm 25 pF) = 127.32 Hz
+    assert A.closed_forms(M)["f_filter_hz"] == pytest.approx(127.32, rel=1e-4)

@@ -8,7 +8,7 @@ The plan is the architecture document (patlo: architecture); the specification i
 ## On a fresh machine
 
     make all     # sets up .venv, builds every cell that exists, runs signoff run signoff/ldo.toml
-    make test    # the same set-up, make gds, ring check, unit tests, signoff run, prints signoff/pending
+    make test    # the same set-up, make gds, ring check, unit tests, analysis at tt, signoff run, prints signoff/pending
 
 `.ci/run` installs what the machine lacks (apt: make, patch, python3-venv; pip: the package and
 pytest into `.venv`) and calls `make test`.
@@ -27,6 +27,9 @@ pytest into `.venv`) and calls `make test`.
     patlo tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
     patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
     patlo check rings build/gds/CELL.gds --cell CELL
+    patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
+    patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
+    signoff sim signoff/ldo.toml psrr --schematic  # a bench on the schematic: op, lstb, psrr, psrr_tran
 
 `tile` writes `build/gds/NAME.gds`, `build/gds/NAME.json` (the placement description) and
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
@@ -49,9 +52,10 @@ From Python:
 | target | does |
 |---|---|
 | `make gds` | tiles the cells into `build/gds` (GDS is never committed) |
-| `make views` | rewrites the committed `cells/*.spice` |
+| `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make check-rings` | `patlo check rings` on every tile cell |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
+| `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
 | `make bench-tiler` | seconds to tile 100 and 1,000 units (docs/ci-time.md) |
 | `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
@@ -59,8 +63,10 @@ From Python:
 ## Layout
 
     patlo/      placement.py patterns.py primitives.py netlist.py tiler.py kit.py metal.py checks.py cli.py
+    patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs)
+    specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) pending
     tests/      unit tests, faults/*.patch (deliberate test bugs), misses.txt
-    benches/    ngspice decks (README.md lists them; none built yet)
-    docs/       review.md (design review table), ci-time.md
+    benches/    ngspice decks op, lstb, psrr, psrr_tran (README.md lists them and those still to come)
+    docs/       review.md (design review table), ci-time.md, analysis.md (hand analysis and corner budgets)
