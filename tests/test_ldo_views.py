@@ -107,3 +107,24 @@ def test_analyse_unknown_corner_fails(capsys):
     rc = cli.main(["analyse", "ldo", "--spec", str(ROOT / SPEC), "--corner", "nokit"])
     assert rc == 1
     assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [None, "VMID", ""])
+def test_ea_top_supply_must_be_named(value, tmp_path):
+    import yaml
+    spec = yaml.safe_load((ROOT / SPEC).read_text())
+    if value is None:
+        del spec["ea_top_supply"]
+    else:
+        spec["ea_top_supply"] = value
+    with pytest.raises(DescriptionError, match="ea_top_supply"):
+        design.build(spec)
+
+
+def test_ea_top_on_vin_moves_only_the_top_mirror():
+    import yaml
+    spec = yaml.safe_load((ROOT / SPEC).read_text())
+    spec["ea_top_supply"] = "VIN"
+    text = netlist(design.build(spec))
+    assert "Xea_top M6D VGP VIN VIN ldo_ea_top" in text.splitlines()
+    assert "Xpass_array VOUT VGP VMID ldo_pass_array" in text.splitlines()

@@ -392,6 +392,9 @@ def _value(s):
 class Runner:
     def __init__(self, spec_path, workdir=None, cells_dir=None):
         self.spec = design.load(spec_path)
+        if self.spec.get("ea_top_supply") != "pass_source":
+            raise AnalysisError("the small-signal model holds the EA's top mirror on the pass source "
+                                "only (ea_top_supply: pass_source)")
         self.desc = design.build(self.spec, follower=True)
         self.counts = unit_counts(self.desc)
         self.root = workdir or tempfile.mkdtemp(prefix="patlo-analyse-")
@@ -418,18 +421,22 @@ class Runner:
         return f
 
     def fault_bench(self, fault, name, corner, iload, cload, want):
-        """A bench on a copy of the netlist with one planted fault of architecture section 9, to
-        confirm the model's prediction by a second simulation. The copy is the analysis's own
-        (never a product view): filter_short ties VG_F to VIN by 1 Ohm in place of the filter
-        resistor; miller_open leaves the capacitor's VOUT plate on a node of its own, held by
-        1 TOhm to VSS so that the .op has a path."""
+        """A bench on a copy of the netlist with one change: a planted fault of architecture
+        section 9, to confirm the model's prediction by a second simulation, or the rival EA
+        supply. The copy is the analysis's own (never a product view): filter_short ties VG_F to
+        VIN by 1 Ohm in place of the filter resistor; miller_open leaves the capacitor's VOUT
+        plate on a node of its own, held by 1 TOhm to VSS so that the .op has a path;
+        ea_top_on_vin puts the EA's top mirror (sources and n-well) on VIN, as a first stage
+        whose output tracks VIN would be, with the pass source still on VMID."""
         with open(self.cells) as f:
             text = f.read()
         edits = {"filter_short": ("Xvg_filter_r VIN VG_F VSS ldo_vg_filter_r\n",
                                   "Rfilter_short VIN VG_F 1\n"),
                  "miller_open": ("Xmiller_cap VGP VOUT ldo_miller_cap\n",
                                  "Xmiller_cap VGP MILLER_OPEN ldo_miller_cap\n"
-                                 "Rmiller_open MILLER_OPEN VSS 1e12\n")}
+                                 "Rmiller_open MILLER_OPEN VSS 1e12\n"),
+                 "ea_top_on_vin": ("Xea_top M6D VGP VMID VMID ldo_ea_top\n",
+                                   "Xea_top M6D VGP VIN VIN ldo_ea_top\n")}
         old, new = edits[fault]
         if text.count(old) != 1:
             raise AnalysisError("fault %s: the netlist has no single line '%s'" % (fault, old.strip()))
@@ -465,8 +472,9 @@ class Runner:
                              workdir=self.folder("nofollower", name, corner, iload, cload))
         return f
 
-    def pass_current(self, corner, vmid, vgp, half):
-        """Largest pass current at VSD = VMID - 1.224 V with the EA's lowest gate voltage (DR-7)."""
+    def pass_current(self, corner, vmid, vgp, half, vd=VOUT_HIGH_V, tag=""):
+        """Largest pass current at VSD = VMID - 1.224 V with the EA's lowest gate voltage (DR-7);
+        with other terminal voltages, the same deck checked against the .op."""
         spec = dict(self.spec)
         p = dict(spec["pass_array"])
         if half:
@@ -481,9 +489,9 @@ class Runner:
         deck = ("patlo analyse: pass array current at the least VSD\n"
                 "XP VD VG VS %s\nVS VS 0 dc %.6f\nVG VG 0 dc %.6f\nVD VD 0 dc %.6f\n"
                 ".control\nop\nlet i_pass_ma = i(VD) * 1e3\nprint i_pass_ma\n.endc\n.end\n"
-                % (child.name, vmid, vgp, VOUT_HIGH_V))
+                % (child.name, vmid, vgp, vd))
         f, _ = sim.run(sim.compose(deck, corner, {}, [path]), want=["i_pass_ma"],
-                       workdir=self.folder("pass", corner, "half" if half else "full"))
+                       workdir=self.folder("pass", corner, "half" if half else "full", tag))
         # the drain current flows out of the PMOS into VD, i.e. into VD's + node: positive
         if not f["i_pass_ma"] > 0:
             raise AnalysisError("pass array current %g mA is not positive" % f["i_pass_ma"])
@@ -594,6 +602,10 @@ def analyse_corner(r, corner, tran=False):
         rows.append(("i_pass_half_ma", i_half, None, None))
         rows.append(("pass_margin_full", i_full / (I_LOAD_MAX_A * 1e3), None, None))
         rows.append(("pass_margin_half", i_half / (I_LOAD_MAX_A * 1e3), None, None))
+        # the same deck at the 2 mA operating point must give the .op's pass current
+        o2 = ops["2m"]
+        i_op = r.pass_current(corner, o2["v_vmid"], o2["v_vgp"], half=False, vd=o2["v_vout"], tag="op")
+        rows.append(("i_pass_at_op_ma", i_op, abs(o2["pass_ids"]) * r.counts["pass"] * 1e3, "iq"))
     # what the follower buys and costs (architecture section 4), at the worst PSRR point
     if corner in FOLLOWER_CORNERS:
         il, cl = tag.split("_")
@@ -606,6 +618,9 @@ def analyse_corner(r, corner, tran=False):
         rows.append(("follower_buys_1m_db@" + tag, wf["psrr_1m_db"] - nf["psrr_1m_db"], None, None))
         rows.append(("vsd_pass_v@2m", ops["2m"]["v_vmid"] - ops["2m"]["v_vout"], None, None))
         rows.append(("nofollower_vsd_pass_v@2m", nfo["vsd_pass_v"], None, None))
+        ev = r.fault_bench("ea_top_on_vin", "psrr", corner, il, cl, ["psrr_1k_db", "psrr_1m_db"])
+        rows.append(("ea_top_on_vin_psrr_1k_db@" + tag, ev["psrr_1k_db"], None, None))
+        rows.append(("ea_top_on_vin_psrr_1m_db@" + tag, ev["psrr_1m_db"], None, None))
     if tran:
         t = r.bench("psrr_tran", corner, "2m", "100p", ["psrr_1k_db"])
         a = res[("2m", "100p")][1]

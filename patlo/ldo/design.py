@@ -95,9 +95,14 @@ def build(spec, follower=True):
     add("ea_pair", Pair(p["dev"], p["w"], p["l"], p["units"], p["pattern"], p.get("dummies", 0),
                         ring="ntap", name="%s_ea_pair" % top, bulk="TAIL"),
         {"DA": "D1", "DB": "D2", "GA": "VFB", "GB": "VREF", "S": "TAIL"})
+    # the EA's output stage: its top mirror on VIN (the output tracks VIN) or on the pass source
+    top_supply = spec.get("ea_top_supply")
+    if top_supply not in ("VIN", "pass_source"):
+        raise DescriptionError("spec.ea_top_supply: VIN or pass_source, not '%s'" % (top_supply,))
+    ea_src = "VIN" if top_supply == "VIN" else src
     for key, da, db, s, bulk, ring in (("ea_load_a", "D1", "VGP", "VSS", "VSS", "ptap"),
                                        ("ea_load_b", "D2", "M6D", "VSS", "VSS", "ptap"),
-                                       ("ea_top", "M6D", "VGP", src, src, "ntap")):
+                                       ("ea_top", "M6D", "VGP", ea_src, ea_src, "ntap")):
         p = _part(spec, key)
         m = Mirror(p["dev"], p["w"], p["l"], ratio=tuple(p["ratio"]), dummies=p.get("dummies", 0),
                    ring=ring, name="%s_%s" % (top, key), bulk=bulk)

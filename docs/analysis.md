@@ -7,7 +7,8 @@ names its run:
 
 - **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
   seven corners, 2026-12-24, on the design point of this commit (Miller capacitor of 20 plates,
-  EA pair 4/2 um x 4 a side, loads and top mirror 4/8 um x 2 a side).
+  EA pair 4/2 um x 4 a side, loads and top mirror 4/8 um x 2 a side). Its whole output is
+  docs/runs/analyse-ldo.txt.
 - **[S]** `signoff run signoff/ldo.toml --only spec`, same date and design point (schematic items
   of the rows; 40 mismatch samples for `ratio_error_mismatch`).
 
@@ -23,14 +24,24 @@ constant-gm cell (NMOS 1:4, rppd source resistor, PMOS 1:1 from VIN) with a star
 NMOS bleed from VOUT keeps the pass device's gm, and with it the zero-load output pole, above the
 loop's crossing.
 
-This departs from both ways of architecture section 3 (a PMOS-input folded cascode with its top
-mirror to VIN, or an NMOS pair behind level shifters) and from the issue's words "first-stage
-output tracks VIN": the EA's output stage tracks VMID, the pass device's source. The first
-reference's argument (section 3) is that the gate must follow the pass device's source so that
-VSG carries no supply ripple; here that source is VMID, and a gate following VIN would put VIN's
-full ripple across VSG. The numbers: the open-loop coupling VOUT/VMID at 1 kHz is 0 dB and the
-follower's share 15 to 24 dB at every corner [A], and the same EA with its top mirror on VIN
-(`ldo_nofollower`) reaches only 33 to 34 dB at 1 kHz. A folded cascode was not tried.
+The EA's output stage departs from both ways of architecture section 3 (a PMOS-input folded
+cascode with its top mirror to VIN, or an NMOS pair behind level shifters) and from the issue's
+words "first-stage output tracks VIN": its top mirror sits on VMID, the pass device's source, so
+the gate follows the source, which is the first reference's aim (section 3: VSG carries no
+supply ripple). Both supplies of the top mirror were simulated on the schematic at all seven
+corners (`signoff sim signoff/ldo.toml psrr` and `lstb --schematic`, 2026-12-24, with
+`ea_top_supply` VIN and then pass_source in specs/ldo_ssr.yaml):
+
+| top mirror on | worst psrr_1k_db | worst pm_deg |
+|---|---|---|
+| VIN (output tracks VIN) | 51.2 (ss_hot, 2 mA, 100 pF) | 46.3 (ff_hot, 0 A, 100 pF) |
+| VMID (output tracks the pass source), chosen | 47.6 (ss_hot, 2 mA, 100 pF) | 50.4 (ff_hot, 0 A, 100 pF) |
+
+On VIN the 1 kHz rejection gains 3.6 dB at its worst corner, where the gate's share of VIN
+partly cancels the follower's residue, but the margin keeps only 1.3 deg over 45 deg, and
+extraction will add capacitance at VGP; on VMID both rows keep a margin (7.6 dB, 5.4 deg). A
+folded cascode was not tried. [A] prints the VIN variant's PSRR beside the design's at tt and
+ss_hot (`ea_top_on_vin_psrr_1k_db`).
 
 ## Small-signal model
 
@@ -158,7 +169,10 @@ and its gate at the EA's lowest output (VREF at 0.8 V drives the gate down as fa
 | ss_hot | 0.267 | 0.022 | 5.19 | 2.59 | 1.30x |
 | sf | 0.302 | 0.017 | 8.26 | 4.13 | 2.06x |
 
-Half the array still carries 2 mA at every 2.7 V corner, so the loop takes up the loss and the
+The same deck at the 2 mA operating point (its terminals at the .op's VMID, VGP and VOUT) gives
+2.0020, 2.0033 and 2.0031 mA against the .op's 2.0020, 2.0033 and 2.0031 mA (ss_cold, ss_hot,
+sf), so the deck measures the array the .op holds. Half the array still carries 2 mA at every
+2.7 V corner, so the loop takes up the loss and the
 `half_pass_array` fault is not expected to fail `load_regulation`: a predicted miss. The design is
 not weakened to catch it (pending `patlo:fault:half_pass_array`).
 
