@@ -21,6 +21,8 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy
+
 from . import design, sim
 from ..netlist import netlist
 
@@ -171,20 +173,10 @@ def small_signal(op, counts, cload):
 # ---------------------------------------------------------------- the nodal model
 
 def _solve(a, b):
-    """Gaussian elimination of a small complex system."""
-    n = len(b)
-    a = [row[:] + [b[i]] for i, row in enumerate(a)]
-    for c in range(n):
-        p = max(range(c, n), key=lambda r: abs(a[r][c]))
-        if abs(a[p][c]) == 0:
-            raise AnalysisError("singular small-signal model")
-        a[c], a[p] = a[p], a[c]
-        for r in range(n):
-            if r != c:
-                f = a[r][c] / a[c][c]
-                for k in range(c, n + 1):
-                    a[r][k] -= f * a[c][k]
-    return [a[i][n] / a[i][i] for i in range(n)]
+    try:
+        return list(numpy.linalg.solve(numpy.array(a, dtype=complex), numpy.array(b, dtype=complex)))
+    except numpy.linalg.LinAlgError:
+        raise AnalysisError("singular small-signal model")
 
 
 def ea_gm(m, f):
