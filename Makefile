@@ -20,7 +20,7 @@ CELLS := pair array mirror_p mirror_n
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds views check-rings unit analyse analyse-tt signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds views views-ldo check-rings unit analyse analyse-tt signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
@@ -47,6 +47,9 @@ views: venv
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	$(MAKE) views-ldo
+
+views-ldo: venv
 	$(PATLO) build ldo --spec $(LDO_SPEC)
 
 # Each ring of each tile cell is a closed tap loop on its net round its devices.

@@ -1,5 +1,3 @@
-"""Hand analysis (patlo/ldo/analysis.py): closed forms against hand sums, the nodal model against
-its own low-frequency limit, the .op table reader and the tolerances of the comparison."""
 import math
 
 import pytest
@@ -129,13 +127,14 @@ def test_additive_tolerance(kind, at, past, sign):
     assert not A.compare(50.0, 50.0 + sign * past, kind)
 
 
+@pytest.mark.parametrize("kind", ["hz", "x2"])
 @pytest.mark.parametrize("order", ["hand_high", "hand_low"])
-def test_frequency_tolerance(order):
+def test_ratio_tolerance(order, kind):
     pairs = [(2e4, 1e4), (2.01e4, 1e4)]
     if order == "hand_low":
         pairs = [(b, a) for a, b in pairs]
-    assert A.compare(*pairs[0], "hz")
-    assert not A.compare(*pairs[1], "hz")
+    assert A.compare(*pairs[0], kind)
+    assert not A.compare(*pairs[1], kind)
 
 
 @pytest.mark.parametrize("args", [(float("nan"), 1.0, "db"), (1.0, float("inf"), "deg"),
@@ -163,3 +162,132 @@ def test_mirror_poles_against_hand_sum():
 def test_filter_corner_against_hand_sum():
     # 1 / (2 pi 50 MOhm 25 pF) = 127.32 Hz
     assert A.closed_forms(M)["f_filter_hz"] == pytest.approx(127.32, rel=1e-4)
+
+
+# --- load and line regulation, noise
+
+def test_output_resistance_against_hand_sum():
+    # DC, 1 A into VOUT: VGP = VMID / 2 + 500 VOUT (the top mirror's half share of VMID);
+    # VMID = 50.0035m / 1051.0u VOUT = 47.577 VOUT; KCL at VOUT: 1 A = (100u 523.79 + 2u - 101u 47.577) VOUT
+    assert A.output_resistance(M) == pytest.approx(21.019, rel=1e-4)
+
+
+def test_load_regulation_integrates_the_conductance():
+    # G from 0.5 to 1 S over 1 mA: 1 mA ln(2) / 0.5 S = 1.3863 mV (a trapezoid on R: 1.5 mV)
+    points = [(0.0, 2.0), (1e-3, 1.0)]
+    dv = A.load_regulation_mv(points)
+    assert dv == pytest.approx(1.3863, rel=1e-4)
+    assert A.trapezoid_mv(points) == pytest.approx(1.5)
+    assert A.verdict("mv", dv, dv * 1.99).startswith("within")
+    assert A.verdict("mv", dv, dv * 2.01).startswith("MISS")
+
+
+@pytest.mark.parametrize("points", [[(0.0, 2.0)], [(1e-3, 1.0), (0.0, 2.0)], [(0.0, float("nan")), (1e-3, 1.0)],
+                                    [(0.0, 2.0), (1e-3, -1.0)]])
+def test_bad_load_points_fail(points):
+    with pytest.raises(A.AnalysisError):
+        A.load_regulation_mv(points)
+
+
+def test_line_regulation_against_hand_sum():
+    # DC, 1 V on VIN: VG_F = VIN; VGP = VMID / 2 + 500 VOUT; KCL at VOUT gives
+    # VOUT = 51u / 50.002m VMID = 1.02e-3 VMID; VMID = 1.000 VIN; 0.9 V: 0.918 mV
+    dv = A.line_regulation_mv(M)
+    assert dv == pytest.approx(0.9180, rel=1e-3)
+    assert A.verdict("mv", dv, dv / 1.99).startswith("within")
+    assert A.verdict("mv", dv, dv / 2.01).startswith("MISS")
+    assert A.verdict("mv", dv, -dv) == "MISS (sign)"
+
+
+def test_line_regulation_of_a_garbled_point_fails():
+    with pytest.raises(A.AnalysisError):
+        A.line_regulation_mv(dict(M, gm_f=float("nan")))
+
+
+PSD = {key: 1.25e-25 for key, *_ in A.NOISE_UNITS}
+ONE = {key: 1 for key in PSD}
+
+
+def test_output_noise_against_hand_sum():
+    # EA: 8 units x 1.25e-25 A^2/Hz / (10 uA/V)^2 = 1e-14 V^2/Hz; divider 4 k 300.15 K 250 kOhm
+    # = 4.144e-15 V^2/Hz; |T| at 1 kHz is 78, so the closed loop gives 1/beta = 2: 237.86 nV/rtHz
+    vn = A.output_noise(M, PSD, ONE, 27.0)
+    assert vn["ea_in_nv"] == pytest.approx(100.0)
+    assert vn["vn_nv"] == pytest.approx(237.86, rel=1e-3)
+    assert A.verdict("x2", vn["vn_nv"], vn["vn_nv"] * 2.01).startswith("MISS")
+    assert A.verdict("x2", vn["vn_nv"], vn["vn_nv"] / 1.99).startswith("within")
+
+
+@pytest.mark.parametrize("psd", [{k: v for k, v in PSD.items() if k != "topo"}, dict(PSD, pair_b=float("nan")),
+                                 dict(PSD, lda=0.0)])
+def test_bad_drain_noise_fails(psd):
+    with pytest.raises(A.AnalysisError):
+        A.output_noise(M, psd, ONE, 27.0)
+
+
+def noise_op():
+    return {"v_" + n: 0.5 for n in A.NODES}
+
+
+UNITS = {key: ("sg13_hv_pmos", "w=4u l=2u ng=1") for key in PSD}
+
+
+def test_noise_deck_holds_every_unit():
+    deck, names = A.noise_deck(noise_op(), UNITS)
+    assert names == ["in_" + key for key, *_ in A.NOISE_UNITS]
+    assert deck.count("\nnoise v(") == len(names)
+    assert A.read_noise({n: 2e-13 for n in names}, names)["topo"] == pytest.approx(4e-26)
+
+
+@pytest.mark.parametrize("net,value", [("m6d", None), ("d1", float("nan"))])
+def test_noise_deck_of_a_missing_node_fails(net, value):
+    op = noise_op()
+    if value is None:
+        del op["v_" + net]
+    else:
+        op["v_" + net] = value
+    with pytest.raises(A.AnalysisError, match="v_" + net):
+        A.noise_deck(op, UNITS)
+
+
+@pytest.mark.parametrize("figure", [None, float("nan"), 0.0])
+def test_bad_noise_figure_fails(figure):
+    _, names = A.noise_deck(noise_op(), UNITS)
+    figures = {n: 2e-13 for n in names}
+    if figure is None:
+        del figures["in_ldb"]
+    else:
+        figures["in_ldb"] = figure
+    with pytest.raises(A.AnalysisError, match="in_ldb"):
+        A.read_noise(figures, names)
+
+
+def test_unit_of_another_cell_is_not_read():
+    text = ".subckt ldo_ea_top DA DB S VMID\nXMA_1 DA DA S VMID sg13_hv_pmos w=4u l=8u ng=1\n.ends ldo_ea_top\n"
+    assert A.unit_line(text, "ldo_ea_top", "ma_1") == ("sg13_hv_pmos", "w=4u l=8u ng=1")
+    with pytest.raises(A.AnalysisError):
+        A.unit_line(text, "ldo_ea_pair", "ma_1")
+
+
+# --- signed regulation figures: a factor of 2 in magnitude, and the sign above 0.05 mV
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", ["hand_high", "hand_low"])
+def test_regulation_tolerance(sign, order):
+    pairs = [(2.0, 1.0), (2.01, 1.0)]
+    if order == "hand_low":
+        pairs = [(b, a) for a, b in pairs]
+    assert A.compare(sign * pairs[0][0], sign * pairs[0][1], "mv")
+    assert not A.compare(sign * pairs[1][0], sign * pairs[1][1], "mv")
+
+
+def test_regulation_sign_read_only_above_the_floor():
+    assert A.compare(-0.05, 0.05, "mv")
+    assert not A.compare(-0.0501, 0.0501, "mv")
+    assert A.verdict("mv", 0.0501, -0.0501) == "MISS (sign)"
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0, "mv"), (1.0, 0.0, "mv"), (-1.0, 1.0, "x2")])
+def test_bad_ratio_comparison_fails(args):
+    with pytest.raises(A.AnalysisError):
+        A.compare(*args)

@@ -1,18 +1,3 @@
-"""Hand analysis of the capless LDO beside ngspice (`patlo analyse ldo`).
-
-Every small-signal value comes from one ngspice .op of the generated netlist (cells/ldo.spice) at
-each corner and load; nothing is typed by hand. The small-signal model has four nodes: the pass
-gate VGP, the output VOUT, the pass source VMID and the follower gate VG_F (equations in
-docs/analysis.md). From it come the loop gain T and the supply transfer VOUT/VIN; the closed forms
-of the poles, the zero, the unity-gain frequency and the margin are printed beside them, and both
-beside the benches' .ac figures (lstb, psrr) and the transient PSRR (psrr_tran).
-
-Supply paths (first reference, section 3): the reference path is the VREF pin, ideal in every
-bench, so it is not modelled; the pass-source path is VIN -> VG_F -> VMID through the filtered
-follower; the error-amplifier path is VMID -> VGP through the top mirror, whose sources sit on
-VMID. PSRR regions (second reference, section 2): low (10 Hz, set by the loop gain), mid (1 kHz,
-the loop gain falling and the filter rising), high (1 MHz, output capacitance and parasitics).
-"""
 import cmath
 import math
 import os
@@ -33,6 +18,8 @@ TOL_RATIO = 2.0
 TOL_DEG = 10.0
 # psrr_tran against psrr (DR-8).
 TOL_TRAN_DB = 2.0
+# The sign of a regulation figure is compared only above this, the benches' resolution.
+SIGN_FLOOR_MV = 0.05
 
 LOADS = (("0", "20p"), ("0", "100p"), ("100u", "20p"), ("100u", "100p"), ("2m", "20p"), ("2m", "100p"))
 IQ_LIMIT_UA = 12.0
@@ -40,6 +27,9 @@ PSRR_1K_LIMIT_DB = 40.0
 PM_LIMIT_DEG = 45.0
 I_LOAD_MAX_A = 2e-3
 VOUT_HIGH_V = 1.224          # VOUT at +2 % of 1.2 V: the pass device's least VSD (DR-7)
+LINE_STEP_V = 0.9            # VIN from 2.7 to 3.6 V in linereg
+NOISE_HZ = 1e3
+BOLTZMANN = 1.380649e-23
 LOW_VDD_CORNERS = ("ss_cold", "ss_hot", "sf")
 FOLLOWER_CORNERS = ("tt", "ss_hot")
 
@@ -63,20 +53,32 @@ MOS_PARAMS = ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", 
 RES = (("rf", "vg_filter_r", "ra_1"), ("rtop", "divider", "ra_1"), ("rbot", "divider", "rb_1"),
        ("rbias", "bias_r", "ra_1"))
 CAP = (("cf", "vg_filter_c", "ca_1"), ("cm", "miller_cap", "ca_1"))
-NODES = ("vout", "vmid", "vgp", "vg_f", "rs", "nb", "pb", "su", "tail")
+NODES = ("vout", "vref", "vmid", "vgp", "vg_f", "rs", "nb", "pb", "su", "tail", "d1", "d2", "m6d", "vfb")
+TOP_NETS = ("vout", "vref")
+# EA units whose drain noise reaches VGP at gain 1: (key, child instance, unit, drain, gate,
+# source). Every one has its bulk on its source; the tail's noise is common mode and cancels.
+NOISE_UNITS = (("pair_a", "ea_pair", "ma_1", "d1", "vfb", "tail"),
+               ("pair_b", "ea_pair", "mb_1", "d2", "vref", "tail"),
+               ("lda_d", "ea_load_a", "ma_1", "d1", "d1", "0"),
+               ("lda", "ea_load_a", "mb_1", "vgp", "d1", "0"),
+               ("ldb_d", "ea_load_b", "ma_1", "d2", "d2", "0"),
+               ("ldb", "ea_load_b", "mb_1", "m6d", "d2", "0"),
+               ("topd", "ea_top", "ma_1", "m6d", "m6d", "vmid"),
+               ("topo", "ea_top", "mb_1", "vgp", "m6d", "vmid"))
 
 
 class AnalysisError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- the .op table
+# the .op table
 
 def unit_counts(desc):
-    """{key: units} of every value read per unit, from the description tree."""
     child = {c.instance(): c.description for c in desc.children}
     out = {}
     for key, inst, unit, _ in MOS:
+        out[key] = len(child[inst].units(unit.split("_")[0].upper()))
+    for key, inst, unit, *_ in NOISE_UNITS:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     for key, inst, unit in RES + CAP:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
@@ -84,7 +86,7 @@ def unit_counts(desc):
 
 
 def op_deck():
-    """The .op deck (a bench in form: title, DUT, sources; the runner adds models and cells)."""
+    # a bench in form: the runner adds the models and the cells
     lines = ["patlo analyse: operating point and small-signal values of the LDO",
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
              "VIN VIN 0 dc {vdd}", "VREF VREF 0 dc 0.6", "VSENSE VSENSE VOUT dc 0",
@@ -92,7 +94,7 @@ def op_deck():
              "let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6"]
     names = ["iq_ua"]
     for n in NODES:
-        lines.append("let v_%s = v(%s)" % (n, "VOUT" if n == "vout" else "xdut." + n))
+        lines.append("let v_%s = v(%s)" % (n, n.upper() if n in TOP_NETS else "xdut." + n))
         names.append("v_" + n)
     for key, inst, unit, dev in MOS:
         for p in MOS_PARAMS:
@@ -108,6 +110,60 @@ def op_deck():
         lines.append("print " + " ".join(names[i:i + 8]))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+def unit_line(text, cell, unit):
+    # (device, parameters) of one unit's instance line in its part's subcircuit
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].lower() == "x" + unit and len(words) > 5:
+            return words[5], " ".join(words[6:])
+    raise AnalysisError("netlist: no unit %s in %s" % (unit, cell))
+
+
+def node_voltage(op, net):
+    if net == "0":
+        return 0.0
+    v = op.get("v_" + net)
+    if v is None or not math.isfinite(v):
+        raise AnalysisError("op table: v_%s is missing or not a number" % net)
+    return v
+
+
+def noise_deck(op, units):
+    # one unit per circuit at its .op terminal voltages, each held by ideal sources, so no unit's
+    # noise reaches another's output; H is noiseless, so onoise at n_KEY is the drain current noise
+    lines = ["patlo analyse: drain current noise of the error amplifier's units"]
+    names = []
+    for key, _, _, drain, gate, source in NOISE_UNITS:
+        dev, params = units[key]
+        lines += ["VD_%s d_%s 0 dc %.7g" % (key, key, node_voltage(op, drain)),
+                  "VG_%s g_%s 0 dc %.7g ac 1" % (key, key, node_voltage(op, gate)),
+                  "VS_%s s_%s 0 dc %.7g" % (key, key, node_voltage(op, source)),
+                  "XU_%s d_%s g_%s s_%s s_%s %s %s" % (key, key, key, key, key, dev, params),
+                  "H_%s n_%s 0 VD_%s 1" % (key, key, key)]
+    lines.append(".control")
+    for key, *_ in NOISE_UNITS:
+        lines += ["noise v(n_%s) VG_%s dec 1 %g %g" % (key, key, NOISE_HZ, NOISE_HZ),
+                  "let in_%s = onoise_spectrum" % key, "print in_%s" % key]
+        names.append("in_" + key)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def read_noise(figures, names):
+    psd = {}
+    for n in names:
+        x = figures.get(n)
+        if x is None or not (math.isfinite(x) and x > 0):
+            raise AnalysisError("drain noise: %s is missing or not a positive number" % n)
+        psd[n[len("in_"):]] = x * x
+    return psd
 
 
 def read_op(text, names):
@@ -170,7 +226,7 @@ def small_signal(op, counts, cload):
     return m
 
 
-# ---------------------------------------------------------------- the nodal model
+# the nodal model
 
 def _solve(a, b):
     try:
@@ -190,18 +246,18 @@ def ea_gm(m, f):
     return m["gm_1"] / 2 * (1 / d1 + 1 / (d2 * d3))
 
 
-def nodal(m, f, vin=0.0, vs=0.0, closed=True, follower=True):
-    """Node voltages [VGP, VOUT, VMID, VG_F] at frequency f.
-
+def nodal(m, f, vin=0.0, vs=0.0, iout=0.0, closed=True, follower=True):
+    """Node voltages [VGP, VOUT, VMID, VG_F] at f; iout is a current driven into VOUT.
     KCL, currents leaving each node (s = j 2 pi f):
+
       VGP : g_na v0 + g_t (v0 - v2) - g_nb v2 + s cgs_p (v0 - v2) + s (c_m + cgd_p)(v0 - v1) = Gm(s) v_fb
       VOUT: -gm_p (v2 - v0) - gds_p (v2 - v1) + (g_2 + s c_l) v1 + s (c_m + cgd_p)(v1 - v0)
-            + s cdb_p (v1 - v2) = 0
+            + s cdb_p (v1 - v2) = iout
       VMID: -gm_f (v3 - v2) + gmb_f v2 + gds_f (v2 - vin) + gm_p (v2 - v0) + gds_p (v2 - v1)
             + 2 g_nb v2 + g_t (v2 - v0) + s cgs_p (v2 - v0) + s cdb_p (v2 - v1) + s cgs_f (v2 - v3) = 0
       VG_F: (v3 - vin) / r_f + s c_f v3 + s cgs_f (v3 - v2) = 0
-    with v_fb = beta v1 (closed) or beta vs (loop opened at VSENSE). The top mirror's diode follows
-    VMID, so its output adds g_nb v2 into VGP. Without the follower VMID is VIN."""
+    v_fb = beta v1 closed, beta vs opened at VSENSE. The top mirror's diode follows VMID, so its
+    output adds g_nb v2 into VGP. Without the follower VMID is VIN."""
     s = 2j * math.pi * f
     cmg = m["c_m"] + m["cgd_p"]
     a = [[0j] * 4 for _ in range(4)]
@@ -212,6 +268,7 @@ def nodal(m, f, vin=0.0, vs=0.0, closed=True, follower=True):
     a[1][0] = m["gm_p"] - s * cmg
     a[1][1] = m["gds_p"] + m["g_2"] + s * m["c_l"] + s * cmg + s * m["cdb_p"]
     a[1][2] = -m["gm_p"] - m["gds_p"] - s * m["cdb_p"]
+    b[1] += iout
     gm = ea_gm(m, f)
     if closed:
         a[0][1] -= gm * m["beta"]
@@ -281,7 +338,7 @@ def least_margin(cross):
     return pm, f
 
 
-# ---------------------------------------------------------------- closed forms
+# closed forms
 
 def closed_forms(m):
     """Two-stage Miller LDO with the pass device degenerated by the follower's 1/gm at VMID.
@@ -327,6 +384,63 @@ def closed_forms(m):
     return out
 
 
+def _finite(x, what):
+    if not math.isfinite(x):
+        raise AnalysisError("%s is not a number" % what)
+    return x
+
+
+def output_resistance(m):
+    return _finite(float(nodal(m, 0.0, iout=1.0)[1].real), "output resistance")
+
+
+def load_regulation_mv(points):
+    # points: [(iload_a, rout_ohm)] in rising current. Rout falls about as 1/I (the pass gm follows
+    # its current), so the conductance is taken as linear between points and each segment gives
+    # dI ln(G_b / G_a) / (G_b - G_a); a trapezoid on Rout would overshoot where it falls steeply.
+    if len(points) < 2:
+        raise AnalysisError("load regulation needs two load points or more")
+    dv = 0.0
+    for (i_a, r_a), (i_b, r_b) in zip(points, points[1:]):
+        for r in (r_a, r_b):
+            if not (math.isfinite(r) and r > 0):
+                raise AnalysisError("output resistance %g Ohm is not a positive number" % r)
+        if not i_b > i_a:
+            raise AnalysisError("load points out of order: %g A after %g A" % (i_b, i_a))
+        g_a, g_b = 1 / r_a, 1 / r_b
+        if abs(g_b - g_a) <= 1e-9 * g_a:
+            dv += (i_b - i_a) / g_a
+        else:
+            dv += (i_b - i_a) * math.log(g_b / g_a) / (g_b - g_a)
+    return dv * 1e3
+
+
+def trapezoid_mv(points):
+    return sum((i_b - i_a) * (r_a + r_b) / 2 for (i_a, r_a), (i_b, r_b) in zip(points, points[1:])) * 1e3
+
+
+def line_regulation_mv(m):
+    return _finite(float(nodal(m, 0.0, vin=1.0)[1].real) * LINE_STEP_V * 1e3, "supply transfer")
+
+
+def output_noise(m, psd, counts, temp_c, f=NOISE_HZ):
+    # psd: drain current noise per unit, A^2/Hz; figures in nV/rtHz
+    #   S_in = sum(units_k psd_k) / gm_1^2 + 4 k T (r_top || r_bot),  vn = sqrt(S_in) |T / (1 + T)| / beta
+    s_ea = 0.0
+    for key, *_ in NOISE_UNITS:
+        if key not in psd or key not in counts:
+            raise AnalysisError("drain noise of %s is missing" % key)
+        if not (math.isfinite(psd[key]) and psd[key] > 0):
+            raise AnalysisError("drain noise of %s, %g A^2/Hz, is not a positive number" % (key, psd[key]))
+        s_ea += counts[key] * psd[key]
+    s_ea /= m["gm_1"] ** 2
+    s_div = 4 * BOLTZMANN * (temp_c + 273.15) * m["r_top"] * m["r_bot"] / (m["r_top"] + m["r_bot"])
+    t = loop_gain(m, f)
+    gain = float(abs(t / (1 + t))) / m["beta"]
+    return {"ea_in_nv": math.sqrt(s_ea) * 1e9, "divider_in_nv": math.sqrt(s_div) * 1e9,
+            "vn_nv": _finite(math.sqrt(s_ea + s_div) * gain * 1e9, "output noise")}
+
+
 def psrr_split(m, f=1e3):
     """PSRR at f split into the loop's |1 + T|, the follower's attenuation VMID/VIN and the
     open-loop coupling VOUT/VMID (second reference, section 2: Zo-reg against Ro-pass); the three
@@ -354,10 +468,11 @@ def low_freq_psrr_db(m):
     return 20 * math.log10(1 + 10 ** (cf["t0_db"] / 20)) - 20 * math.log10(h * abs(g_ol))
 
 
-# ---------------------------------------------------------------- comparisons
+# comparisons
 
 def compare(hand, ngspice, kind):
-    """True where the hand figure is within the tolerance of its kind of the ngspice figure."""
+    # kinds: db, tran_db, deg (apart by at most), hz and x2 (positive, within a factor),
+    # mv (magnitude within a factor, and the sign where the bench reads above its resolution)
     if not (math.isfinite(hand) and math.isfinite(ngspice)):
         raise AnalysisError("comparison of a non-number")
     if kind == "db":
@@ -366,14 +481,20 @@ def compare(hand, ngspice, kind):
         return abs(hand - ngspice) <= TOL_TRAN_DB
     if kind == "deg":
         return abs(hand - ngspice) <= TOL_DEG
-    if kind == "hz":
+    if kind in ("hz", "x2"):
         if hand <= 0 or ngspice <= 0:
-            raise AnalysisError("frequency comparison of a non-positive value")
+            raise AnalysisError("ratio comparison of a non-positive value")
         return max(hand / ngspice, ngspice / hand) <= TOL_RATIO
+    if kind == "mv":
+        if hand == 0 or ngspice == 0:
+            raise AnalysisError("ratio comparison of a zero")
+        if abs(ngspice) > SIGN_FLOOR_MV and (hand > 0) != (ngspice > 0):
+            return False
+        return max(abs(hand / ngspice), abs(ngspice / hand)) <= TOL_RATIO
     raise AnalysisError("unknown comparison kind '%s'" % kind)
 
 
-# ---------------------------------------------------------------- runs
+# runs
 
 def _value(s):
     mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -396,6 +517,10 @@ class Runner:
         with open(self.cells, "w") as f:
             f.write(netlist(self.desc, ["generated by: patlo analyse ldo --spec %s" % spec_path]))
         self.bench_dir = os.path.join(os.path.dirname(__file__), "..", "..", "benches")
+        with open(self.cells) as f:
+            text = f.read()
+        self.noise_units = {key: unit_line(text, "%s_%s" % (self.desc.name, inst), unit)
+                            for key, inst, unit, *_ in NOISE_UNITS}
 
     def folder(self, *parts):
         return os.path.join(self.root, "_".join(parts).replace("=", ""))
@@ -405,6 +530,12 @@ class Runner:
         _, out = sim.run(sim.compose(deck, corner, {"iload": iload}, [self.cells]),
                          workdir=self.folder("op", corner, iload))
         return read_op(out, names)
+
+    def drain_noise(self, corner, iload, op):
+        deck, names = noise_deck(op, self.noise_units)
+        f, _ = sim.run(sim.compose(deck, corner), want=names,
+                       workdir=self.folder("drain_noise", corner, iload))
+        return read_noise(f, names)
 
     def bench(self, name, corner, iload, cload, want):
         f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
@@ -501,7 +632,7 @@ class Runner:
 
 
 def analyse_corner(r, corner, tran=False):
-    """All figures of one corner: [(name, hand, ngspice or None, kind or None)] and notes."""
+    """[(name, hand, ngspice or None, kind or None)] of one corner."""
     rows = []
     ops = {il: r.op(corner, il) for il in ("0", "100u", "2m")}
     o0 = ops["0"]
@@ -532,7 +663,13 @@ def analyse_corner(r, corner, tran=False):
                            ex.submit(r.bench, "psrr", corner, il, cl,
                                      ["psrr_10_db", "psrr_1k_db", "psrr_1m_db"]))
                 for il, cl, _ in points}
+        dc = {"loadreg": ex.submit(r.bench, "loadreg", corner, "0", "20p", ["dvout_mv"])}
+        for il in ("0", "2m"):
+            dc["linereg@" + il] = ex.submit(r.bench, "linereg", corner, il, "20p", ["dvout_mv"])
+            dc["noise@" + il] = ex.submit(r.bench, "noise", corner, il, "20p", ["vn_1k_nv"])
+            dc["drain_noise@" + il] = ex.submit(r.drain_noise, corner, il, ops[il])
         res = {k: (a.result(), b.result()) for k, (a, b) in futs.items()}
+        dc = {k: v.result() for k, v in dc.items()}
     worst_pm, worst_psrr = None, None
     for il, cl, m in points:
         tag = "%s_%s" % (il, cl)
@@ -556,6 +693,21 @@ def analyse_corner(r, corner, tran=False):
             worst_pm = (lstb["pm_deg"], tag, m)
         if worst_psrr is None or ps["psrr_1k_db"] < worst_psrr[0]:
             worst_psrr = (ps["psrr_1k_db"], tag, m)
+    # load and line regulation, spot noise at 1 kHz
+    m20 = {il: m for il, cl, m in points if cl == "20p"}
+    rout = [(_value(il), output_resistance(m20[il])) for il in ("0", "100u", "2m")]
+    for il, (_, z) in zip(("0", "100u", "2m"), rout):
+        rows.append(("rout_ohm@" + il, z, None, None))
+    rows.append(("loadreg_trapezoid_mv", trapezoid_mv(rout), None, None))
+    rows.append(("loadreg_dvout_mv", load_regulation_mv(rout), dc["loadreg"]["dvout_mv"], "mv"))
+    for il in ("0", "2m"):
+        rows.append(("linereg_dvout_mv@" + il, line_regulation_mv(m20[il]),
+                     dc["linereg@" + il]["dvout_mv"], "mv"))
+    for il in ("0", "2m"):
+        vn = output_noise(m20[il], dc["drain_noise@" + il], r.counts, sim.CORNERS[corner][2])
+        rows.append(("vn_in_ea_nv@%s_20p" % il, vn["ea_in_nv"], None, None))
+        rows.append(("vn_in_divider_nv@%s_20p" % il, vn["divider_in_nv"], None, None))
+        rows.append(("vn_1k_nv@%s_20p" % il, vn["vn_nv"], dc["noise@" + il]["vn_1k_nv"], "x2"))
     # PSRR budget at 1 kHz at the worst load (DR-1); the filter's corner frequency
     _, tag, m = worst_psrr
     sp = psrr_split(m)
@@ -627,7 +779,9 @@ def verdict(kind, hand, ngs):
         # the Iq sum is of the same .op's branch currents: it must close to 1 %
         return "within 1 %" if abs(hand - ngs) <= 0.01 * abs(ngs) else "MISS (over 1 %)"
     ok = compare(hand, ngs, kind)
-    tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x"}[kind]
+    if not ok and kind == "mv" and abs(ngs) > SIGN_FLOOR_MV and (hand > 0) != (ngs > 0):
+        return "MISS (sign)"
+    tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x", "x2": "2x", "mv": "2x"}[kind]
     return ("within " + tol) if ok else ("MISS (over %s)" % tol)
 
 
