@@ -81,7 +81,8 @@ def op_text(names, leave_out=None, garble=None):
 
 
 def test_complete_op_table_reads():
-    _, names = A.op_deck()
+    deck, names = A.op_deck()
+    assert ".nodeset v(VOUT)=1.2\n" in deck
     vals = A.read_op(op_text(names), names)
     assert vals[names[1]] == pytest.approx(2e-6)
 
@@ -189,19 +190,47 @@ def test_bad_load_points_fail(points):
         A.load_regulation_mv(points)
 
 
-def test_line_regulation_against_hand_sum():
+def test_supply_transfer_against_hand_sum():
     # DC, 1 V on VIN: VG_F = VIN; VGP = VMID / 2 + 500 VOUT; KCL at VOUT gives
-    # VOUT = 51u / 50.002m VMID = 1.02e-3 VMID; VMID = 1.000 VIN; 0.9 V: 0.918 mV
-    dv = A.line_regulation_mv(M)
-    assert dv == pytest.approx(0.9180, rel=1e-3)
+    # VOUT = 51u / 50.002m VMID = 1.02e-3 VMID; VMID = 1.000 VIN
+    assert A.supply_transfer(M) == pytest.approx(1.020e-3, rel=1e-3)
+
+
+def test_supply_transfer_of_a_garbled_point_fails():
+    with pytest.raises(A.AnalysisError):
+        A.supply_transfer(dict(M, gm_f=float("nan")))
+
+
+# VOUT = 0.2 x + 0.5 x^2 - 0.4 x^3 mV, x = VIN - 2.7 V: slope 0.2 + x - 1.2 x^2 mV/V, so 0.2, 0.407
+# and 0.128 at 2.7, 3.15 and 3.6 V; VOUT(3.6) - VOUT(2.7) = 0.18 + 0.405 - 0.2916 = 0.2934 mV
+# (a trapezoid on the three slopes gives 0.2570)
+SLOPES = [(2.7, 0.2e-3), (3.15, 0.407e-3), (3.6, 0.128e-3)]
+
+
+def test_line_regulation_integrates_the_slope():
+    dv = A.line_regulation_mv(SLOPES)
+    assert dv == pytest.approx(0.2934, rel=1e-9)
     assert A.verdict("mv", dv, dv / 1.99).startswith("within")
     assert A.verdict("mv", dv, dv / 2.01).startswith("MISS")
+    assert A.verdict("mv", dv, dv * 1.99).startswith("within")
+    assert A.verdict("mv", dv, dv * 2.01).startswith("MISS")
     assert A.verdict("mv", dv, -dv) == "MISS (sign)"
 
 
-def test_line_regulation_of_a_garbled_point_fails():
+@pytest.mark.parametrize("points", [SLOPES[:2], [SLOPES[0], (3.15, float("nan")), SLOPES[2]],
+                                    [SLOPES[1], SLOPES[0], SLOPES[2]], [SLOPES[0], (3.2, 0.4e-3), SLOPES[2]]])
+def test_bad_line_regulation_points_fail(points):
     with pytest.raises(A.AnalysisError):
-        A.line_regulation_mv(dict(M, gm_f=float("nan")))
+        A.line_regulation_mv(points)
+
+
+def test_transient_op_is_refused(tmp_path):
+    stepped = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    A.settled(stepped, "op")
+    with pytest.raises(A.AnalysisError, match="transient op"):
+        A.settled("Warning: source stepping failed\nNote: Transient op started\n", "op")
+    with pytest.raises(A.AnalysisError):
+        A.run_text(str(tmp_path))
 
 
 PSD = {key: 1.25e-25 for key, *_ in A.NOISE_UNITS}

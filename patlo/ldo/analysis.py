@@ -27,7 +27,7 @@ PSRR_1K_LIMIT_DB = 40.0
 PM_LIMIT_DEG = 45.0
 I_LOAD_MAX_A = 2e-3
 VOUT_HIGH_V = 1.224          # VOUT at +2 % of 1.2 V: the pass device's least VSD (DR-7)
-LINE_STEP_V = 0.9            # VIN from 2.7 to 3.6 V in linereg
+LINE_VIN_V = (2.7, 3.15, 3.6)  # linereg's sweep, its ends and middle
 NOISE_HZ = 1e3
 BOLTZMANN = 1.380649e-23
 LOW_VDD_CORNERS = ("ss_cold", "ss_hot", "sf")
@@ -90,7 +90,8 @@ def op_deck():
     lines = ["patlo analyse: operating point and small-signal values of the LDO",
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
              "VIN VIN 0 dc {vdd}", "VREF VREF 0 dc 0.6", "VSENSE VSENSE VOUT dc 0",
-             "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}", ".control", "op",
+             "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}", ".nodeset v(VOUT)=1.2",
+             ".control", "op",
              "let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6"]
     names = ["iq_ua"]
     for n in NODES:
@@ -164,6 +165,21 @@ def read_noise(figures, names):
             raise AnalysisError("drain noise: %s is missing or not a positive number" % n)
         psd[n[len("in_"):]] = x * x
     return psd
+
+
+def run_text(folder):
+    try:
+        with open(os.path.join(folder, "run.out")) as f:
+            return f.read()
+    except OSError as e:
+        raise AnalysisError("no ngspice output in %s: %s" % (folder, e))
+
+
+def settled(text, where):
+    # ngspice rescues an .op that fails gmin and source stepping by a transient, whose end state
+    # can be far from the operating point (VOUT at 0.16 mV once), so such a run is refused
+    if "Transient op started" in text:
+        raise AnalysisError("the .op in %s did not converge (ngspice fell back to a transient op)" % where)
 
 
 def read_op(text, names):
@@ -419,8 +435,24 @@ def trapezoid_mv(points):
     return sum((i_b - i_a) * (r_a + r_b) / 2 for (i_a, r_a), (i_b, r_b) in zip(points, points[1:])) * 1e3
 
 
-def line_regulation_mv(m):
-    return _finite(float(nodal(m, 0.0, vin=1.0)[1].real) * LINE_STEP_V * 1e3, "supply transfer")
+def supply_transfer(m):
+    return _finite(float(nodal(m, 0.0, vin=1.0)[1].real), "supply transfer")
+
+
+def line_regulation_mv(points):
+    # points: [(vin_v, dvout/dvin)] at the sweep's ends and middle, by Simpson's rule
+    #   dV = (v_b - v_a) / 6 (s_a + 4 s_m + s_b), exact for a slope up to cubic in VIN
+    if len(points) != 3:
+        raise AnalysisError("line regulation needs the slope at three supplies, not %d" % len(points))
+    for vin, slope in points:
+        if not (math.isfinite(vin) and math.isfinite(slope)):
+            raise AnalysisError("line regulation point (%r V, %r) is not a number" % (vin, slope))
+    (v_a, s_a), (v_m, s_m), (v_b, s_b) = points
+    if not v_a < v_m < v_b:
+        raise AnalysisError("supplies out of order: %g, %g, %g V" % (v_a, v_m, v_b))
+    if abs((v_m - v_a) - (v_b - v_m)) > 1e-6 * (v_b - v_a):
+        raise AnalysisError("the middle supply %g V is not halfway from %g to %g V" % (v_m, v_a, v_b))
+    return (v_b - v_a) / 6 * (s_a + 4 * s_m + s_b) * 1e3
 
 
 def output_noise(m, psd, counts, temp_c, f=NOISE_HZ):
@@ -525,10 +557,16 @@ class Runner:
     def folder(self, *parts):
         return os.path.join(self.root, "_".join(parts).replace("=", ""))
 
-    def op(self, corner, iload):
+    def op(self, corner, iload, vin=None):
+        """The .op table at the corner's vdd, or at VIN = vin."""
         deck, names = op_deck()
-        _, out = sim.run(sim.compose(deck, corner, {"iload": iload}, [self.cells]),
-                         workdir=self.folder("op", corner, iload))
+        params = {"iload": iload}
+        where = self.folder("op", corner, iload)
+        if vin is not None:
+            params["vdd"] = "%g" % vin
+            where = self.folder("op", corner, iload, "%gv" % vin)
+        _, out = sim.run(sim.compose(deck, corner, params, [self.cells]), workdir=where)
+        settled(run_text(where), where)
         return read_op(out, names)
 
     def drain_noise(self, corner, iload, op):
@@ -587,8 +625,10 @@ class Runner:
                     "XDUT VIN 0 VREF VOUT VSENSE ldo\nVIN VIN 0 dc {vdd}\nVREF VREF 0 dc 0.6\n"
                     "VSENSE VSENSE VOUT dc 0\nIL VOUT 0 dc {iload}\nCL VOUT 0 {cload}\n"
                     ".control\nop\nlet vsd_pass_v = v(VIN) - v(VOUT)\nprint vsd_pass_v\n.endc\n.end\n")
+            where = self.folder("nofollower", name, corner, iload, cload)
             f, _ = sim.run(sim.compose(deck, corner, {"iload": iload, "cload": cload}, [path]), want,
-                           workdir=self.folder("nofollower", name, corner, iload, cload))
+                           workdir=where)
+            settled(run_text(where), where)
             return f
         f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
                              {"iload": iload, "cload": cload}, [path], want,
@@ -613,8 +653,9 @@ class Runner:
                 "XP VD VG VS %s\nVS VS 0 dc %.6f\nVG VG 0 dc %.6f\nVD VD 0 dc %.6f\n"
                 ".control\nop\nlet i_pass_ma = i(VD) * 1e3\nprint i_pass_ma\n.endc\n.end\n"
                 % (child.name, vmid, vgp, vd))
-        f, _ = sim.run(sim.compose(deck, corner, {}, [path]), want=["i_pass_ma"],
-                       workdir=self.folder("pass", corner, "half" if half else "full", tag))
+        where = self.folder("pass", corner, "half" if half else "full", tag)
+        f, _ = sim.run(sim.compose(deck, corner, {}, [path]), want=["i_pass_ma"], workdir=where)
+        settled(run_text(where), where)
         # the drain current flows out of the PMOS into VD, i.e. into VD's + node: positive
         if not f["i_pass_ma"] > 0:
             raise AnalysisError("pass array current %g mA is not positive" % f["i_pass_ma"])
@@ -626,8 +667,9 @@ class Runner:
                 "XDUT VIN 0 VREF VOUT VSENSE ldo\nVIN VIN 0 dc {vdd}\nVREF VREF 0 dc 0.8\n"
                 "VSENSE VSENSE VOUT dc 0\nIL VOUT 0 dc 2m\n"
                 ".control\nop\nlet vgp_min_v = v(xdut.vgp)\nprint vgp_min_v\n.endc\n.end\n")
-        f, _ = sim.run(sim.compose(deck, corner, {}, [self.cells]), want=["vgp_min_v"],
-                       workdir=self.folder("ealow", corner))
+        where = self.folder("ealow", corner)
+        f, _ = sim.run(sim.compose(deck, corner, {}, [self.cells]), want=["vgp_min_v"], workdir=where)
+        settled(run_text(where), where)
         return f["vgp_min_v"]
 
 
@@ -664,12 +706,17 @@ def analyse_corner(r, corner, tran=False):
                                      ["psrr_10_db", "psrr_1k_db", "psrr_1m_db"]))
                 for il, cl, _ in points}
         dc = {"loadreg": ex.submit(r.bench, "loadreg", corner, "0", "20p", ["dvout_mv"])}
+        # the .op at the corner's vdd is reused where vdd is one of the three supplies
+        vdd = sim.CORNERS[corner][1]
+        line_ops = {(il, vin): ex.submit(r.op, corner, il, vin)
+                    for il in ("0", "2m") for vin in LINE_VIN_V if abs(vin - vdd) > 1e-9}
         for il in ("0", "2m"):
             dc["linereg@" + il] = ex.submit(r.bench, "linereg", corner, il, "20p", ["dvout_mv"])
             dc["noise@" + il] = ex.submit(r.bench, "noise", corner, il, "20p", ["vn_1k_nv"])
             dc["drain_noise@" + il] = ex.submit(r.drain_noise, corner, il, ops[il])
         res = {k: (a.result(), b.result()) for k, (a, b) in futs.items()}
         dc = {k: v.result() for k, v in dc.items()}
+        line_ops = {k: v.result() for k, v in line_ops.items()}
     worst_pm, worst_psrr = None, None
     for il, cl, m in points:
         tag = "%s_%s" % (il, cl)
@@ -701,7 +748,11 @@ def analyse_corner(r, corner, tran=False):
     rows.append(("loadreg_trapezoid_mv", trapezoid_mv(rout), None, None))
     rows.append(("loadreg_dvout_mv", load_regulation_mv(rout), dc["loadreg"]["dvout_mv"], "mv"))
     for il in ("0", "2m"):
-        rows.append(("linereg_dvout_mv@" + il, line_regulation_mv(m20[il]),
+        slopes = [(vin, supply_transfer(small_signal(line_ops.get((il, vin), ops[il]), r.counts, 20e-12)))
+                  for vin in LINE_VIN_V]
+        for vin, slope in slopes:
+            rows.append(("linereg_slope_mv_per_v@%s_%gv" % (il, vin), slope * 1e3, None, None))
+        rows.append(("linereg_dvout_mv@" + il, line_regulation_mv(slopes),
                      dc["linereg@" + il]["dvout_mv"], "mv"))
     for il in ("0", "2m"):
         vn = output_noise(m20[il], dc["drain_noise@" + il], r.counts, sim.CORNERS[corner][2])

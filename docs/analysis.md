@@ -2,13 +2,18 @@
 
 The block's own study before its layout: `patlo analyse ldo --spec specs/ldo_ssr.yaml`
 (patlo/ldo/analysis.py). Every small-signal value is read from one ngspice `.op` of the netlist
-that `patlo build ldo` writes, at each corner and load; none is typed by hand. Each figure below
-names its run:
+that `patlo build ldo` writes, at each corner and load; none is typed by hand. The .op deck
+carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice completes only by its
+transient fallback (after gmin and source stepping have failed) stops the analysis with an error,
+because the state it leaves is not settled. Each figure below names its run:
 
 - **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
   seven corners, 2026-12-25, on the design point of this commit (Miller capacitor of 20 plates,
   EA pair 4/2 um x 4 a side, loads and top mirror 4/8 um x 2 a side). Its whole output is
   docs/runs/analyse-ldo.txt.
+- **[L]** `Runner.op` of patlo/ldo/analysis.py at VIN = 2.7 to 3.6 V in steps of 50 mV, 0 A and
+  2 mA, the seven corners, 2026-12-25, same design point, with the model's supply transfer read
+  at each .op. Its output was not kept.
 - **[S]** `signoff run signoff/ldo.toml --only spec`, 2026-12-24, same design point (schematic items
   of the rows; 40 mismatch samples for `ratio_error_mismatch`).
 
@@ -105,18 +110,18 @@ only below p1; the 10 Hz figure comes from the nodal model. Between f_f and fc t
 The table gives the worst load of each corner. The tolerances are 6 dB, 2x in a frequency and
 10 deg in a margin, each of which catches a factor of 2, and the Iq sum must close to 1 % on the
 .op's branch currents. All six load points of each of the seven corners were compared in [A], and
-none of these figures was outside its tolerance. The line regulation rows miss at six corners
-(see below), so [A] ends every corner but tt with `analysis_misses = 2`.
+none of these figures was outside its tolerance. The regulation and noise rows below were within
+theirs too, so [A] ends every corner with `analysis_misses = 0`.
 
 | corner | iq_ua: branch sum / .op | worst psrr_1k_db: model / .ac (load) | worst pm_deg: closed form / model / lstb (load) | ugf_hz there: closed form / lstb | f_f Hz | 1 kHz split: loop + follower dB |
 |---|---|---|---|---|---|---|
-| tt | 5.17 / 5.17 | 53.2 / 53.7 (2 mA, 100 pF) | 52.3 / 53.7 / 54.0 (0 A, 100 pF) | 38577 / 38432 | 105 | 33.1 + 20.2 |
-| ss_cold | 4.00 / 4.01 | 54.8 / 55.3 (2 mA, 100 pF) | 56.0 / 57.1 / 57.7 (0 A, 100 pF) | 35020 / 34616 | 66 | 30.9 + 23.9 |
-| ss_hot | 6.52 / 6.52 | 47.3 / 47.6 (2 mA, 100 pF) | 48.8 / 50.3 / 50.9 (0 A, 100 pF) | 42012 / 41554 | 196 | 32.0 + 15.4 |
-| ff_cold | 4.82 / 4.82 | 56.3 / 56.9 (2 mA, 100 pF) | 55.1 / 56.2 / 56.4 (0 A, 100 pF) | 38614 / 38764 | 66 | 32.9 + 23.4 |
-| ff_hot | 6.82 / 6.82 | 49.5 / 49.9 (2 mA, 100 pF) | 48.4 / 50.1 / 50.4 (0 A, 100 pF) | 42873 / 42633 | 196 | 34.4 + 15.1 |
-| sf | 4.93 / 4.93 | 52.5 / 52.9 (2 mA, 100 pF) | 52.2 / 53.5 / 54.1 (0 A, 100 pF) | 38538 / 38183 | 105 | 32.2 + 20.3 |
-| fs | 5.28 / 5.28 | 53.1 / 53.6 (2 mA, 100 pF) | 52.5 / 53.8 / 54.1 (0 A, 100 pF) | 38403 / 38364 | 105 | 33.0 + 20.1 |
+| tt | 5.18 / 5.17 | 53.2 / 53.7 (2 mA, 100 pF) | 52.4 / 53.7 / 54.1 (0 A, 100 pF) | 38597 / 38453 | 105 | 33.1 + 20.2 |
+| ss_cold | 4.01 / 4.01 | 54.8 / 55.3 (2 mA, 100 pF) | 56.0 / 57.1 / 57.7 (0 A, 100 pF) | 35021 / 34618 | 66 | 30.9 + 23.9 |
+| ss_hot | 6.52 / 6.52 | 47.3 / 47.6 (2 mA, 100 pF) | 48.9 / 50.4 / 50.9 (0 A, 100 pF) | 42024 / 41566 | 196 | 32.0 + 15.4 |
+| ff_cold | 4.82 / 4.82 | 56.3 / 56.9 (2 mA, 100 pF) | 55.1 / 56.2 / 56.5 (0 A, 100 pF) | 38614 / 38801 | 66 | 32.9 + 23.4 |
+| ff_hot | 6.84 / 6.82 | 49.5 / 49.9 (2 mA, 100 pF) | 48.5 / 50.2 / 50.5 (0 A, 100 pF) | 42915 / 42678 | 196 | 34.4 + 15.1 |
+| sf | 4.94 / 4.93 | 52.5 / 52.9 (2 mA, 100 pF) | 52.3 / 53.6 / 54.1 (0 A, 100 pF) | 38558 / 38204 | 105 | 32.2 + 20.3 |
+| fs | 5.29 / 5.28 | 53.1 / 53.6 (2 mA, 100 pF) | 52.6 / 53.9 / 54.1 (0 A, 100 pF) | 38420 / 38382 | 105 | 33.0 + 20.1 |
 
 At tt [A], every region beside the .ac (2 mA, 100 pF): psrr_10_db 72.1 / 72.0, psrr_1k_db
 53.2 / 53.7, psrr_1m_db 30.2 / 29.3; at 0 A, 100 pF psrr_1m_db 55.0 / 57.0. The open-loop
@@ -131,21 +136,28 @@ Sign-off on the schematic [S], worst of each row: `iq_ua` 6.82 uA (ff_hot), `rat
 
 ## Load and line regulation
 
-Both come from the nodal model at DC with the loop closed, at the .op of each load. The output
-resistance R_out = v1 / i_out is read at 0, 100 uA and 2 mA. R_out falls roughly as 1/I, because
+Both come from the nodal model at DC with the loop closed. The output resistance
+R_out = v1 / i_out is read at the .op of 0, 100 uA and 2 mA. R_out falls roughly as 1/I, because
 the pass device's gm follows its current, so the conductance G = 1/R_out is taken as linear in the
 load current between the points, and each segment is integrated exactly:
 
     VOUT(0) - VOUT(2 mA) = sum over segments (I_b - I_a) ln(G_b / G_a) / (G_b - G_a)
 
-Line regulation is the DC supply transfer at the corner's own VIN, taken over the bench's step:
+Line regulation integrates the DC supply transfer s = v1 / vin over the bench's step. The
+transfer is far from constant over 2.7 to 3.6 V, so an .op is run at VIN = 2.7, 3.15 and 3.6 V
+for each load, whatever the corner's own supply (the corner's .op is reused where its vdd is
+2.7 or 3.6 V), and the three slopes are combined by Simpson's rule:
 
-    VOUT(3.6 V) - VOUT(2.7 V) = 0.9 V x v1 / vin
+    VOUT(3.6 V) - VOUT(2.7 V) = 0.9 V / 6 x (s(2.7 V) + 4 s(3.15 V) + s(3.6 V))
+
+Simpson's rule was chosen over a trapezoid on the same three slopes because it came closer to the
+integral of the model's slope at 19 supplies 50 mV apart [L] at every corner and load, within
+0.4 % at 0 A and 19 % at 2 mA against 26 % and 44 % for the trapezoid.
 
 At DC the filter passes VIN whole to VG_F, and the follower carries it to VMID. The pass device
 turns gm_p (1 - k) + gds_p of VMID into output current, k being the gate's share of VMID through
 the top mirror, and the loop divides the result by 1 + T0. The sign therefore follows 1 - k, which
-moves with the load.
+moves with the load and with VIN.
 
 Each figure must be within a factor of 2 of its bench, and of the same sign wherever the bench
 reads above 0.05 mV. The benches are benches/loadreg.sp (`dvout_mv`, VOUT(0) - VOUT(I) at the
@@ -156,37 +168,39 @@ the largest deviation over 2.7 to 3.6 V), both at 20 pF.
 
 | corner | R_out at 0 / 100 uA / 2 mA (Ohm) | trapezoid on R_out | predicted | loadreg | ratio |
 |---|---|---|---|---|---|
-| tt | 28.1 / 1.00 / 0.191 | 2.59 | 1.09 | 0.86 | 1.27 |
-| ss_cold | 25.8 / 1.08 / 0.446 | 2.79 | 1.63 | 1.15 | 1.42 |
-| ss_hot | 42.3 / 1.66 / 0.650 | 4.39 | 2.46 | 1.67 | 1.47 |
-| ff_cold | 23.6 / 0.77 / 0.133 | 2.07 | 0.81 | 0.63 | 1.28 |
-| ff_hot | 180.6 / 1.70 / 0.196 | 10.92 | 1.71 | 1.48 | 1.15 |
-| sf | 29.8 / 1.16 / 0.348 | 2.98 | 1.53 | 1.12 | 1.37 |
-| fs | 30.5 / 0.99 / 0.170 | 2.68 | 1.04 | 0.82 | 1.26 |
+| tt | 28.0 / 0.99 / 0.191 | 2.57 | 1.08 | 0.86 | 1.26 |
+| ss_cold | 25.7 / 1.07 / 0.446 | 2.78 | 1.63 | 1.16 | 1.41 |
+| ss_hot | 42.2 / 1.66 / 0.650 | 4.39 | 2.46 | 1.67 | 1.47 |
+| ff_cold | 23.6 / 0.77 / 0.133 | 2.07 | 0.81 | 0.64 | 1.27 |
+| ff_hot | 178.1 / 1.70 / 0.196 | 10.80 | 1.71 | 1.48 | 1.15 |
+| sf | 29.6 / 1.16 / 0.348 | 2.97 | 1.53 | 1.12 | 1.37 |
+| fs | 30.4 / 0.98 / 0.170 | 2.67 | 1.03 | 0.83 | 1.25 |
 
 Every corner is within 2x. The prediction is high everywhere, because G grows more slowly than
 the current once the pass device leaves weak inversion above 100 uA, so the straight line between
 100 uA and 2 mA understates G in between. A trapezoid on R_out itself (printed as
-`loadreg_trapezoid_mv`) would miss at every corner, by 2.4x to 7.4x.
+`loadreg_trapezoid_mv`) would miss at every corner, by 2.4x to 7.3x.
 
-**Line regulation** [A], mV, predicted / linereg:
+**Line regulation** [A], slopes s in mV/V at 2.7 / 3.15 / 3.6 V, figures in mV as predicted /
+linereg:
 
-| corner | VIN of the .op | 0 A | 2 mA | outcome |
+| corner | s at 0 A | 0 A | s at 2 mA | 2 mA |
 |---|---|---|---|---|
-| tt | 3.3 | -0.061 / -0.084 | +0.137 / +0.225 | within 2x at both loads |
-| ss_cold | 2.7 | -0.236 / -0.114 | +1.180 / +0.351 | MISS at both loads (over 2x) |
-| ss_hot | 2.7 | -0.256 / -0.098 | +1.543 / +0.383 | MISS at both loads (over 2x) |
-| ff_cold | 3.6 | +0.041 / -0.064 | +0.063 / +0.153 | MISS at 0 A (sign), at 2 mA (over 2x) |
-| ff_hot | 3.6 | +0.556 / +0.122 | +0.060 / +0.157 | MISS at both loads (over 2x) |
-| sf | 2.7 | -0.203 / -0.085 | +0.653 / +0.221 | MISS at both loads (over 2x) |
-| fs | 3.6 | +0.063 / -0.082 | +0.094 / +0.229 | MISS at 0 A (sign), at 2 mA (over 2x) |
+| tt | -0.223 / -0.110 / +0.066 | -0.090 / -0.085 | +0.676 / +0.195 / +0.099 | +0.233 / +0.224 |
+| ss_cold | -0.262 / -0.136 / -0.049 | -0.128 / -0.119 | +1.311 / +0.280 / +0.133 | +0.385 / +0.351 |
+| ss_hot | -0.284 / -0.126 / +0.176 | -0.092 / -0.099 | +1.717 / +0.280 / +0.132 | +0.445 / +0.384 |
+| ff_cold | -0.179 / -0.089 / +0.046 | -0.074 / -0.067 | +0.358 / +0.136 / +0.070 | +0.146 / +0.153 |
+| ff_hot | -0.163 / +0.053 / +0.616 | +0.100 / +0.119 | +0.421 / +0.140 / +0.067 | +0.157 / +0.157 |
+| sf | -0.226 / -0.112 / +0.062 | -0.092 / -0.087 | +0.725 / +0.186 / +0.094 | +0.235 / +0.221 |
+| fs | -0.220 / -0.108 / +0.070 | -0.087 / -0.084 | +0.649 / +0.203 / +0.104 | +0.235 / +0.229 |
 
-At tt the model has the bench's change of sign between 0 and 2 mA. At the other six corners the
-.op sits at an end of the 2.7 to 3.6 V step, and the transfer is far from linear over the step.
-At 2 mA the 2.7 V corners predict 3.0x to 4.0x the bench and the 3.6 V corners 0.38x to 0.41x,
-so the slope falls as VIN rises. At 0 A the slope at 3.6 V has the opposite sign to the whole
-step at ff_cold and fs. A model linear about one VIN cannot follow this, and the twelve rows stay
-misses.
+Every row is within 2x of its bench and of the same sign, from 0.84x (ff_hot, 0 A) to 1.16x
+(ss_hot, 2 mA). At 2 mA the slope falls by 5x to 13x over the step and is steepest near 2.7 V,
+where a parabola through three points overstates its integral, so the prediction is high at the
+corners with the steepest start (ss_hot, ss_cold). At 0 A the slope changes sign inside the step
+at every corner but ss_cold, so VOUT first falls and then rises. The bench's `dvout_mv` is the
+largest deviation from VOUT(2.7 V), which can then lie inside the step, while the prediction is
+VOUT(3.6 V) - VOUT(2.7 V). In [L] the two differ by up to 18 % (ss_hot, 0 A).
 
 ## Output noise
 
@@ -212,7 +226,7 @@ within a factor of 2.
 
 | corner | EA input-referred | divider input-referred | predicted / noise at 0 A | predicted / noise at 2 mA |
 |---|---|---|---|---|
-| tt | 206 | 71 | 436 / 434 | 435 / 434 |
+| tt | 206 | 71 | 436 / 434 | 434 / 434 |
 | ss_cold | 180 | 65 | 383 / 382 | 380 / 383 |
 | ss_hot | 254 | 78 | 531 / 529 | 527 / 529 |
 | ff_cold | 168 | 65 | 360 / 357 | 359 / 358 |
@@ -232,14 +246,15 @@ mirror's.
 
 | corner | I_bias | bias A+B | EA tail | start-up | pass (bleed + divider) | divider alone | total |
 |---|---|---|---|---|---|---|---|
-| tt | 0.36 | 0.71 | 0.71 | 0.60 | 2.43 | 0.99 | 5.17 |
+| tt | 0.36 | 0.71 | 0.71 | 0.60 | 2.44 | 0.99 | 5.18 |
 | ss_hot | 0.52 | 1.03 | 1.03 | 0.26 | 3.16 | 1.07 | 6.52 |
-| ff_hot | 0.51 | 1.02 | 1.02 | 0.58 | 3.15 | 1.07 | 6.82 |
-| ss_cold | 0.27 | 0.53 | 0.53 | 0.43 | 1.98 | 0.90 | 4.00 |
+| ff_hot | 0.51 | 1.02 | 1.02 | 0.58 | 3.17 | 1.07 | 6.84 |
+| ss_cold | 0.27 | 0.53 | 0.53 | 0.43 | 1.98 | 0.90 | 4.01 |
 | ff_cold | 0.28 | 0.58 | 0.58 | 0.97 | 2.09 | 0.90 | 4.82 |
 
 The bias current rises 1.45x from tt to the hot bcs corners (the rppd resistor falls and the
-thermal voltage rises), and Iq stays at 6.82 uA or less against the 12 uA limit. The start-up
+thermal voltage rises), and the .op's supply current stays at 6.82 uA or less (6.84 uA by the
+branch sum) against the 12 uA limit. The start-up
 branch (a 0.3/50 um PMOS always on) takes up to 0.97 uA at ff_cold; a longer device would save
 most of it, if Iq is ever short.
 
@@ -253,7 +268,7 @@ above the 40 dB limit.
 | fault | predicted | at tt, second simulation on a copy of the netlist | outcome |
 |---|---|---|---|
 | filter resistor shorted | psrr_1k_db 32.0 to 35.3 dB at 2 mA, 100 pF, all seven corners | 34.1 dB (model 34.0) | caught: below 40 dB at every corner |
-| Miller capacitor open | pm_deg -12.3 to -8.5 deg at 0 A, 100 pF, all seven corners | -17.6 deg (model -11.0) | caught: below 45 deg at every corner |
+| Miller capacitor open | pm_deg -12.3 to -8.5 deg at 0 A, 100 pF, all seven corners | -17.7 deg (model -11.1) | caught: below 45 deg at every corner |
 | half the pass array (DR-7) | see below | | predicted miss |
 
 **Pass array at the 2.7 V corners (DR-7)** [A]: current of the full (40 units) and half
@@ -267,7 +282,7 @@ and its gate at the EA's lowest output (VREF at 0.8 V drives the gate down as fa
 | sf | 0.302 | 0.017 | 8.26 | 4.13 | 2.06x |
 
 The same deck at the 2 mA operating point (its terminals at the .op's VMID, VGP and VOUT) gives
-2.0020, 2.0033 and 2.0031 mA against the .op's 2.0020, 2.0033 and 2.0031 mA (ss_cold, ss_hot,
+2.0020, 2.0046 and 2.0026 mA against the .op's 2.0020, 2.0046 and 2.0026 mA (ss_cold, ss_hot,
 sf), so the deck measures the array the .op holds. Half the array still carries 2 mA at every
 2.7 V corner, so the loop takes up the loss and the
 `half_pass_array` fault is not expected to fail `load_regulation`: a predicted miss. The design is
