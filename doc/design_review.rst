@@ -1,0 +1,114 @@
+Design review
+=============
+
+Every finding of the reviews of the plan, with its severity, the fix (or the reason there is
+none) and the test or run that covers it. Severity is graded by what the fault would have done
+unfixed: *high* voids a binding row or signs off a block that does not work, *medium* lets a
+check pass that should fail or costs a budget, *low* misleads a report. Items still open are also
+rows of ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 28 29
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The follower filter of 5 MOhm and 5 pF has its corner at 6.4 kHz and does nothing at
+       1 kHz, so ``psrr_1k`` at zero load rests on the loop alone.
+     - high
+     - 368 rhigh strips (about 60 MOhm) under 42 MIM plates (about 25 pF): 105 Hz at tt and
+       196 Hz at the hot bcs corners, the fastest.
+     - ``patlo analyse ldo`` (PSRR at 1 kHz split into loop and follower per corner,
+       docs/analysis.md); the ``psrr_1k`` row on the schematic in ``signoff run``. The row
+       waits for the layout (``ldo:spec:psrr_1k``).
+   * - DR-2
+     - Iq at the hot bcs corners with a constant-gm bias runs up to 2.2x typical.
+     - high
+     - Bias resistor of 8 rppd strips, never rhigh.
+     - ``iq_zero_load`` at the seven corners in ``signoff run``; the branch budget in
+       ``patlo analyse ldo``, closing to 1 % on the .op.
+   * - DR-3
+     - ``lstb`` phase wraps at +-180 deg, and only the first crossing is measured.
+     - high
+     - benches/lstb.sp: ``cph()`` referenced to its DC value, least margin over every 0 dB
+       crossing, ``gm_db`` only where the phase reaches -180 deg and in ``may_fail``.
+     - tests/test_benches.py on ideal loops of +60, +30 and -30 deg and one with two crossings.
+   * - DR-4
+     - ``make pex`` falls back silently when kpex is absent.
+     - medium
+     - ``make pex`` exits 1 while it is not built.
+     - Not built: ``patlo:pex:kpex``, ``patlo:make:pex``.
+   * - DR-5
+     - An unmet stretch row has no legal pending row.
+     - medium
+     - ``patlo:stretch:ROW`` rows with ``attempt n/3``; ``make release`` exits 1 while not
+       built.
+     - ``signoff/pending``; the release rule is ``patlo:make:release``.
+   * - DR-6
+     - CI time over budget, run count unknown.
+     - medium
+     - Run count and time of each check in docs/ci-time.md; 100-square resistor and
+       20 x 20 um MIM units by default.
+     - docs/ci-time.md, from a ``.ci/run`` on a clean clone.
+   * - DR-7
+     - The half-pass-array fault rests on a thin margin at the 2.7 V corners.
+     - medium
+     - The analysis prints the full and half array currents at the least VSD; the array is not
+       shrunk to catch the fault.
+     - ``patlo analyse ldo`` (ss_cold, ss_hot, sf); the ``half_pass_array`` fault in
+       signoff/ldo.toml and its schematic run in docs/analysis.md. Pending
+       ``ldo:faults:half_pass_array``.
+   * - DR-8
+     - ``psrr_tran`` with a 10 mV ripple measures solver noise.
+     - medium
+     - benches/psrr_tran.sp: 100 mV sine, ``reltol=1e-6 vntol=1e-9``, 1 us steps, six whole
+       cycles after 6 ms.
+     - ``patlo analyse ldo`` at tt (within 2 dB of ``psrr``) in ``make test``;
+       tests/test_benches.py on a 40 dB stand-in.
+   * - DR-9
+     - ``{iload}`` is undefined in ``loadreg`` and ``step``.
+     - high
+     - Each deck reads only the parameters its rows supply; ``loadreg`` sweeps its own sink and
+       ``step`` drives its own PWL sink.
+     - tests/test_benches.py and tests/test_benches_regulation.py: every deck with each of its
+       parameters left out fails, and no deck reads a parameter outside its list.
+   * - DR-10
+     - Nothing builds the GDS on a clean clone, and faults never rebuild.
+     - high
+     - ``make test`` depends on ``make gds``; every fault has a ``build`` with relative paths.
+     - ``.ci/run`` on a clean clone with an empty HOME; signoff's faults check. The LDO's layout
+       faults come with its layout.
+   * - DR-11
+     - Extracted netlists' port order follows the layout's labels.
+     - medium
+     - ``make pex`` wraps each extracted netlist by pin name.
+     - Not built: ``patlo:pex:kpex``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 28 29
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Nothing gates start-up: a constant-gm bias stuck at zero current passes every .op, .dc
+       and .ac row.
+     - high
+     - benches/startup.sp and the ``startup`` row of signoff/ldo.toml: VOUT within 2 % of 1.2 V
+       at the end, at the seven corners, 0 and 2 mA, 10 us and 1 ms ramps, VG_F discharged and
+       still charged.
+     - ``signoff run`` (the row on the schematic; ``ldo:spec:startup`` waits for the layout);
+       tests/test_benches_regulation.py (a cell that never starts fails the row).

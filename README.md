@@ -29,7 +29,7 @@ pytest into `.venv`) and calls `make test`.
     patlo check rings build/gds/CELL.gds --cell CELL
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
-    signoff sim signoff/ldo.toml psrr --schematic  # a bench on the schematic: op, lstb, psrr, psrr_tran
+    signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
 
 `tile` writes `build/gds/NAME.gds`, `build/gds/NAME.json` (the placement description) and
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
@@ -53,11 +53,13 @@ From Python:
 |---|---|
 | `make gds` | tiles the cells into `build/gds` (GDS is never committed) |
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
+| `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
 | `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
 | `make bench-tiler` | seconds to tile 100 and 1,000 units (docs/ci-time.md) |
+| `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (docs/runs/crossings.txt) |
 | `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
 
 ## Layout
@@ -67,6 +69,7 @@ From Python:
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) pending
-    tests/      unit tests, faults/*.patch (deliberate test bugs), misses.txt
-    benches/    ngspice decks op, lstb, psrr, psrr_tran (README.md lists them and those still to come)
-    docs/       review.md (design review table), ci-time.md, analysis.md (hand analysis and corner budgets)
+    tests/      unit tests, misses.txt; cases/ (inputs written here: faults/*.patch, the deliberate test bugs)
+    benches/    ngspice decks op, lstb, psrr, psrr_tran, linereg, loadreg, step, startup, noise (README.md)
+    doc/        design_review.rst (findings of the reviews and what covers each)
+    docs/       ci-time.md, analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)
