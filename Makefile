@@ -20,7 +20,7 @@ CELLS := pair array mirror_p mirror_n
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds views views-ldo check-rings unit analyse analyse-tt signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
@@ -72,6 +72,11 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# op and startup at the corner crossings outside the seven corners; a study, not in CI
+crossings: venv
+	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > docs/runs/crossings.txt.new
+	mv docs/runs/crossings.txt.new docs/runs/crossings.txt
 
 # Seconds to tile 100 and 1,000 units (docs/ci-time.md); a benchmark, not a test.
 bench-tiler: venv

@@ -1,11 +1,5 @@
-"""Own ngspice runs for the analysis and the bench tests (signoff runs the sign-off itself).
-
-A run is one folder, one ngspice process in batch mode with one thread, the kit's models by corner
-(cornerMOShv, cornerRES, cornerCAP) and its osdi files loaded from a .spiceinit in that folder.
-Figures are the lines `name = number` the deck prints. An ngspice error, a non-zero exit, a
-control block without its .endc, a deck that prints no figure at all or none of one it was asked
-for raises SimError.
-"""
+import collections
+import numbers
 import os
 import re
 import subprocess
@@ -23,6 +17,10 @@ CORNERS = {
     "sf": ("sf", 2.7, 27, "typ", "typ"),
     "fs": ("fs", 3.6, 27, "typ", "typ"),
 }
+# Section suffixes of the kit's cornerMOShv.lib, cornerRES.lib and cornerCAP.lib.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RES_CAP = ("typ", "bcs", "wcs")
+Corner = collections.namedtuple("Corner", "name process vdd temp res cap")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error|.*\berror\b:|.*fatal|.*undefined|.*unknown parameter|"
@@ -33,19 +31,42 @@ class SimError(RuntimeError):
     pass
 
 
+def resolve(corner):
+    """A Corner from a name in CORNERS or from a Corner (name, process, vdd, temp, res, cap)."""
+    if isinstance(corner, str):
+        if corner not in CORNERS:
+            raise SimError("unknown corner '%s'; the specification's are %s" % (corner, ", ".join(CORNERS)))
+        return Corner(corner, *CORNERS[corner])
+    try:
+        c = Corner(*corner)
+    except TypeError:
+        raise SimError("a corner is a name or (name, process, vdd, temp, res, cap), not %r" % (corner,))
+    if not isinstance(c.name, str) or not re.match(r"^[A-Za-z0-9_]+$", c.name):
+        raise SimError("corner name %r: want letters, digits and _" % (c.name,))
+    if c.process not in PROCESSES:
+        raise SimError("corner %s: unknown process '%s'; the kit's are %s"
+                       % (c.name, c.process, ", ".join(PROCESSES)))
+    for kind, value in (("res", c.res), ("cap", c.cap)):
+        if value not in RES_CAP:
+            raise SimError("corner %s: unknown %s corner '%s'; the kit's are %s"
+                           % (c.name, kind, value, ", ".join(RES_CAP)))
+    for kind, value in (("vdd", c.vdd), ("temp", c.temp)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise SimError("corner %s: %s %r is not a number" % (c.name, kind, value))
+    return c
+
+
 def header(corner, params=None):
     """Model sections, temperature and parameters of one corner (vdd from the corner)."""
-    if corner not in CORNERS:
-        raise SimError("unknown corner '%s'; the specification's are %s" % (corner, ", ".join(CORNERS)))
-    proc, vdd, temp, res, cap = CORNERS[corner]
+    c = resolve(corner)
     models = os.path.join(kitmod.kit_root(), "libs.tech", "ngspice", "models")
-    p = {"vdd": vdd}
+    p = {"vdd": c.vdd}
     p.update(params or {})
-    lines = ["* corner %s" % corner,
-             ".lib '%s/cornerMOShv.lib' mos_%s" % (models, proc),
-             ".lib '%s/cornerRES.lib' res_%s" % (models, res),
-             ".lib '%s/cornerCAP.lib' cap_%s" % (models, cap),
-             ".temp %g" % temp]
+    lines = ["* corner %s" % c.name,
+             ".lib '%s/cornerMOShv.lib' mos_%s" % (models, c.process),
+             ".lib '%s/cornerRES.lib' res_%s" % (models, c.res),
+             ".lib '%s/cornerCAP.lib' cap_%s" % (models, c.cap),
+             ".temp %g" % c.temp]
     lines += [".param %s=%s" % (k, v) for k, v in p.items()]
     return "\n".join(lines) + "\n"
 
@@ -106,6 +127,9 @@ def _first_error(text):
     for line in text.splitlines():
         if "missing .endc" in line.lower():
             return line.strip()
+        # the transient fallback leaves an unsettled state, never a DC solution
+        if "transient op started" in line.lower():
+            return "operating point only by ngspice's transient fallback: " + line.strip()
         if ERROR.match(line) and "warning" not in line.lower():
             return line.strip()
     return ""

@@ -14,8 +14,9 @@ because the state it leaves is not settled. Each figure below names its run:
 - **[L]** `Runner.op` of patlo/ldo/analysis.py at VIN = 2.7 to 3.6 V in steps of 50 mV, 0 A and
   2 mA, the seven corners, 2026-12-25, same design point, with the model's supply transfer read
   at each .op. Its output was not kept.
-- **[S]** `signoff run signoff/ldo.toml --only spec`, 2026-12-24, same design point (schematic items
-  of the rows; 40 mismatch samples for `ratio_error_mismatch`).
+- **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
+  items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
+  2026-12-24 held only the rows of op, lstb and psrr.
 
 ## Circuit (specs/ldo_ssr.yaml)
 
@@ -129,10 +130,7 @@ coupling VOUT/VMID at 1 kHz is 0 dB (the Miller capacitor holds the gate to the 
 pass device follows VMID), so PSRR at 1 kHz is the loop's share plus the follower's.
 `psrr_tran` at tt, 2 mA, 100 pF: 53.73 dB against 53.73 dB by .ac (DR-8: within 2 dB).
 
-Sign-off on the schematic [S], worst of each row: `iq_ua` 6.82 uA (ff_hot), `ratio_err_pct`
-+0.10 % (ff_hot, 0 A), with mismatch +0.69 % (tt, 0 A, sample 35 of 40), `psrr_1k_db` 47.6 dB
-(ss_hot, 2 mA, 100 pF), `pm_deg` 50.4 deg (ff_hot, 0 A, 100 pF), `psrr_1m_db` (stretch) 28.6 dB
-(ff_hot, 2 mA, 20 pF).
+The worst figure of every row on the schematic is in the table of [S] below.
 
 ## Load and line regulation
 
@@ -308,11 +306,95 @@ more than the plates; with the 20 Miller plates (8,000 um2) and the divider, the
 the 20,000 um2 area stretch row as drawn. The tiler cannot yet place the follower, the pass
 array or the filter resistor (pending `patlo:tiler:ldo_parts`), so no area is measured.
 
+## Every row on the schematic [S]
+
+`signoff run signoff/ldo.toml --only spec` holds each row on the schematic at the seven corners
+(the layout items fail until the LDO is drawn). Worst figure of each row in [S]:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| iq_zero_load | at most 12 uA | 6.82 uA | ff_hot |
+| ratio_error | -2 to +2 % | +0.100 % | ff_hot, 0 A |
+| ratio_error_mismatch | -2 to +2 % | +0.695 % | tt, 0 A, sample 35 of 40 |
+| psrr_1k | at least 40 dB | 47.6 dB | ss_hot, 2 mA, 100 pF |
+| phase_margin | at least 45 deg | 50.5 deg | ff_hot, 0 A, 100 pF |
+| load_regulation | -10 to +10 mV | +1.67 mV | ss_hot |
+| line_regulation | -10 to +10 mV | +0.384 mV | ss_hot, 2 mA |
+| startup (signoff/ldo.toml) | -2 to +2 % | +0.101 % | ff_hot, 0 A, 10 us ramp from a discharged filter |
+| psrr_1m (stretch) | at least 20 dB | 28.6 dB | ff_hot, 2 mA, 20 pF |
+| undershoot (stretch) | at most 100 mV | 605 mV, missed | ss_hot, 100 pF |
+
+The undershoot misses at every corner and load, from 433 mV (ff_cold) to 605 mV, and hardly
+moves between 20 and 100 pF. The likely cause, not yet traced in a waveform, is the pass gate's
+tie to VOUT through the Miller capacitor: at 10 uA the pass device sits in weak inversion with a
+VSG near 0.47 V (tt, [S] op), 2 mA needs 0.98 V, and while the error amplifier's microamp tail
+cannot slew the gate, VOUT has to fall by about the missing VSG. No attempt on the row has been
+made yet.
+
+Start-up takes milliseconds from a discharged filter, up to 6.45 ms (ss_cold, 2 mA, 1 ms ramp),
+because the follower's gate charges through 60 MOhm. A fast restart with the filter still
+charged starts within 11 to 28 us, but at 0 A it lifts VOUT to 1.90 V at tt and up to 2.23 V at
+ff_hot before VOUT settles. No row limits that peak, and it is listed in `signoff/pending`
+(`patlo:study:restart_overshoot`).
+
+The half-pass-array fault (20 units in place of 40) was run on the schematic by `signoff sim
+signoff/ldo.toml loadreg --schematic` in a copy with the fault's patch applied, 2026-12-25: the
+worst `dvout_mv` is +3.37 mV (ss_hot), twice the full array's +1.67 mV but inside the 10 mV row,
+so the fault survives, as DR-7 predicted from the pass current. The same copy's `op` meets
+ratio_error (worst -0.21 % at ss_hot, 2 mA).
+
+## Crossings outside the seven corners [X]
+
+**[X]** `make crossings` (`.venv/bin/python -m patlo.ldo.crossings --spec specs/ldo_ssr.yaml`,
+patlo/ldo/crossings.py), 2026-12-25, on the design point of this commit. Its whole output is
+docs/runs/crossings.txt.
+
+The seven corners pair each process with one supply, one temperature and one resistor and
+capacitor corner, so the operating range holds crossings that no corner visits. Twenty-one of them
+were run in [X]: ss at -40 C with bcs at 2.7 and 3.6 V and with wcs at 3.6 V, ff at 125 C and
+2.7 V with bcs and wcs, and sf and fs at -40 and 125 C and at 2.7 and 3.6 V, with typ resistors and
+capacitors and again with wcs at -40 C and bcs at 125 C. Each crossing runs `op` at 0 and 2 mA and
+`startup` at 0 and 2 mA, with the slow (1 ms) and the fast (10 us) ramp, each from a discharged
+block and from a charged VG_F, all at 20 pF. A crossing passes when `iq_ua` at 0 A is at most
+12 uA, `ratio_err_pct` at both loads is within -2 to +2 % and every start-up ends with
+`vout_end_err_pct` within -2 to +2 %. A run that fails, prints no figure it owes or reaches its
+.op only through ngspice's transient fallback fails its crossing.
+
+Every crossing passes. The highest Iq is 6.92 uA (sf_hot_bcs_3v6), the largest ratio error
++0.090 % (ff_hot_bcs_2v7, 0 A) and the largest start-up error +0.091 % (ff_hot_bcs_2v7). The
+slowest start-up is always the slow ramp into 2 mA from a discharged block. The start-up's VOUT
+peak, which no row limits, is highest on the fast restart at 0 A and reaches 2.22 V at
+fs_hot_typ_3v6.
+
+| crossing | process | vdd (V) | temp (C) | res/cap | iq_ua (0 A) | ratio_err_pct (0 A) | ratio_err_pct (2 mA) | worst start-up vout_end_err_pct | worst t_start_us | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs_2v7 | ss | 2.7 | -40 | bcs | 5.12 | +0.046 | -0.052 | -0.052 | 3470 | PASS |
+| ss_cold_bcs_3v6 | ss | 3.6 | -40 | bcs | 5.66 | +0.034 | -0.023 | +0.035 | 1910 | PASS |
+| ss_cold_wcs_3v6 | ss | 3.6 | -40 | wcs | 4.52 | +0.031 | -0.025 | +0.032 | 3305 | PASS |
+| ff_hot_bcs_2v7 | ff | 2.7 | 125 | bcs | 6.42 | +0.090 | -0.036 | +0.091 | 2090 | PASS |
+| ff_hot_wcs_2v7 | ff | 2.7 | 125 | wcs | 4.98 | +0.081 | -0.041 | +0.081 | 3650 | PASS |
+| sf_cold_typ_2v7 | sf | 2.7 | -40 | typ | 4.54 | +0.043 | -0.037 | +0.043 | 4390 | PASS |
+| sf_cold_typ_3v6 | sf | 3.6 | -40 | typ | 5.11 | +0.034 | -0.019 | +0.035 | 2450 | PASS |
+| sf_hot_typ_2v7 | sf | 2.7 | 125 | typ | 5.69 | +0.079 | -0.047 | +0.079 | 3250 | PASS |
+| sf_hot_typ_3v6 | sf | 3.6 | 125 | typ | 6.07 | +0.080 | -0.027 | +0.080 | 1870 | PASS |
+| fs_cold_typ_2v7 | fs | 2.7 | -40 | typ | 4.45 | +0.041 | -0.041 | +0.042 | 4090 | PASS |
+| fs_cold_typ_3v6 | fs | 3.6 | -40 | typ | 4.99 | +0.033 | -0.022 | +0.033 | 2370 | PASS |
+| fs_hot_typ_2v7 | fs | 2.7 | 125 | typ | 5.60 | +0.072 | -0.050 | +0.072 | 3030 | PASS |
+| fs_hot_typ_3v6 | fs | 3.6 | 125 | typ | 5.96 | +0.074 | -0.030 | +0.074 | 1810 | PASS |
+| sf_cold_wcs_2v7 | sf | 2.7 | -40 | wcs | 4.06 | +0.041 | -0.038 | +0.041 | 5810 | PASS |
+| sf_cold_wcs_3v6 | sf | 3.6 | -40 | wcs | 4.71 | +0.034 | -0.020 | +0.034 | 3170 | PASS |
+| sf_hot_bcs_2v7 | sf | 2.7 | 125 | bcs | 6.53 | +0.084 | -0.044 | +0.084 | 2390 | PASS |
+| sf_hot_bcs_3v6 | sf | 3.6 | 125 | bcs | 6.92 | +0.084 | -0.025 | +0.084 | 1450 | PASS |
+| fs_cold_wcs_2v7 | fs | 2.7 | -40 | wcs | 3.97 | +0.040 | -0.042 | -0.042 | 5390 | PASS |
+| fs_cold_wcs_3v6 | fs | 3.6 | -40 | wcs | 4.52 | +0.032 | -0.023 | +0.033 | 3050 | PASS |
+| fs_hot_bcs_2v7 | fs | 2.7 | 125 | bcs | 6.41 | +0.077 | -0.047 | +0.077 | 2230 | PASS |
+| fs_hot_bcs_3v6 | fs | 3.6 | 125 | bcs | 6.79 | +0.076 | -0.028 | +0.076 | 1410 | PASS |
+
 ## Not done here
 
 - Mismatch: 40 samples of `ratio_error_mismatch` at tt in [S] only, from -0.48 % to +0.69 %.
   An earlier sizing (EA pair 2/2 um x 2 a side, loads 2/4 um) missed the row
   at -2.08 % (sample 36, tt, 2 mA) in a `signoff run` of the same date; the EA was enlarged, and
   the Miller capacitor raised from 16 to 20 plates to keep 45 deg at ff_hot with the larger pair.
-- Start-up and load steps: benches compared by hand in no run here.
+- Start-up and load steps: no hand prediction is compared with their benches.
 - The reference path (1) is not modelled: VREF is ideal in every bench.
