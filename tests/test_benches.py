@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from benchlib import undefined_parameter_error
 from patlo.ldo import sim
 
 BENCHES = ("op", "lstb", "psrr", "psrr_tran")
@@ -362,17 +363,8 @@ def test_deck_runs_with_its_parameters(tmp_path, name):
 @pytest.mark.parametrize("name,param", [(b, p) for b in BENCHES for p in READS[b]])
 def test_undefined_parameter_raises(tmp_path, name, param):
     """A parameter left out must stop the run, not read as zero."""
-    cell = standin(tmp_path, name)
-    with open(deck(name)) as f:
-        text = sim.compose(f.read(), "tt", {k: v for k, v in PARAMS.items() if k != param}, [cell])
-    if param == "vdd":
-        line = ".param vdd=%s\n" % VDD_TT
-        assert text.count(line) == 1
-        text = text.replace(line, "")
-    assert ".param %s=" % param not in text
-    with pytest.raises(sim.SimError) as err:
-        sim.run(text, workdir=str(tmp_path / "run"))
-    assert param in str(err.value)
+    error = undefined_parameter_error(tmp_path, deck(name), standin(tmp_path, name), PARAMS, param)
+    assert param in error
 
 
 # ---- garbled decks ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from benchlib import undefined_parameter_error
 from patlo.ldo import sim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -206,17 +207,9 @@ STANDINS = {"linereg": quadratic_regulator(0.01, 0.0, "line"),
 @pytest.mark.parametrize("name,param", [(b, p) for b in READS for p in READS[b]])
 def test_undefined_parameter_raises(tmp_path, name, param):
     cell = write_cell(tmp_path, "cell", STANDINS[name])
-    params = {k: v for k, v in PARAMS[name].items() if k != param}
-    with open(ROOT / "benches" / (name + ".sp")) as f:
-        text = sim.compose(f.read(), "tt", params, [cell])
-    if param == "vdd":
-        line = ".param vdd=%s\n" % VDD_TT
-        assert text.count(line) == 1
-        text = text.replace(line, "")
-    assert ".param %s=" % param not in text
-    with pytest.raises(sim.SimError) as err:
-        sim.run(text, workdir=str(tmp_path / "run"))
-    assert param in str(err.value)
+    error = undefined_parameter_error(tmp_path, str(ROOT / "benches" / (name + ".sp")), cell,
+                                      PARAMS[name], param)
+    assert param in error
 
 
 @pytest.mark.parametrize("name", sorted(READS))
