@@ -1,7 +1,3 @@
-# patlo flows. Every target calls the tools directly; `signoff` is the project's sign-off.
-#   make all    set up .venv, build every cell, run signoff on signoff/ldo.toml
-#   make test   set up .venv, make gds, unit tests, analysis at tt, signoff run, print signoff/pending
-
 PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
