@@ -335,7 +335,13 @@ Start-up takes milliseconds from a discharged filter, up to 6.45 ms (ss_cold, 2 
 because the follower's gate charges through 60 MOhm. A fast restart with the filter still
 charged starts within 11 to 28 us, but at 0 A it lifts VOUT to 1.90 V at tt and up to 2.23 V at
 ff_hot before VOUT settles. No row limits that peak, and it is listed in `signoff/pending`
-(`patlo:study:restart_overshoot`).
+(`patlo:study:restart_overshoot`). A 100 us run of the same case at tt, with VOUT, VGP, VMID and
+NB printed every microsecond (the startup deck with a 1 us step ceiling, 2026-12-25, not kept),
+shows the mechanism. VMID follows VIN at once, because VG_F is still charged. The bias is up
+(NB at 0.68 V) 5 us into the ramp, but VGP stays about 0.5 V below VMID until the ramp ends, so
+the pass device conducts and VOUT rises with VMID to 1.86 V. Afterwards only the bleed and the
+divider, about 1 uA into 20 pF, pull VOUT back, and it is within 2 % 22.5 us after the ramp
+began.
 
 The half-pass-array fault (20 units in place of 40) was run on the schematic by `signoff sim
 signoff/ldo.toml loadreg --schematic` in a copy with the fault's patch applied, 2026-12-25: the
