@@ -339,7 +339,7 @@ ff_hot before VOUT settles. No row limits that peak, and it is listed in `signof
 NB printed every microsecond (the startup deck with a 1 us step ceiling, 2026-12-25, not kept),
 shows the mechanism. VMID follows VIN at once, because VG_F is still charged. The bias is up
 (NB at 0.68 V) 5 us into the ramp, but VGP stays about 0.5 V below VMID until the ramp ends, so
-the pass device conducts and VOUT rises with VMID to 1.86 V. Afterwards only the bleed and the
+the pass device conducts and VOUT rises with VMID to 1.90 V. Afterwards only the bleed and the
 divider, about 1 uA into 20 pF, pull VOUT back, and it is within 2 % 22.5 us after the ramp
 began.
 
