@@ -30,6 +30,8 @@ pytest into `.venv`) and calls `make test`.
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
     signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
+    signoff sim signoff/ldo.toml noise --schematic --at iload=0,2m --at cload=20p   # a bench no row reads
+    signoff run signoff/ldo.toml --only spec       # every row on the schematic at the seven corners
 
 `tile` writes `build/gds/NAME.gds`, `build/gds/NAME.json` (the placement description) and
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
