@@ -70,9 +70,10 @@ pending:
 	@cat signoff/pending
 
 # op and startup at the corner crossings outside the seven corners; a study, not in CI
+# the table is kept whatever the verdict, and a miss or a failed run still fails the target
 crossings: venv
-	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > docs/runs/crossings.txt.new
-	mv docs/runs/crossings.txt.new docs/runs/crossings.txt
+	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > docs/runs/crossings.txt.new; \
+	rc=$$?; mv docs/runs/crossings.txt.new docs/runs/crossings.txt; exit $$rc
 
 # Seconds to tile 100 and 1,000 units (docs/ci-time.md); a benchmark, not a test.
 bench-tiler: venv
