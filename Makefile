@@ -12,15 +12,17 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 # 1:4 mirrors, the error amplifier's loads and sinks to come (architecture section 3)
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
-CELLS := pair array mirror_p mirror_n
+CELLS := pair array mirror_p mirror_n pass_array follower
+# the LDO's parts tiled as cells of their own, from its design point
+PARTS := pass_array follower
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
-test: venv gds check-rings unit analyse-tt signoff pending
+test: venv gds sweep check-rings unit analyse-tt signoff pending
 
 venv: $(VENV)/.stamp
 
@@ -38,11 +40,20 @@ gds: venv
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 
+# the cases of tests/cases/sweep.txt tiled into build/sweep, the clean ones through DRC and LVS
+# the summary is printed whatever signoff's verdict, and signoff's exit code is kept
+sweep: venv
+	$(PY) -m patlo.sweep tests/cases/sweep.txt --out build/sweep --pending signoff/pending
+	$(SIGNOFF) run signoff/sweep.toml --only drc,lvs; rc=$$?; \
+	$(PY) -m patlo.sweep summary --out build/sweep --report build/signoff/sweep/report.json \
+	|| { [ $$rc -ne 0 ] || rc=1; }; exit $$rc
+
 views: venv
 	$(PATLO) $(PAIR_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir cells
+	for p in $(PARTS); do $(PATLO) build part --spec $(LDO_SPEC) --part $$p --gds-dir $(GDS_DIR) --spice-dir cells || exit 1; done
 	$(MAKE) views-ldo
 
 views-ldo: venv

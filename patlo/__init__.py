@@ -3,6 +3,7 @@ from .placement import Description, Device, Slot, Ring, Net, Child, DescriptionE
 from .primitives import Pair, Mirror, UnitArray, GuardRing
 from .tiler import Tiler
 from .kit import Kit, KitError
+from .netlist import netlist
 
 __all__ = ["Description", "Device", "Slot", "Ring", "Net", "Child", "DescriptionError",
-           "Pair", "Mirror", "UnitArray", "GuardRing", "Tiler", "Kit", "KitError"]
+           "Pair", "Mirror", "UnitArray", "GuardRing", "Tiler", "Kit", "KitError", "netlist"]

@@ -9,6 +9,7 @@ Every number that shapes a layout comes from a kit file found under $PDK_ROOT:
 No rule value is typed here.
 """
 import json
+import math
 import os
 import re
 import sys
@@ -27,6 +28,9 @@ PCELLS = {
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RESISTORS = ("rhigh", "rppd")
 CAPACITORS = ("cap_cmim",)
+RING_KINDS = ("ptap", "ntap")
+# the ring kind that ties each device's body
+BODY_RING = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap", "rhigh": "ptap", "rppd": "ptap"}
 
 
 class KitError(Exception):
@@ -147,6 +151,25 @@ class Kit:
 
     def pcell(self, dev):
         return PCELLS[check_device(dev)]
+
+    def ring_size(self, kind):
+        """Least (spacing, width) in um of a tap ring of `kind`.
+        width: one contact with its diffusion enclosure each side (Cnt_a + 2 Cnt_c), at least Act_a.
+        spacing, from the units' drawn outline to the ring's diffusion: thick-oxide space to
+        diffusion (TGO_b), diffusion space (Act_b), the wide Metal1 space (M1_e, so that a unit's
+        wide contact head may face the ring), and the ring's implant (pSD_c1 beyond its diffusion)
+        kept pSD_b from a unit's pSD and EXTB_c from its EXTBlock."""
+        if kind not in RING_KINDS:
+            raise KitError("unknown ring kind '%s' (ptap or ntap)" % kind)
+        width = max(self.rule("Cnt_a") + 2 * self.rule("Cnt_c"), self.rule("Act_a"))
+        spacing = max(self.rule("TGO_b"), self.rule("Act_b"), self.rule("M1_b"), self.rule("M1_e"),
+                      self.rule("pSD_b") + self.rule("pSD_c1"), self.rule("EXTB_c") + self.rule("pSD_c1"))
+        return self.on_grid(spacing), self.on_grid(width)
+
+    def on_grid(self, x):
+        """x rounded up to the kit's grid."""
+        grid = self.rule("grid")
+        return round(math.ceil(round(x / grid, 6)) * grid, 6)
 
 
 def parse_lef_density(text, where="LEF"):

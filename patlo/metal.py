@@ -11,6 +11,10 @@ import math
 
 MIN_WIDTH_RULE = {"Metal1": "M1_a", "Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a",
                   "Metal5": "Mn_a"}
+# space rules of a layer: plain, then (space, wider than, parallel run over) for wide lines
+SPACE_RULES = {"Metal1": ("M1_b", ("M1_e", "M1_e_w", "M1_e_cr"), ("M1_f", "M1_f_w", "M1_f_cr"))}
+for _m in ("Metal2", "Metal3", "Metal4", "Metal5"):
+    SPACE_RULES[_m] = ("Mn_b", ("Mn_e", "Mn_e_w", "Mn_e_cr"), ("Mn_f", "Mn_f_w", "Mn_f_cr"))
 
 
 class MetalError(ValueError):
@@ -47,3 +51,16 @@ def via_count(kit, via_layer, i_ma):
         raise MetalError("%s is not a via layer" % via_layer)
     j = kit.density(via_layer)
     return max(1, math.ceil(round(i / j, 9)))
+
+
+def space_um(kit, layer, width, run=float("inf")):
+    """Least space beside a line of `layer` that is `width` wide, over a parallel run of `run`
+    um (the wider of the two lines sets the rule)."""
+    if layer not in SPACE_RULES:
+        raise MetalError("no space rule for layer %s" % layer)
+    plain, *wide = SPACE_RULES[layer]
+    space = kit.rule(plain)
+    for rule, over_width, over_run in wide:
+        if width > kit.rule(over_width) + 1e-9 and run > kit.rule(over_run) + 1e-9:
+            space = max(space, kit.rule(rule))
+    return space

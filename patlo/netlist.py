@@ -21,13 +21,6 @@ def _params(dev):
     return " ".join("%s=%s" % (k, dev.params[k]) for k in SPICE_PARAMS[dev.kind] if k in dev.params)
 
 
-def series_nodes(desc, dev):
-    """Node list n0..nN of a resistor string of N units: n0 on terminal 1, nN on terminal 2."""
-    n = len(desc.units(dev.name))
-    inner = ["%s_%d" % (dev.name.lower(), i) for i in range(1, n)]
-    return [dev.nets["1"]] + inner + [dev.nets["2"]]
-
-
 def subckt(desc, header=None):
     validate(desc)
     lines = []
@@ -39,7 +32,7 @@ def subckt(desc, header=None):
         terms = TERMINALS[dev.kind]
         p = _params(dev)
         if dev.kind in kitmod.RESISTORS:
-            nodes = series_nodes(desc, dev)
+            nodes = desc.series_nodes(dev.name)
             for i in range(len(units)):
                 lines.append("X%s_%d %s %s %s %s %s" % (dev.name, i + 1, nodes[i], nodes[i + 1],
                                                          dev.nets["bn"], dev.kind, p))

@@ -97,6 +97,14 @@ class Description:
         return sorted((s for s in self.slots if s.device == name and not s.dummy),
                       key=lambda s: (s.row, s.col))
 
+    def series_nodes(self, name):
+        """Nodes n0..nN of the resistor string of device `name` (N units): n0 on terminal 1,
+        nN on terminal 2."""
+        dev = self.device(name)
+        n = len(self.units(name))
+        inner = ["%s_%d" % (dev.name.lower(), i) for i in range(1, n)]
+        return [dev.nets["1"]] + inner + [dev.nets["2"]]
+
     def net(self, name):
         for n in self.nets:
             if n.name == name:

@@ -151,11 +151,10 @@ def Mirror(dev, w, l, ratio=(1, 4), dummies=0, ring=None, name="mirror", current
 def GuardRing(kind, around, spacing=None, width=None, net=None):
     """A closed tap ring around every device of `around`. spacing (um, from the units' drawn
     outline to the ring's diffusion) and width (um of diffusion) default to the least the
-    kit's rules allow, worked out by the tiler from the rule file."""
+    kit's rules allow (Kit.ring_size)."""
     if kind not in RING_KINDS:
         raise DescriptionError("ring: unknown ring kind '%s' (ptap or ntap)" % kind)
-    from .tiler import ring_defaults
-    dspace, dwidth = ring_defaults(kitmod.Kit(), kind)
+    dspace, dwidth = kitmod.Kit().ring_size(kind)
     desc = copy.deepcopy(around)
     net = net or (desc.ports[-1] if desc.ports else "VSS")
     desc.rings.append(Ring(kind=kind, net=net, spacing=float(spacing or dspace),

@@ -108,3 +108,15 @@ def build(spec, follower=True):
                    ring=ring, name="%s_%s" % (top, key), bulk=bulk)
         add(key, m, {"DA": da, "DB": db, "S": s, bulk: bulk})
     return validate(Description(name=top, children=ch, ports=list(PORTS)))
+
+
+def part(spec, key):
+    """One part of the tree as a cell of its own, named after the part: the description that
+    `build` gives the LDO's child, with the same nets and currents."""
+    import copy
+    for c in build(spec).children:
+        if c.name == key:
+            desc = copy.deepcopy(c.description)
+            desc.name = key
+            return validate(desc)
+    raise DescriptionError("spec: no part %s in the LDO" % key)
