@@ -86,7 +86,7 @@ crossings: venv
 	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > docs/runs/crossings.txt.new; \
 	rc=$$?; mv docs/runs/crossings.txt.new docs/runs/crossings.txt; exit $$rc
 
-# Seconds to tile 100 and 1,000 units (docs/ci-time.md); a benchmark, not a test.
+# time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md); a benchmark, not a test
 bench-tiler: venv
 	$(PY) tests/bench_tiler.py
 

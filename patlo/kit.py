@@ -12,7 +12,9 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ET
 
 KIT_NAME = "ihp-sg13g2"
@@ -139,10 +141,19 @@ class Kit:
                     sys.path.insert(0, p)
             lib = db.Library.library_by_name("SG13_dev")
             if lib is None:
+                # The kit's loader writes its preprocessed modules under fixed names in the
+                # temporary folder and deletes them after import, so two processes loading at
+                # once break each other (it exits 1). Each load gets a folder of its own.
+                private = tempfile.mkdtemp(prefix="patlo-pcells-")
+                saved = tempfile.tempdir
+                tempfile.tempdir = private
                 try:
                     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
                 except Exception as e:  # the kit's code raising anything means no library
                     raise KitError("cannot load the kit's SG13_dev PCells: %s" % e)
+                finally:
+                    tempfile.tempdir = saved
+                    shutil.rmtree(private, ignore_errors=True)
                 lib = db.Library.library_by_name("SG13_dev")
             if lib is None:
                 raise KitError("the kit's PCell library SG13_dev did not register")

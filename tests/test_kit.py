@@ -1,4 +1,5 @@
 """Kit lookup and kit file readers fail with one clear KitError line (patlo/kit.py)."""
+import os
 import pytest
 
 from patlo import kit as K
@@ -70,3 +71,17 @@ def test_unknown_rule():
     with pytest.raises(KitError) as e:
         K.Kit().rule("nokit_rule")
     assert "nokit_rule" in one_line(e)
+
+
+def test_pcells_load_in_a_folder_of_their_own(tmp_path):
+    # the kit's loader writes and deletes fixed names in the temporary folder
+    import subprocess
+    import sys
+    shared = tmp_path / "tmp"
+    shared.mkdir()
+    (shared / "SVaricap_code_pre.py").write_text("# another process's file\n")
+    env = dict(os.environ, TMPDIR=str(shared))
+    r = subprocess.run([sys.executable, "-c", "from patlo.kit import Kit; Kit().library; print('ok')"],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
+    assert sorted(p.name for p in shared.iterdir()) == ["SVaricap_code_pre.py"]

@@ -109,8 +109,10 @@ class Tiler:
             i = current.get(net, 0.0)
             return i / sharing[net] if kind in kitmod.MOS and sharing[net] else i
 
-        def stub_width(box, net, kind):
-            return max(box.w, even_grid(k, metal.width_um(k, "Metal1", stub_ma(net, kind))))
+        # a stub is as wide as its current needs, not as its pin: the full width of a wide
+        # resistor head, stacked over a channel, would be a wide line under the wide-space rules
+        def stub_width(net, kind):
+            return even_grid(k, metal.width_um(k, "Metal1", stub_ma(net, kind)))
 
         def wire(layer, net):
             return even_grid(k, max(k.rule("Mn_a"), metal.width_um(k, layer, current.get(net, 0.0))))
@@ -122,9 +124,9 @@ class Tiler:
             for t, (box, side) in units[d.name].pins.items():
                 net = nets_at[(s.row, s.col)][t]
                 if side == "top":
-                    chan.enter(s.row + 1, net, "below", stub_width(box, net, d.kind))
+                    chan.enter(s.row + 1, net, "below", stub_width(net, d.kind))
                 else:
-                    chan.enter(s.row, net, "above", stub_width(box, net, d.kind))
+                    chan.enter(s.row, net, "above", stub_width(net, d.kind))
         chan.assign()
 
         # track widths and the Via1 cuts at each stub's end
@@ -189,8 +191,8 @@ class Tiler:
                     span = ends.setdefault((c, net), [cut.x0, cut.x1])
                     span[0], span[1] = min(span[0], cut.x0), max(span[1], cut.x1)
                     last = (cut, pad)
-                ws = stub_width(box, net, kind)
-                x0 = box.x0 if ws == box.w else near_grid(k, box.cx - ws / 2)
+                ws = stub_width(net, kind)
+                x0 = near_grid(k, box.cx - ws / 2)
                 if side == "top":
                     stub = Box(x0, box.y0, x0 + ws, pad.y1)
                 else:

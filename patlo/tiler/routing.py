@@ -119,35 +119,53 @@ class Channels:
 def check_space(canvas):
     """Refuse the cell where two metal shapes of one layer come nearer than the kit's space
     rule for their width and parallel run, or where shapes of two nets touch. Shapes are
-    sorted into square bins so that only neighbours are compared."""
+    sorted into square bins so that only neighbours are compared; each pair is compared once,
+    in the bin that holds the corner of the overlap of their reaches."""
     kit = canvas.kit
-    size = 5.0
+    size = 2.0
     reach = max(kit.rule("M1_f"), kit.rule("Mn_f"))
+    rules = {}
+    for layer in {m[0] for m in canvas.metal}:
+        if layer in CUT_SPACE:
+            rules[layer] = (kit.rule(CUT_SPACE[layer]), ())
+        else:
+            metal.space_um(kit, layer, 0.0)
+            plain, *wide = metal.SPACE_RULES[layer]
+            rules[layer] = (kit.rule(plain), tuple((kit.rule(a), kit.rule(b), kit.rule(c))
+                                                   for a, b, c in wide))
     bins = defaultdict(list)
     for i, (layer, _, b) in enumerate(canvas.metal):
         for bx in range(math.floor((b.x0 - reach) / size), math.floor((b.x1 + reach) / size) + 1):
             for by in range(math.floor((b.y0 - reach) / size), math.floor((b.y1 + reach) / size) + 1):
                 bins[(layer, bx, by)].append(i)
-    seen = set()
-    for (layer, _, _), items in bins.items():
+    shapes = canvas.metal
+    for (layer, bx, by), items in bins.items():
+        plain, wide = rules[layer]
+        cut = layer in CUT_SPACE
         for p in range(len(items)):
-            la, na, a = canvas.metal[items[p]]
+            _, na, a = shapes[items[p]]
             for q in range(p + 1, len(items)):
-                pair = (items[p], items[q])
-                if pair in seen:
+                _, nb, b = shapes[items[q]]
+                if (math.floor((max(a.x0, b.x0) - reach) / size) != bx
+                        or math.floor((max(a.y0, b.y0) - reach) / size) != by):
                     continue
-                seen.add(pair)
-                _, nb, b = canvas.metal[items[q]]
-                gap = a.gap(b)
+                dx = max(b.x0 - a.x1, a.x0 - b.x1, 0.0)
+                dy = max(b.y0 - a.y1, a.y0 - b.y1, 0.0)
+                if dx >= reach or dy >= reach:
+                    continue
+                gap = math.hypot(dx, dy)
                 if gap < EPS:
-                    if na != nb or layer in CUT_SPACE:
+                    if na != nb or cut:
                         raise RoutingError("routing: %s of %s and %s touch at (%.3f, %.3f)"
                                            % (layer, na, nb, *_between(a, b)))
                     continue
-                if layer in CUT_SPACE:
-                    need = kit.rule(CUT_SPACE[layer])
-                else:
-                    need = metal.space_um(kit, layer, max(a.narrow, b.narrow), a.run(b))
+                need = plain
+                if wide:
+                    width = max(a.narrow, b.narrow)
+                    run = a.run(b)
+                    for space, over_width, over_run in wide:
+                        if width > over_width + 1e-9 and run > over_run + 1e-9:
+                            need = max(need, space)
                 if gap < need - EPS:
                     raise RoutingError("routing: %s of %s and %s is %.3f um apart at (%.3f, %.3f), "
                                        "under the %g um space rule" % (layer, na, nb, gap,
