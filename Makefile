@@ -18,7 +18,7 @@ PARTS := pass_array follower
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds sweep views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler probe-tiles drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
@@ -89,6 +89,11 @@ crossings: venv
 # time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md); a benchmark, not a test
 bench-tiler: venv
 	$(PY) tests/bench_tiler.py
+
+# random tiles judged by signoff's drc and lvs; a score, not a gate, and not in CI
+probe-tiles: venv
+	$(PY) tests/probe_tiles.py --seed 1 --count 150 > docs/runs/probe-tiles.txt.new; \
+	rc=$$?; mv docs/runs/probe-tiles.txt.new docs/runs/probe-tiles.txt; cat docs/runs/probe-tiles.txt; exit $$rc
 
 # Not built yet: each stands in signoff/pending as patlo:make:TARGET.
 drc lvs pex sim corners mc ldo release:

@@ -1,18 +1,3 @@
-"""patlo command line.
-
-    patlo tile pair  --dev sg13_hv_nmos --w 4 --l 1 --units 8 --pattern ABBA/BAAB --dummies 1 --ring ptap
-    patlo tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
-    patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
-    patlo check rings build/gds/CELL.gds --cell CELL
-    patlo build ldo --spec specs/ldo_ssr.yaml
-    patlo build part --spec specs/ldo_ssr.yaml --part pass_array
-    patlo analyse ldo --spec specs/ldo_ssr.yaml
-
-`build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice (both or neither); `build part`
-tiles one part of the LDO's description tree as a cell of its own, named after the part.
-`tile` writes build/gds/NAME.gds, build/gds/NAME.json (the description) and cells/NAME.spice, all
-or none, and prints the cell's figures as name = value. Errors: one line on stderr, exit 2.
-"""
 import argparse
 import os
 import shlex
@@ -81,7 +66,7 @@ def _canonical(args):
     for k in ("w", "l"):
         v = getattr(args, k)
         if v is not None:
-            parts += ["--" + k, "%g" % v]
+            parts += ["--" + k, "%.10g" % v]
     for k in ("units", "pattern", "ratio"):
         v = getattr(args, k)
         if v is not None:

@@ -1,13 +1,3 @@
-"""The process kit as patlo reads it: PCell library, rule values, current densities, layers.
-
-Every number that shapes a layout comes from a kit file found under $PDK_ROOT:
-  rules     libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json  (DRC values, um)
-  density   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef  (DCCURRENTDENSITY AVERAGE, mA/um of
-            width for a routing layer, mA per cut for a via layer)
-  layers    libs.tech/klayout/tech/sg13g2.lyp  (every drawing layer, NAME.purpose -> layer/datatype)
-            and libs.tech/klayout/tech/sg13g2.map  (pin and text purposes of the metals)
-No rule value is typed here.
-"""
 import json
 import math
 import os

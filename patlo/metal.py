@@ -1,12 +1,3 @@
-"""Wire width and via count from a net's DC current and the kit's DCCURRENTDENSITY.
-
-    width = max(W_min, ceil_grid(I / J))      J in mA/um of width (routing layer, tech LEF)
-    vias  = max(1, ceil(I / J_cut))           J_cut in mA per cut (via layer, tech LEF)
-
-The tech LEF gives one AVERAGE figure per layer; patlo reads a cut layer's figure as mA per cut
-(the kit's Via1 to Via4 carry 0.4, TopVia2 10). Rule names for the least width: M1_a (Metal1),
-Mn_a (Metal2 to Metal5), from the kit's rule file.
-"""
 import math
 
 MIN_WIDTH_RULE = {"Metal1": "M1_a", "Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a",
@@ -34,7 +25,8 @@ def _current(i_ma):
 
 
 def width_um(kit, layer, i_ma):
-    """Least width of `layer` that carries i_ma at the kit's average current density."""
+    """Least width of `layer` that carries i_ma at the kit's average current density
+    (DCCURRENTDENSITY AVERAGE of the tech LEF, mA/um): max(M1_a or Mn_a, I / J on the grid)."""
     i = _current(i_ma)
     if layer not in MIN_WIDTH_RULE:
         raise MetalError("no width rule for layer %s" % layer)
@@ -45,7 +37,8 @@ def width_um(kit, layer, i_ma):
 
 
 def via_count(kit, via_layer, i_ma):
-    """Least number of cuts of `via_layer` that carry i_ma."""
+    """Least number of cuts of `via_layer` that carry i_ma. The tech LEF gives one AVERAGE
+    figure for a cut layer, read here as mA per cut (0.4 for Via1 to Via4, 10 for TopVia2)."""
     i = _current(i_ma)
     if not (via_layer.startswith("Via") or via_layer.startswith("TopVia")):
         raise MetalError("%s is not a via layer" % via_layer)

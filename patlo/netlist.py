@@ -1,9 +1,3 @@
-"""Netlister: placement description -> SPICE subcircuit with the kit's device names.
-
-MOS units are written one instance a unit (parallel), resistor units as a series string in slot
-order, MIM units in parallel with the top plate (PLUS) first. A dummy has every terminal on its
-rail. Rings are taps: LVS reads ptap1/ntap1 as wires, so a ring adds no element, only its net.
-"""
 from . import kit as kitmod
 from .placement import TERMINALS, validate, DescriptionError
 
@@ -53,7 +47,10 @@ def subckt(desc, header=None):
 
 
 def netlist(desc, header=None):
-    """Every subcircuit of the tree, children first, each once; the header heads the file."""
+    """Every subcircuit of the tree, children first, each once; the header heads the file.
+    MOS units are one instance each, in parallel; resistor units a series string in slot order;
+    MIM units in parallel, top plate first. A dummy has every terminal on its rail, and a ring
+    adds only its net, since LVS reads ptap1 and ntap1 as wires."""
     out, seen = [], {}
     _walk(desc, out, seen)
     text = "\n".join(out)

@@ -1,9 +1,3 @@
-"""The placement description (architecture section 2): one plain data object that both the
-netlister and the tiler read. Nothing else describes a circuit.
-
-Fields of a description: name, devices, slots, rings, nets, children, ports.
-Lengths are in um; device parameters are the kit's PCell strings ('4u').
-"""
 import json
 import math
 from dataclasses import dataclass, field, asdict

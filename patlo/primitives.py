@@ -1,8 +1,3 @@
-"""Primitives: each a function returning one placement description (architecture section 2).
-
-MOS units of one device are in parallel, resistor units in series (in slot order), MIM units in
-parallel; the netlister and the tiler both read this from the description.
-"""
 import copy
 import math
 
@@ -11,10 +6,15 @@ from . import patterns
 from .placement import Description, Device, Slot, Ring, Net, validate, DescriptionError, RING_KINDS
 
 
+# the most slots (units and dummies) a primitive may hold
+MAX_SLOTS = 16384
+
+
 def _um(v, what):
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
         raise DescriptionError("%s must be a positive size in um, not %r" % (what, v))
-    return "%gu" % v
+    # ten digits, so that a size off the grid stays off it and is refused, not rounded
+    return "%.10gu" % v
 
 
 def unit_params(dev, w=None, l=None, **extra):
@@ -54,12 +54,20 @@ PREFIX = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "rhigh": "R", "rppd": "R", "
 
 def UnitArray(dev, units, pattern, dummies=0, name="array", ring=None, nets=None, bulk=None,
               currents=None, rail=None, **params):
-    """N units of one device kind split among A, B, ... by `pattern`.
+    """N units of one device kind split among A, B, ... by `pattern`: MOS and MIM units of a
+    device in parallel, resistor units in series in slot order.
 
     nets: {letter: {terminal: net}} to join devices (a shared source, a chain); default one set of
     nets a letter. bulk: the body or substrate net; rail: where dummies go (default bulk)."""
     kitmod.check_device(dev)
+    if isinstance(units, int) and units > MAX_SLOTS:
+        raise DescriptionError("units: %d is over the %d slots a primitive may hold" % (units, MAX_SLOTS))
     grid = patterns.fill(pattern, units)
+    if isinstance(dummies, int) and dummies >= 0:
+        slots = (len(grid) + 2 * dummies) * (len(grid[0]) + 2 * dummies)
+        if slots > MAX_SLOTS:
+            raise DescriptionError("dummies: %d units with %d dummies deep take %d slots, over the %d "
+                                   "a primitive may hold" % (units, dummies, slots, MAX_SLOTS))
     full = patterns.with_dummies(grid, dummies)
     bulk = bulk or default_bulk(dev)
     rail = rail or bulk

@@ -1,11 +1,3 @@
-"""specs/ldo_ssr.yaml -> one placement description tree of the capless LDO.
-
-Topology: the first reference's high-PSR regulator (section 3): a filtered NMOS follower makes the
-quiet rail VMID, which is the source and n-well of the PMOS pass array; the error amplifier's
-output stage (top mirror) also sits on VMID, so the pass gate follows the pass source. With
-follower=False the same parts make `ldo_nofollower`: pass source, n-well and top mirror on VIN,
-no follower and no filter (the comparison of architecture section 4).
-"""
 import yaml
 
 from ..placement import Description, Child, DescriptionError, validate
@@ -57,7 +49,12 @@ def _array(spec, key, top, nets, bulk, ring=None, currents=None):
 
 
 def build(spec, follower=True):
-    """The description tree: top cell `ldo` (or `ldo_nofollower`) with one child a part."""
+    """The description tree: top cell `ldo` with one child a part. A filtered NMOS follower
+    makes the quiet rail VMID, the source and n-well of the PMOS pass array, and the error
+    amplifier's top mirror sits on it too, so the pass gate follows the pass source (the first
+    reference's high-PSR regulator, section 3). With follower=False the same parts make
+    `ldo_nofollower`, with the pass source, n-well and top mirror on VIN and no follower or
+    filter."""
     top = spec["name"] if follower else spec["name"] + "_nofollower"
     src = "VMID" if follower else "VIN"
     ch = []

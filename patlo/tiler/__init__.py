@@ -1,20 +1,10 @@
-"""Tiler: placement description -> klayout.db cell.
-
-Units are the kit's SG13_dev PCells, given string parameters. Slots sit on a grid whose pitch is
-the unit's drawn outline plus the largest same-layer space rule of the layers it draws. Between
-rows run routing channels: each terminal leaves its unit on a Metal1 stub to its net's Metal2
-track in the channel (Via1); nets that are ports, or that use more than one channel, get a
-Metal3 trunk right of the ring (Via2), and each port is labelled on its trunk. A ring of
-diffusion, contacts and Metal1 closes round every unit and channel; the ring net's Metal2
-tracks drop onto it with Via1. Every size is a rule value of the kit's rule file, read by name,
-or a width from metal.py.
-"""
 from collections import Counter
 
 from .. import kit as kitmod
 from .. import metal
 from .. import patterns
 from ..placement import validate, DescriptionError
+from ..primitives import MAX_SLOTS
 from . import rings, units as unitmod
 from .draw import Box, Canvas, on_grid, near_grid, even_grid
 from .routing import Channels, Cuts, RoutingError, check_space, enclosure
@@ -69,6 +59,12 @@ def slot_nets(desc):
 
 
 class Tiler:
+    """Placement description -> klayout.db cell. Units are the kit's SG13_dev PCells on a grid;
+    each terminal leaves its unit on a Metal1 stub to its net's Metal2 track in the channel
+    between rows, ports and nets of several channels get a Metal3 trunk right of the ring, and
+    each port is labelled on its trunk. Every size is a rule value of the kit's rule file, read
+    by name, or a width from metal.py."""
+
     def __init__(self, kit=None):
         self.kit = kit or kitmod.Kit()
 
@@ -83,6 +79,8 @@ class Tiler:
             raise DescriptionError("children: the tiler draws one primitive, not a tree")
         if not desc.slots:
             raise DescriptionError("slots: nothing to place")
+        if len(desc.slots) > MAX_SLOTS:
+            raise DescriptionError("slots: %d, over the %d the tiler places" % (len(desc.slots), MAX_SLOTS))
         for d in desc.devices:
             unitmod.check_size(k, d)
         rings.check(k, desc)

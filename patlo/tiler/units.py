@@ -2,6 +2,9 @@ from .. import kit as kitmod
 from ..placement import DescriptionError
 from .draw import Box, on_grid, near_grid
 
+# the largest width or length of a unit, in um
+MAX_SIZE_UM = 1000.0
+
 # Same-layer space rule of each layer a unit may draw (rule names of the kit's rule file).
 # Thick oxide and n-well are not here: one cover of each is drawn over the whole array, so the
 # units' own shapes merge (TGO.e and NW.b would otherwise ask 0.86 and 0.62 um between units).
@@ -50,11 +53,14 @@ def check_size(kit, dev):
         lo = si_um(defaults.get(least, "0"))
         if v is None or lo is None:
             raise DescriptionError("devices: %s.%s = '%s' is not a size" % (dev.name, key, dev.params[key]))
+        if v > MAX_SIZE_UM:
+            raise DescriptionError("devices: %s.%s = %.10gu is over the tiler's %g um"
+                                   % (dev.name, key, v, MAX_SIZE_UM))
         if v < lo - 1e-9:
-            raise DescriptionError("devices: %s.%s = %gu is under the PCell's %s of %gu"
+            raise DescriptionError("devices: %s.%s = %.10gu is under the PCell's %s of %gu"
                                    % (dev.name, key, v, least, lo))
         if abs(v / grid - round(v / grid)) > 1e-6:
-            raise DescriptionError("devices: %s.%s = %gu is off the %g um grid" % (dev.name, key, v, grid))
+            raise DescriptionError("devices: %s.%s = %.10gu is off the %g um grid" % (dev.name, key, v, grid))
     if dev.kind in kitmod.MOS and dev.params.get("ng", "1") != "1":
         raise DescriptionError("devices: %s units are drawn with ng = 1 only" % dev.name)
     if dev.kind in kitmod.RESISTORS and dev.params.get("b", "0") != "0":

@@ -1,0 +1,116 @@
+"""Random tiles of `patlo tile`, judged by signoff's drc and lvs: a score, not a gate.
+Every draw is one the CLI accepts or refuses; the score counts tiled, refused, clean and dirty.
+Run: make probe-tiles   (or: python tests/probe_tiles.py --seed 1 --count 150)
+"""
+import argparse
+import contextlib
+import io
+import json
+import os
+import random
+import subprocess
+import sys
+from collections import Counter
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from patlo import cli  # noqa: E402
+
+LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5, 0.96), "rppd": (0.5, 0.5)}
+MOST = {"sg13_hv_nmos": (30, 20), "sg13_hv_pmos": (30, 20), "rhigh": (15, 200), "rppd": (15, 200)}
+RING = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap", "rhigh": "ptap", "rppd": "ptap"}
+
+
+def size(rnd, lo, hi):
+    """The least size, a few grid steps above it, or anywhere up to hi, on the 5 nm grid."""
+    r = rnd.random()
+    if r < 0.3:
+        return lo
+    if r < 0.45:
+        return round(lo + 0.005 * rnd.randint(1, 20), 3)
+    return round(lo + 0.005 * rnd.randint(0, int((hi - lo) / 0.005)), 3)
+
+
+def pattern(rnd, letters):
+    rows = rnd.choice([1, 1, 2, 2, 3])
+    length = rnd.randint(max(1, -(-letters // rows)), 5)
+    names = [chr(ord("A") + i) for i in range(letters)]
+    while True:
+        grid = ["".join(rnd.choice(names) for _ in range(length)) for _ in range(rows)]
+        if set("".join(grid)) == set(names):
+            return "/".join(grid)
+
+
+def draw(rnd):
+    kind = rnd.choice(["pair", "pair", "mirror", "array", "array"])
+    dev = rnd.choice(list(LEAST) if kind == "array" else ["sg13_hv_nmos", "sg13_hv_pmos"])
+    w = size(rnd, LEAST[dev][0], MOST[dev][0])
+    l = size(rnd, LEAST[dev][1], MOST[dev][1])
+    args = [kind, "--dev", dev, "--w", "%g" % w, "--l", "%g" % l]
+    if kind == "mirror":
+        args += ["--ratio", "%d:%d" % (rnd.randint(1, 4), rnd.randint(1, 6))]
+    else:
+        p = pattern(rnd, 2 if kind == "pair" else rnd.randint(1, 3))
+        args += ["--units", str(len(p.replace("/", "")) * rnd.randint(1, 4)), "--pattern", p]
+    args += ["--dummies", str(rnd.choice([0, 1, 2, 3, 4])), "--ring", RING[dev]]
+    return args
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--count", type=int, default=150)
+    ap.add_argument("--out", default="build/probe")
+    a = ap.parse_args(argv)
+    cells = os.path.join(a.out, "cells")
+    os.makedirs(cells, exist_ok=True)
+    for f in os.listdir(cells):
+        os.unlink(os.path.join(cells, f))
+
+    rnd = random.Random(a.seed)
+    tiled, refused = [], Counter()
+    for i in range(a.count):
+        name = "probe%03d" % i
+        args = draw(rnd)
+        err = io.StringIO()
+        with contextlib.redirect_stderr(err), contextlib.redirect_stdout(io.StringIO()):
+            rc = cli.main(["tile"] + args + ["--name", name, "--gds-dir", cells, "--spice-dir", cells])
+        if rc == 0:
+            tiled.append((name, args))
+        elif rc == 2:
+            reason = err.getvalue().strip().split(": ")[2:3]
+            refused[reason[0] if reason else "?"] += 1
+            print("refused = %s %s (%s)" % (name, " ".join(args), err.getvalue().strip()))
+        else:
+            print("crashed = %s %s (rc %d)" % (name, " ".join(args), rc))
+            return 1
+
+    config = os.path.join(a.out, "probe.toml")
+    with open(config, "w") as f:
+        f.write('kind = "analog"\nkit = "ihp-sg13g2"\nname = "probe"\n[library]\ncells = %s\n'
+                'layout = "%s/{cell}.gds"\nschematic = "%s/{cell}.spice"\n'
+                % (json.dumps([n for n, _ in tiled]), cells, cells))
+    subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], stdout=subprocess.DEVNULL)
+    with open(os.path.join("build", "signoff", "probe", "report.json")) as f:
+        checks = json.load(f)["checks"]
+    dirty = {}
+    for check in ("drc", "lvs"):
+        for item in checks[check]["items"]:
+            cell = item["name"].split("/")[0]
+            if item["status"] != "pass":
+                dirty.setdefault(cell, []).append(item["name"].partition("/")[2] or check)
+    for name, args in tiled:
+        if name in dirty:
+            print("dirty = %s %s (%s)" % (name, " ".join(args), ", ".join(dirty[name])))
+    print("probe_seed = %d" % a.seed)
+    print("probe_draws = %d" % a.count)
+    print("probe_tiled = %d" % len(tiled))
+    for reason, n in sorted(refused.items()):
+        print("probe_refused_%s = %d" % (reason.split()[0].rstrip(":"), n))
+    print("probe_clean = %d" % (len(tiled) - len(dirty)))
+    print("probe_dirty = %d" % len(dirty))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,7 @@ The plan is the architecture document (patlo: architecture); the specification i
 ## On a fresh machine
 
     make all     # sets up .venv, builds every cell that exists, runs signoff run signoff/ldo.toml
-    make test    # the same set-up, make gds, ring check, unit tests, analysis at tt, signoff run, prints signoff/pending
+    make test    # the same set-up, make gds, the size sweep, ring check, unit tests, analysis at tt, signoff run, prints signoff/pending
 
 `.ci/run` installs what the machine lacks (apt: make, patch, python3-venv; pip: the package and
 pytest into `.venv`) and calls `make test`.
@@ -28,6 +28,7 @@ pytest into `.venv`) and calls `make test`.
     patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
     patlo check rings build/gds/CELL.gds --cell CELL
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
+    patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
     signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
     signoff sim signoff/ldo.toml noise --schematic --at iload=0,2m --at cload=20p   # a bench no row reads
@@ -37,7 +38,22 @@ pytest into `.venv`) and calls `make test`.
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
 width, height, area and the centroid error of each device in um. An array of rhigh or rppd
 without `--w/--l` uses 0.5 x 50 um units (100 squares); an array gets a ptap ring unless
-`--ring` names another kind.
+`--ring` names another kind. `build part` tiles `pass_array` or `follower` from the LDO's design
+point, with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the
+same figures.
+
+Every tile that `tile` or `build part` accepts is meant to pass DRC and LVS; the size sweep
+(`make sweep`) and the random probe (`make probe-tiles`) test that. What the tiler cannot draw
+clean is refused with one line on stderr and exit 2, before any file is written:
+
+| refused | why |
+|---|---|
+| a width or length under the PCell's Wmin or Lmin, off the 5 nm grid, or over 1,000 um | the PCell draws it broken, or the tiler has not been tried there |
+| a MOS or resistor tile without one ring of its body's kind (ptap: sg13_hv_nmos, rhigh, rppd; ntap: sg13_hv_pmos) | the body would have no tie |
+| a MOS diffusion over 20 um from the ring | the latch-up rules LU.a and LU.b; the ring is the tile's one tie |
+| over 16,384 slots, units and dummies together | |
+| cap_cmim units | not drawn yet |
+| two nets that the channels cannot keep apart by the metal rules | the tiler checks its own wires before writing |
 
 From Python:
 
@@ -47,31 +63,34 @@ From Python:
     r = patlo.UnitArray("rhigh", 12, "ABBBBA", 2, ring="ptap", w=0.5, l=50)
     g = patlo.GuardRing("ptap", r, net="VSS")
     placed = patlo.Tiler().place(d)          # klayout.db cell; placed.write("pair.gds")
-    spice = patlo.Tiler().netlist(d)
+    spice = patlo.netlist(d)
 
 ## Make targets
 
 | target | does |
 |---|---|
-| `make gds` | tiles the cells into `build/gds` (GDS is never committed) |
+| `make gds` | tiles the cells into `build/gds`, pass_array and follower from `specs/ldo_ssr.yaml` (GDS is never committed) |
+| `make sweep` | tiles the cases of `tests/cases/sweep.txt` into `build/sweep`, then `signoff run signoff/sweep.toml --only drc,lvs`, and prints the table of cases |
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
 | `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
-| `make bench-tiler` | seconds to tile 100 and 1,000 units (docs/ci-time.md) |
+| `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md) |
+| `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
 | `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (docs/runs/crossings.txt) |
 | `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
 
 ## Layout
 
-    patlo/      placement.py patterns.py primitives.py netlist.py tiler.py kit.py metal.py checks.py cli.py
+    patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py sweep.py cli.py
+    patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) rings.py draw.py
     patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs)
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
-    signoff/    ldo.toml ldo.limits.toml (locked) pending
-    tests/      unit tests, misses.txt; cases/ (inputs written here: faults/*.patch, the deliberate test bugs)
+    signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
+    tests/      unit tests, misses.txt, bench_tiler.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs)
     benches/    ngspice decks op, lstb, psrr, psrr_tran, linereg, loadreg, step, startup, noise (README.md)
     doc/        design_review.rst (findings of the reviews and what covers each)
     docs/       ci-time.md, analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)
