@@ -48,7 +48,8 @@ clean is refused with one line on stderr and exit 2, before any file is written:
 
 | refused | why |
 |---|---|
-| a width or length under the PCell's Wmin or Lmin, off the 5 nm grid, or over 1,000 um | the PCell draws it broken, or the tiler has not been tried there |
+| a width or length under the PCell's Wmin or Lmin, or off the 5 nm grid | the PCell draws it broken |
+| a width or length over 1,000 um | the largest unit the sweep covers |
 | a MOS or resistor tile without one ring of its body's kind (ptap: sg13_hv_nmos, rhigh, rppd; ntap: sg13_hv_pmos) | the body would have no tie |
 | a MOS diffusion over 20 um from the ring | the latch-up rules LU.a and LU.b; the ring is the tile's one tie |
 | over 16,384 slots, units and dummies together | |
