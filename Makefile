@@ -39,6 +39,7 @@ gds: venv
 	$(PATLO) $(ARRAY_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
+	for p in $(PARTS); do $(PATLO) build part --spec $(LDO_SPEC) --part $$p --gds-dir $(GDS_DIR) --spice-dir build/cells || exit 1; done
 
 # the cases of tests/cases/sweep.txt tiled into build/sweep, the clean ones through DRC and LVS
 # the summary is printed whatever signoff's verdict, and signoff's exit code is kept

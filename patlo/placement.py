@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import dataclass, field, asdict
 from typing import Dict, List, Optional
 
@@ -153,8 +154,13 @@ def _num(v):
 
 def validate(desc):
     """Raise DescriptionError naming the first bad field; return desc when sound."""
-    if not isinstance(desc.name, str) or not desc.name.replace("_", "").isalnum():
-        raise DescriptionError("name: '%s' is not a cell name" % desc.name)
+    if not isinstance(desc.name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", desc.name):
+        raise DescriptionError("name: '%s' is not a cell name (a letter, then letters, digits, _)"
+                               % desc.name)
+    # SPICE is blind to case, and a subcircuit named after a kit device would replace it
+    taken = {n.lower() for n in list(kitmod.PCELLS) + list(kitmod.PCELLS.values()) + ["ptap1", "ntap1"]}
+    if desc.name.lower() in taken:
+        raise DescriptionError("name: '%s' is the name of a kit device" % desc.name)
     names = set()
     for i, d in enumerate(desc.devices):
         where = "devices[%d]" % i

@@ -1,5 +1,3 @@
-"""patlo command line: bad input gives one stderr line, exit != 0 and no file; a good tile
-writes GDS, description and SPICE and prints its figures (patlo/cli.py)."""
 import os
 import subprocess
 import sys
@@ -35,6 +33,17 @@ BAD = {
     "units_zero": (with_arg(PAIR, "--units", "0"), "--units"),
     "dummies_negative": (with_arg(PAIR, "--dummies", "-1"), "--dummies"),
     "ring_unknown": (with_arg(PAIR, "--ring", "nring"), "nring"),
+    "ring_missing": ([a for a in PAIR if a not in ("--ring", "ptap")], "ptap ring"),
+    "ring_of_the_wrong_kind": (with_arg(PAIR, "--ring", "ntap"), "ntap ring"),
+    "pmos_length_under_lmin": (with_arg(with_arg(with_arg(PAIR, "--dev", "sg13_hv_pmos"), "--ring", "ntap"),
+                                        "--l", "0.395"), "Lmin"),
+    "width_over_the_largest": (with_arg(PAIR, "--w", "1000.005"), "1000.005u"),
+    "units_over_the_slots": (with_arg(with_arg(PAIR, "--units", "16386"), "--pattern", "AB"), "16384"),
+    "diffusion_past_latchup": (with_arg(with_arg(with_arg(PAIR, "--w", "9.5"), "--units", "72"),
+                                        "--pattern", "ABBAAB/BAABBA/ABBAAB"), "LU.b"),
+    "name_of_a_kit_device": (with_arg(PAIR, "--name", "SG13_HV_NMOS"), "kit device"),
+    "name_not_ascii": (with_arg(PAIR, "--name", "pa\u00efr"), "cell name"),
+    "mim_units": (["tile", "array", "--dev", "cap_cmim", "--units", "2", "--pattern", "AB"], "cap_cmim"),
 }
 
 

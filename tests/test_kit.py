@@ -1,5 +1,5 @@
-"""Kit lookup and kit file readers fail with one clear KitError line (patlo/kit.py)."""
 import os
+
 import pytest
 
 from patlo import kit as K

@@ -1,5 +1,3 @@
-"""The LDO's power devices as tile cells: wires and cuts of the 2 mA nets against a hand
-calculation, unit counts and centroids read back from the GDS (patlo build part)."""
 from collections import Counter
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Rule sizing inside the tiler: the space beside a wide line, the space check that refuses a
-cell before it is written, cut arrays, and the latch-up distance to the ring."""
 import pytest
 
 from patlo import metal
