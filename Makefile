@@ -12,9 +12,9 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 # 1:4 mirrors, the error amplifier's loads and sinks to come (architecture section 3)
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
-CELLS := pair array mirror_p mirror_n pass_array follower
 # the LDO's parts tiled as cells of their own, from its design point
-PARTS := pass_array follower
+PARTS := pass_array follower bias_p bias_n startup_p startup_n ea_pair ea_load_a ea_load_b ea_top
+CELLS := pair array mirror_p mirror_n $(PARTS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 

@@ -7,6 +7,8 @@ from typing import Dict, List, Optional
 from . import kit as kitmod
 
 RING_KINDS = ("ptap", "ntap")
+# the most slots (units and dummies) a description may hold
+MAX_SLOTS = 16384
 ORIENTS = ("R0", "MX", "MY", "R180")
 TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),

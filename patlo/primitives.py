@@ -3,11 +3,8 @@ import math
 
 from . import kit as kitmod
 from . import patterns
-from .placement import Description, Device, Slot, Ring, Net, validate, DescriptionError, RING_KINDS
-
-
-# the most slots (units and dummies) a primitive may hold
-MAX_SLOTS = 16384
+from .placement import (Description, Device, Slot, Ring, Net, validate, DescriptionError, RING_KINDS,
+                        MAX_SLOTS)
 
 
 def _um(v, what):

@@ -123,9 +123,11 @@ def test_unit_count_and_centroid_from_gds(cells, part, pcell, units):
     assert sum(1 for l in spice.splitlines() if l.startswith("XMA_")) == units
 
 
-def test_unknown_part_is_refused(tmp_path, capfd):
-    rc = cli.main(["build", "part", "--spec", SPEC, "--part", "divider", "--gds-dir", str(tmp_path),
+@pytest.mark.parametrize("part, says", [("nopart", "pass_array"), ("divider", "ptap ring"),
+                                         ("miller_cap", "cap_cmim")])
+def test_part_refused_with_nothing_written(tmp_path, capfd, part, says):
+    rc = cli.main(["build", "part", "--spec", SPEC, "--part", part, "--gds-dir", str(tmp_path),
                    "--spice-dir", str(tmp_path)])
     err = capfd.readouterr().err.strip().splitlines()
-    assert rc == 2 and len(err) == 1 and "pass_array" in err[0]
+    assert rc == 2 and len(err) == 1 and says in err[0], err
     assert not any(tmp_path.iterdir())

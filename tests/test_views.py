@@ -48,7 +48,8 @@ def part_views():
 
 
 def test_views_cover_the_power_cells():
-    assert sorted(p.stem for p in part_views()) == ["follower", "pass_array"]
+    names = {p.stem for p in part_views()}
+    assert {"follower", "pass_array"} <= names, names
 
 
 @pytest.mark.parametrize("view", part_views(), ids=lambda p: p.name)

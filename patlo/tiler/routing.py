@@ -1,9 +1,10 @@
 import math
-from collections import defaultdict
+from collections import Counter, defaultdict
 
+from .. import kit as kitmod
 from .. import metal
 from ..placement import DescriptionError
-from .draw import Box, EPS, on_grid, near_grid
+from .draw import Box, EPS, on_grid, near_grid, even_grid
 
 # rule names of each cut layer: size, space, space in a large array, what counts as large
 CUT_RULES = {"Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr"), "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr")}
@@ -114,6 +115,191 @@ class Channels:
             y = ys[n] + height(n) / 2
         self.y.append(ys)
         return on_grid(kit, y + m1_space)
+
+
+class Router:
+    """The wires of one cell: stubs from the pins to their tracks, tracks to the trunks and
+    the ring, trunks and labels. Wires are sized from their nets' currents: MOS units of a net
+    share its current, and every unit of a resistor string carries all of it."""
+
+    def __init__(self, canvas, desc, units, nets_at):
+        k = self.kit = canvas.kit
+        self.canvas, self.desc = canvas, desc
+        self.nrows = desc.rows()
+        self.current = {n.name: n.current_ma for n in desc.nets}
+        self.sharing = Counter()
+        for s in desc.slots:
+            d = desc.device(s.device)
+            if not s.dummy and d.kind in kitmod.MOS:
+                for t in units[d.name].pins:
+                    self.sharing[nets_at[(s.row, s.col)][t]] += 1
+
+        # channels: which nets each reaches and from which side
+        self.chan = Channels(k, self.nrows)
+        for s in desc.slots:
+            d = desc.device(s.device)
+            for t, (_, side) in units[d.name].pins.items():
+                net = nets_at[(s.row, s.col)][t]
+                if side == "top":
+                    self.chan.enter(s.row + 1, net, "below", self.stub_width(net, d.kind))
+                else:
+                    self.chan.enter(s.row, net, "above", self.stub_width(net, d.kind))
+        self.chan.assign()
+
+        # track widths and the Via1 cuts at each stub's end
+        self.width2 = {n: self.wire("Metal2", n) for c in self.chan.nets for n in c}
+        self.side1, self.cap1 = enclosure(k, "Via1", "Metal1")
+        self.stub_cuts = {}
+        for s in desc.slots:
+            d = desc.device(s.device)
+            for t in units[d.name].pins:
+                net = nets_at[(s.row, s.col)][t]
+                if (net, d.kind) not in self.stub_cuts:
+                    n = metal.via_count(k, "Via1", self.stub_ma(net, d.kind))
+                    self.stub_cuts[(net, d.kind)] = Cuts(k, "Via1", n, self.width2[net])
+        self.pad_h = {}
+        for (net, _), cuts in self.stub_cuts.items():
+            self.pad_h[net] = max(self.pad_h.get(net, 0.0), cuts.h + 2 * self.cap1)
+        self.waiting = {}
+        self.ends = {}
+
+    def stub_ma(self, net, kind):
+        i = self.current.get(net, 0.0)
+        return i / self.sharing[net] if kind in kitmod.MOS and self.sharing[net] else i
+
+    def stub_width(self, net, kind):
+        # as wide as the stub's current needs, not as its pin: the full width of a wide
+        # resistor head, stacked over a channel, would be a wide line under the wide-space rules
+        return even_grid(self.kit, metal.width_um(self.kit, "Metal1", self.stub_ma(net, kind)))
+
+    def wire(self, layer, net):
+        return even_grid(self.kit, max(self.kit.rule("Mn_a"),
+                                       metal.width_um(self.kit, layer, self.current.get(net, 0.0))))
+
+    def stack(self, unit_h):
+        """Rows and channels upwards from channel 0; returns the bottom of each row."""
+        row_y = []
+        y = 0.0
+        for c in range(self.nrows + 1):
+            y = self.chan.stack(c, y, lambda n: max(self.width2[n], self.pad_h[n]),
+                                lambda n: self.width2[n])
+            if c < self.nrows:
+                row_y.append(y)
+                y = on_grid(self.kit, y + unit_h)
+        return row_y
+
+    def pins(self, slot, kind, pins, nets):
+        """A placed unit's pins, each waiting for its stub."""
+        for t, (box, side) in pins.items():
+            c = slot.row + 1 if side == "top" else slot.row
+            self.waiting.setdefault((c, nets[t]), []).append((box, side, kind))
+
+    def stubs(self):
+        k, canvas = self.kit, self.canvas
+        cut_space = k.rule("V1_b")
+        for (c, net), group in self.waiting.items():
+            ty = self.chan.y[c][net]
+            last = None
+            for box, side, kind in sorted(group, key=lambda g: g[0].cx):
+                cuts = self.stub_cuts[(net, kind)]
+                cut = cuts.outline(k, near_grid(k, box.cx), ty)
+                pad = Box(cut.x0 - self.side1, cut.y0 - self.cap1, cut.x1 + self.side1, cut.y1 + self.cap1)
+                # cuts of one net closer than their space rule (a dummy's or a diode's gate
+                # and drain at the least gate length): the pads are joined in Metal1 instead
+                if last and cut.x0 < last[0].x1 + cut_space - EPS:
+                    pad = pad.union(last[1])
+                else:
+                    cuts.place(canvas, near_grid(k, box.cx), ty, net)
+                    span = self.ends.setdefault((c, net), [cut.x0, cut.x1])
+                    span[0], span[1] = min(span[0], cut.x0), max(span[1], cut.x1)
+                    last = (cut, pad)
+                ws = self.stub_width(net, kind)
+                x0 = near_grid(k, box.cx - ws / 2)
+                if side == "top":
+                    stub = Box(x0, box.y0, x0 + ws, pad.y1)
+                else:
+                    stub = Box(x0, pad.y0, x0 + ws, box.y1)
+                canvas.box("Metal1", stub, net)
+                canvas.box("Metal1", pad, net)
+
+    def trunks(self, ring_out):
+        """Trunks right of everything: ports, then nets in more than one channel."""
+        k, desc = self.kit, self.desc
+        many = sorted(n for c in self.chan.nets for n in c if len(self.chan.channels_of(n)) > 1)
+        self.trunk_nets = list(desc.ports) + [n for n in dict.fromkeys(many) if n not in desc.ports]
+        for n in self.trunk_nets:
+            self.width2.setdefault(n, self.wire("Metal2", n))
+        self.trunk_cuts = {n: Cuts(k, "Via2", metal.via_count(k, "Via2", self.current.get(n, 0.0)),
+                                   self.width2[n]) for n in self.trunk_nets}
+        side3 = enclosure(k, "Via2", "Metal3")[0]
+        self.width3 = {n: max(self.wire("Metal3", n), even_grid(k, self.trunk_cuts[n].w + 2 * side3))
+                       for n in self.trunk_nets}
+        space3 = metal.space_um(k, "Metal3", max(self.width3.values(), default=0.0))
+        x = on_grid(k, ring_out.x1 + k.rule("M1_b") + k.rule("Mn_b"))
+        self.trunk_x = {}
+        for n in self.trunk_nets:
+            self.trunk_x[n] = near_grid(k, x + self.width3[n] / 2)
+            x = self.trunk_x[n] + self.width3[n] / 2 + space3
+        self.reach = {n: [] for n in self.trunk_nets}
+
+    def tracks(self, ring_boxes):
+        """Tracks, each reaching its trunk and dropping onto the ring where it carries its net."""
+        k, canvas = self.kit, self.canvas
+        cap2 = enclosure(k, "Via1", "Metal2")[1]
+        cap2t = enclosure(k, "Via2", "Metal2")[1]
+        for c in range(self.nrows + 1):
+            for n, ty in self.chan.y[c].items():
+                x0, x1 = self.ends[(c, n)]
+                x0, x1 = x0 - cap2, x1 + cap2
+                if n in self.trunk_x:
+                    cut = self.trunk_cuts[n].place(canvas, self.trunk_x[n], ty, n)
+                    x1 = cut.x1 + cap2t
+                    self.reach[n].append(cut)
+                for r, rb in ring_boxes:
+                    if r.net == n:
+                        xr = near_grid(k, rb.x1 - r.width / 2)
+                        Cuts(k, "Via1", 1, self.width2[n]).place(canvas, xr, ty, n)
+                        x1 = max(x1, xr + k.rule("V1_a") / 2 + cap2)
+                w = self.width2[n]
+                if x1 - x0 < k.rule("Mn_d") / w:
+                    x1 = on_grid(k, x0 + k.rule("Mn_d") / w)
+                canvas.box("Metal2", Box(x0, ty - w / 2, x1, ty + w / 2), n)
+
+    def straps(self, ring_boxes, ty):
+        """A ring net that no channel carries: a strap from the ring's right side to its trunk
+        at height ty, across the middle of a row, where no track runs."""
+        k, canvas = self.kit, self.canvas
+        cap2 = enclosure(k, "Via1", "Metal2")[1]
+        cap2t = enclosure(k, "Via2", "Metal2")[1]
+        for r, rb in ring_boxes:
+            if self.chan.channels_of(r.net):
+                continue
+            xr = near_grid(k, rb.x1 - r.width / 2)
+            w = self.width2[r.net]
+            Cuts(k, "Via1", 1, w).place(canvas, xr, ty, r.net)
+            cut = self.trunk_cuts[r.net].place(canvas, self.trunk_x[r.net], ty, r.net)
+            self.reach[r.net].append(cut)
+            canvas.box("Metal2", Box(xr - k.rule("V1_a") / 2 - cap2, ty - w / 2, cut.x1 + cap2t, ty + w / 2),
+                       r.net)
+
+    def labels(self):
+        """Trunks, and each port's label on its trunk."""
+        k, canvas = self.kit, self.canvas
+        cap3 = enclosure(k, "Via2", "Metal3")[1]
+        for n in self.trunk_nets:
+            if not self.reach[n]:
+                raise RoutingError("ports: %s reaches no channel" % n)
+            lo = min(c.y0 for c in self.reach[n]) - cap3
+            hi = max(c.y1 for c in self.reach[n]) + cap3
+            least = max(k.rule("Mn_d") / self.width3[n], 2 * (k.rule("Vn_a") + 2 * cap3))
+            if hi - lo < least:
+                hi = on_grid(k, lo + least)
+            x, w = self.trunk_x[n], self.width3[n]
+            tb = Box(x - w / 2, lo, x + w / 2, hi)
+            canvas.box("Metal3", tb, n)
+            if n in self.desc.ports:
+                canvas.box("Metal3", tb, purpose="pin")
+                canvas.text("Metal3", n, x, near_grid(k, (lo + hi) / 2))
 
 
 def check_space(canvas):

@@ -90,6 +90,13 @@ def build(canvas, dev):
         if kit.layer(name) in shapes:
             gap = max(gap, kit.rule(rule))
 
+    # units stand side by side at the outline of what they do not share, since one cover of
+    # thick oxide and one of n-well spans the array
+    covers = {kit.layer(name) for name in COVER_LAYERS}
+    spans = [(b.x0, b.x1) for key, boxes in shapes.items() if key not in covers
+             for b in boxes if b.w > 0]
+    bbox = Box(min(x for x, _ in spans), bbox.y0, max(x for _, x in spans), bbox.y1)
+
     m1 = sorted(shapes.get(kit.layer("Metal1"), []), key=lambda x: (x.x0, x.y0))
     gate = active = None
     if dev.kind in kitmod.MOS:

@@ -38,9 +38,14 @@ pytest into `.venv`) and calls `make test`.
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
 width, height, area and the centroid error of each device in um. An array of rhigh or rppd
 without `--w/--l` uses 0.5 x 50 um units (100 squares); an array gets a ptap ring unless
-`--ring` names another kind. `build part` tiles `pass_array` or `follower` from the LDO's design
-point, with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the
-same figures.
+`--ring` names another kind.
+
+`build part` tiles one part of the LDO, such as `pass_array` or `follower`, from its design point
+with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the same
+figures. `make gds` tiles the ten MOS parts this way. The resistor parts have no ring in the
+design point yet, and the MIM parts are not drawn. Metal widths and cut counts follow each net's
+current and the kit's DCCURRENTDENSITY: for the 2 mA nets of `pass_array` and `follower`, 1.0 um
+Metal2 tracks, 1.02 um Metal3 trunks with six Via2 cuts at each junction, and one Via1 cut a unit.
 
 Every tile that `tile` or `build part` accepts is meant to pass DRC and LVS; the size sweep
 (`make sweep`) and the random probe (`make probe-tiles`) test that. What the tiler cannot draw
