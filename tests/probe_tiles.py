@@ -3,8 +3,6 @@ Every draw is one the CLI accepts or refuses; the score counts tiled, refused, c
 Run: make probe-tiles   (or: python tests/probe_tiles.py --seed 1 --count 150)
 """
 import argparse
-import contextlib
-import io
 import json
 import os
 import random
@@ -14,7 +12,7 @@ from collections import Counter
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from patlo import cli  # noqa: E402
+from patlo import sweep  # noqa: E402
 
 LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5, 0.96), "rppd": (0.5, 0.5)}
 MOST = {"sg13_hv_nmos": (30, 20), "sg13_hv_pmos": (30, 20), "rhigh": (15, 200), "rppd": (15, 200)}
@@ -70,45 +68,40 @@ def main(argv=None):
     rnd = random.Random(a.seed)
     tiled, refused = [], Counter()
     for i in range(a.count):
-        name = "probe%03d" % i
-        args = draw(rnd)
-        err = io.StringIO()
-        with contextlib.redirect_stderr(err), contextlib.redirect_stdout(io.StringIO()):
-            rc = cli.main(["tile"] + args + ["--name", name, "--gds-dir", cells, "--spice-dir", cells])
-        if rc == 0:
-            tiled.append((name, args))
-        elif rc == 2:
-            reason = err.getvalue().strip().split(": ")[2:3]
-            refused[reason[0] if reason else "?"] += 1
-            print("refused = %s %s (%s)" % (name, " ".join(args), err.getvalue().strip()))
+        case = sweep.Case("probe%03d" % i, "clean", draw(rnd), i + 1)
+        r = sweep.run_case(case, cells)
+        if r.outcome == "tiled":
+            tiled.append(case)
+        elif r.outcome == "refused":
+            refused[r.reason.split(": ")[2] if r.reason.count(": ") > 1 else "?"] += 1
+            print("refused = %s %s (%s)" % (case.name, " ".join(case.args), r.reason))
         else:
-            print("crashed = %s %s (rc %d)" % (name, " ".join(args), rc))
+            print("crashed = %s %s (%s)" % (case.name, " ".join(case.args), r.reason))
             return 1
 
     config = os.path.join(a.out, "probe.toml")
     with open(config, "w") as f:
         f.write('kind = "analog"\nkit = "ihp-sg13g2"\nname = "probe"\n[library]\ncells = %s\n'
                 'layout = "%s/{cell}.gds"\nschematic = "%s/{cell}.spice"\n'
-                % (json.dumps([n for n, _ in tiled]), cells, cells))
+                % (json.dumps([c.name for c in tiled]), cells, cells))
     subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], stdout=subprocess.DEVNULL)
-    with open(os.path.join("build", "signoff", "probe", "report.json")) as f:
-        checks = json.load(f)["checks"]
-    dirty = {}
-    for check in ("drc", "lvs"):
-        for item in checks[check]["items"]:
-            cell = item["name"].split("/")[0]
-            if item["status"] != "pass":
-                dirty.setdefault(cell, []).append(item["name"].partition("/")[2] or check)
-    for name, args in tiled:
-        if name in dirty:
-            print("dirty = %s %s (%s)" % (name, " ".join(args), ", ".join(dirty[name])))
+    report = os.path.join("build", "signoff", "probe", "report.json")
+    checks = sweep.read_report(report)
+    dirty = 0
+    for case in tiled:
+        drc, rules = sweep.drc_status(checks, case.name, report)
+        lvs = sweep.lvs_status(checks, case.name, report)
+        if drc != "pass" or lvs != "pass":
+            dirty += 1
+            print("dirty = %s %s (drc %s %s, lvs %s)" % (case.name, " ".join(case.args), drc,
+                                                      " ".join(rules), lvs))
     print("probe_seed = %d" % a.seed)
     print("probe_draws = %d" % a.count)
     print("probe_tiled = %d" % len(tiled))
     for reason, n in sorted(refused.items()):
         print("probe_refused_%s = %d" % (reason.split()[0].rstrip(":"), n))
-    print("probe_clean = %d" % (len(tiled) - len(dirty)))
-    print("probe_dirty = %d" % len(dirty))
+    print("probe_clean = %d" % (len(tiled) - dirty))
+    print("probe_dirty = %d" % dirty)
     return 0
 
 
