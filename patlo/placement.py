@@ -6,7 +6,7 @@ from typing import Dict, List, Optional
 
 from . import kit as kitmod
 
-RING_KINDS = ("ptap", "ntap")
+RING_KINDS = kitmod.RING_KINDS
 # the most slots (units and dummies) a description may hold
 MAX_SLOTS = 16384
 ORIENTS = ("R0", "MX", "MY", "R180")

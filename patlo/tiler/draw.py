@@ -7,8 +7,7 @@ EPS = 1e-6
 
 def on_grid(kit, x):
     """x rounded up to the kit's grid."""
-    grid = kit.rule("grid")
-    return round(math.ceil(round(x / grid, 6)) * grid, 6)
+    return kit.on_grid(x)
 
 
 def even_grid(kit, x):
