@@ -18,11 +18,11 @@ CELLS := pair array mirror_p mirror_n $(PARTS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds sweep views views-ldo check-rings unit analyse analyse-tt crossings signoff pending bench-tiler probe-tiles drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings check-rules unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
-test: venv gds sweep check-rings unit analyse-tt signoff pending
+test: venv gds sweep check-rings unit analyse-tt signoff check-rules pending
 
 venv: $(VENV)/.stamp
 
@@ -64,6 +64,12 @@ views-ldo: venv
 check-rings: venv
 	for c in $(CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
 
+# LU.b and the space beside wide metal measured on every tile cell of make gds and make sweep,
+# beside the kit deck's verdict from the last signoff run of each
+check-rules: venv
+	$(PY) -m patlo.rules $(CELLS:%=$(GDS_DIR)/%.gds) --sweep build/sweep --pending signoff/pending \
+	  --report build/signoff/ldo/report.json --report build/signoff/sweep/report.json
+
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
@@ -90,6 +96,10 @@ crossings: venv
 # time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md); a benchmark, not a test
 bench-tiler: venv
 	$(PY) tests/bench_tiler.py
+
+# time per unit of patlo check rules on the same arrays; a benchmark, not a test
+bench-rules: venv
+	$(PY) tests/bench_rules.py
 
 # random tiles judged by signoff's drc and lvs; a score, not a gate, and not in CI
 probe-tiles: venv

@@ -1,20 +1,3 @@
-"""Checks of a built cell, read back from its GDS and its placement description.
-
-    patlo check rings build/gds/CELL.gds --cell CELL [--desc build/gds/CELL.json]
-
-check_rings establishes, for every ring of the description and from the GDS shapes alone:
-  loop     a closed loop of Activ round all the ring's units, and a closed loop of Metal1 over it
-           (a gap or a missing side leaves no hole, so no loop is found);
-  implant  ptap: the Activ loop lies wholly in pSD and touches no NWell; ntap: wholly in NWell
-           and touches no pSD (SG13G2 has no nSD layer: n+ diffusion is Activ without pSD);
-  contacts Cont inside both loops on each of the four sides;
-  net      the Metal1 loop reaches, over Via1, Metal2, Via2 and Metal3, a label of the top cell
-           that names the ring's net, and no label of another name;
-  encloses every unit instance of the enclosed devices (the top cell's instances of their PCell,
-           as many as the description has slots for them) lies inside the loops' holes.
-Each finding is a report line "name = value"; anything else raises CheckError with one line.
-Layers are the kit's (Kit().layer); no layer number is typed here.
-"""
 import json
 import os
 
@@ -22,7 +5,7 @@ from . import kit as kitmod
 from .placement import Description
 
 SIDES = ("bottom", "top", "left", "right")
-# Conductor chain from a ring's Metal1 up to the port labels (the tiler labels ports on Metal3).
+# from a ring's Metal1 up to the port labels, which the tiler puts on Metal3
 CHAIN = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 LABEL_METALS = ("Metal1", "Metal2", "Metal3")
 
@@ -35,7 +18,7 @@ def _one_line(e):
     return " ".join(str(e).split())
 
 
-def _read_layout(gds_path, cell_name):
+def read_layout(gds_path, cell_name):
     import klayout.db as db
     if not os.path.isfile(gds_path):
         raise CheckError("GDS file not found: %s" % gds_path)
@@ -67,7 +50,7 @@ def _read_description(desc_path, cell_name):
     return desc
 
 
-class _Shapes:
+class Shapes:
     """Flat, merged regions of the cell on the kit's layers."""
 
     def __init__(self, layout, cell, kit):
@@ -261,10 +244,12 @@ def _check_ring(shapes, desc, i, ring, taken):
 
 
 def check_rings(gds_path, cell_name, desc_path):
-    """Report lines of every ring of the cell; CheckError on the first that does not pass."""
-    layout, cell = _read_layout(gds_path, cell_name)
+    """Report lines of every ring of the cell; CheckError on the first that does not pass.
+    A ring passes as a closed Activ loop in its implant under a closed Metal1 loop, contacted on
+    each side, reaching a label of its net and of no other, with every unit of its devices inside."""
+    layout, cell = read_layout(gds_path, cell_name)
     desc = _read_description(desc_path, cell_name)
-    shapes = _Shapes(layout, cell, kitmod.Kit())
+    shapes = Shapes(layout, cell, kitmod.Kit())
     lines = ["cell = %s" % cell_name, "rings_count = %d" % len(desc.rings)]
     taken = []
     for i, ring in enumerate(desc.rings):

@@ -35,10 +35,11 @@ def _parser():
     t.add_argument("--gds-dir", default="build/gds")
     t.add_argument("--spice-dir", default="cells")
     c = sub.add_parser("check", help="check a built cell")
-    c.add_argument("what", choices=["rings"])
+    c.add_argument("what", choices=["rings", "rules"])
     c.add_argument("gds")
     c.add_argument("--cell", required=True)
-    c.add_argument("--desc", help="the cell's description (default: GDS path with .json)")
+    c.add_argument("--desc", help="rings: the cell's description (default: GDS path with .json)")
+    c.add_argument("--json", action="store_true", help="rules: the figures as one JSON object")
     b = sub.add_parser("build", help="netlist a block, or tile one of its parts, from its design point")
     b.add_argument("what", choices=["ldo", "part"])
     b.add_argument("--spec", required=True)
@@ -196,11 +197,28 @@ def analyse_ldo(args):
 
 def check(args):
     from . import checks
+    if args.what == "rules":
+        return check_rules(args)
+    if args.json:
+        raise UsageError("--json is for check rules")
     desc = args.desc or os.path.splitext(args.gds)[0] + ".json"
     report = checks.check_rings(args.gds, args.cell, desc)
     for line in report:
         print(line)
     print("rings = PASS")
+    return 0
+
+
+def check_rules(args):
+    from . import rules
+    from .checks import CheckError
+    if args.desc:
+        raise UsageError("--desc is for check rings")
+    result = rules.measure(args.gds, args.cell)
+    print(result.to_json() if args.json else "\n".join(result.lines()))
+    failures = result.failures()
+    if failures:
+        raise CheckError("; ".join("%s: %s" % f for f in failures))
     return 0
 
 

@@ -8,7 +8,7 @@ The plan is the architecture document (patlo: architecture); the specification i
 ## On a fresh machine
 
     make all     # sets up .venv, builds every cell that exists, runs signoff run signoff/ldo.toml
-    make test    # the same set-up, make gds, the size sweep, ring check, unit tests, analysis at tt, signoff run, prints signoff/pending
+    make test    # the same set-up, make gds, the size sweep, ring check, unit tests, analysis at tt, signoff run, rule measure, prints signoff/pending
 
 `.ci/run` installs what the machine lacks (apt: make, patch, python3-venv; pip: the package and
 pytest into `.venv`) and calls `make test`.
@@ -27,6 +27,7 @@ pytest into `.venv`) and calls `make test`.
     patlo tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
     patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
     patlo check rings build/gds/CELL.gds --cell CELL
+    patlo check rules build/gds/CELL.gds --cell CELL [--json]   # LU.b and the space beside wide metal
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
     patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
@@ -71,6 +72,48 @@ From Python:
     placed = patlo.Tiler().place(d)          # klayout.db cell; placed.write("pair.gds")
     spice = patlo.netlist(d)
 
+## Rule measurement
+
+`patlo check rules` measures two kinds of the kit's rules on a cell of a GDS file by a method of
+its own, beside the kit's deck that signoff runs. The rule values are read from the kit's rule
+file by name, and a value that differs from the one the specification states fails the check
+with one line.
+
+| rule | values in the kit's rule file | limit |
+|---|---|---|
+| LU.b | LU_b | every part of an N+ area within 20 um of a substrate tie |
+| M1.e | M1_e, M1_e_w, M1_e_cr | 0.22 um beside a Metal1 line wider than 0.3 um, over a run longer than 1 um |
+| M1.f | M1_f, M1_f_w, M1_f_cr | 0.6 um where the width and the run both pass 10 um |
+| M2.e to M5.e | Mn_e, Mn_e_w, Mn_e_cr | 0.24 um beside a line wider than 0.39 um, over a run longer than 1 um |
+| M2.f to M5.f | Mn_f, Mn_f_w, Mn_f_cr | 0.6 um where the width and the run both pass 10 um |
+| TM2.bR | TM2_bR, TM2_bR_w, TM2_bR_cr | 5 um beside a TopMetal2 line wider than 5 um, over a run longer than 50 um |
+
+An N+ area is Activ outside pSD and outside NWell, and a substrate tie is Activ under pSD
+outside NWell that holds a contact. The ties are grown by a radius until they cover every N+
+area, and the least such radius is found by bisection in database units (1 nm). Growing uses a
+256-sided polygon inside the circle, exact along a straight tie edge, so a distance set by a
+tie's corner is bounded within about 3 nm. A figure inside that band about the limit fails as
+undecided (listed in `tests/misses.txt`). The largest distance is printed with the N+ point
+that lies farthest from every tie.
+
+The space check reads the merged metal of each layer as horizontal and vertical edges, and a
+layer with any other edge fails. For every edge it takes the nearest facing metal out to the
+limit plus 1 um. A stretch of that gap counts when the metal behind either edge is deeper than
+the width figure along it and the stretch is longer than the run figure. The least space of each
+rule is printed with the middle of its gap, or `none` where no stretch lies within the search
+distance.
+
+The output is `name = value` lines (`lu_b_um`, `lu_b_at`, `space_m2_e_um`, `space_m2_e_at`, and
+so on), or one JSON object with `--json`. A failed rule exits 1 with one line on stderr, which
+names each rule broken and where.
+
+`make check-rules` measures every tile cell of `make gds` and `make sweep` in one table and sets
+each beside the rules of the same names that the kit's deck reported for it in signoff's last
+runs. A cell that fails, or on which the deck disagrees, fails the target unless
+`signoff/pending` holds a row `patlo:rules:CELL` with the reason, and a row whose cell passes
+and agrees fails it too. The kit's deck reports LU.b only for an N+ area no part of which lies
+near a tie, so for LU.b this measure stands in (`patlo:check:lu_b` in `signoff/pending`).
+
 ## Make targets
 
 | target | does |
@@ -80,23 +123,25 @@ From Python:
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
+| `make check-rules` | `patlo check rules` on every tile cell of `make gds` and `make sweep`, beside the kit deck's verdict from signoff's last reports; run after `make signoff` in `make test` |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
 | `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
 | `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md) |
+| `make bench-rules` | time per unit of `patlo check rules` on the same arrays (docs/ci-time.md) |
 | `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
 | `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (docs/runs/crossings.txt) |
 | `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
 
 ## Layout
 
-    patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py sweep.py cli.py
+    patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) rings.py draw.py
     patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs)
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
-    tests/      unit tests, misses.txt, bench_tiler.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs)
+    tests/      unit tests, misses.txt, bench_tiler.py, bench_rules.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs)
     benches/    ngspice decks op, lstb, psrr, psrr_tran, linereg, loadreg, step, startup, noise (README.md)
     doc/        design_review.rst (findings of the reviews and what covers each)
     docs/       ci-time.md, analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)
