@@ -114,6 +114,19 @@ runs. A cell that fails, or on which the deck disagrees, fails the target unless
 and agrees fails it too. The kit's deck reports LU.b only for an N+ area no part of which lies
 near a tie, so for LU.b this measure stands in (`patlo:check:lu_b` in `signoff/pending`).
 
+In the CI run of commit 58129af all 54 cells passed, and the deck agreed on every one. The
+LDO's parts gave these figures (`none`: no N+ area outside NWell, or no wide-line stretch within
+the search distance).
+
+| part | LU.b, largest distance | least space beside a wide line |
+|---|---|---|
+| pass_array | none | 0.285 um on Metal2 (M2.e) |
+| follower | 6.950 um | 0.285 um on Metal2 (M2.e) |
+| bias_p, startup_p, ea_pair, ea_top | none | none |
+| bias_n | 7.020 um | none |
+| startup_n | 2.290 um | none |
+| ea_load_a, ea_load_b | 9.770 um | none |
+
 ## Make targets
 
 | target | does |
