@@ -322,22 +322,11 @@ TABLE_HEAD = ("cell", "lu_b_um", "M1.e", "M1.f", "Mn.e", "Mn.f", "TM2.bR", "own"
 
 
 def read_pending(path):
+    from .sweep import SweepError, pending_rows
     try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise CheckError("%s: cannot read the pending list (%s)" % (path, e.strerror or e))
-    listed = {}
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise CheckError("%s line %d: want KEY REASON, not '%s'" % (path, number, line))
-        if parts[0].startswith(PENDING_PREFIX):
-            listed[parts[0][len(PENDING_PREFIX):]] = parts[1].strip()
-    return listed
+        return {name: reason for name, (reason, _) in pending_rows(path, PENDING_PREFIX).items()}
+    except SweepError as e:
+        raise CheckError(str(e))
 
 
 def deck_verdicts(report_paths, cells):

@@ -58,14 +58,13 @@ def read_cases(path):
     return cases
 
 
-def read_pending(path, cases):
-    """Reasons of the patlo:sweep:NAME rows; a row naming no case is an error."""
+def pending_rows(path, prefix):
+    """{NAME: reason} of the rows PREFIX+NAME of a pending list."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError as e:
         raise SweepError("%s: cannot read the pending list (%s)" % (path, e.strerror or e))
-    names = {c.name for c in cases}
     listed = {}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -75,12 +74,19 @@ def read_pending(path, cases):
         if len(parts) < 2:
             raise SweepError("%s line %d: want KEY REASON, not '%s'" % (path, number, line))
         key, reason = parts
-        if not key.startswith(PENDING_PREFIX):
-            continue
-        name = key[len(PENDING_PREFIX):]
+        if key.startswith(prefix):
+            listed[key[len(prefix):]] = (reason.strip(), number)
+    return listed
+
+
+def read_pending(path, cases):
+    """Reasons of the patlo:sweep:NAME rows; a row naming no case is an error."""
+    names = {c.name for c in cases}
+    listed = {}
+    for name, (reason, number) in pending_rows(path, PENDING_PREFIX).items():
         if name not in names:
-            raise SweepError("%s line %d: %s names no case" % (path, number, key))
-        listed[name] = reason.strip()
+            raise SweepError("%s line %d: %s%s names no case" % (path, number, PENDING_PREFIX, name))
+        listed[name] = reason
     return listed
 
 
