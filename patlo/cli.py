@@ -31,7 +31,7 @@ def _parser():
     t.add_argument("--pattern")
     t.add_argument("--ratio", help="mirror ratio A:B, e.g. 1:4")
     t.add_argument("--dummies", type=int, default=0)
-    t.add_argument("--ring", help="ptap or ntap (array default: ptap on the substrate)")
+    t.add_argument("--ring", help="ptap or ntap (array default: ptap on the substrate; cap_cmim: none)")
     t.add_argument("--gds-dir", default="build/gds")
     t.add_argument("--spice-dir", default="cells")
     c = sub.add_parser("check", help="check a built cell")
@@ -110,7 +110,9 @@ def describe(args):
         raise DescriptionError("%s needs --units and --pattern" % args.kind)
     if args.kind == "pair":
         return P.Pair(args.dev, w, l, args.units, args.pattern, args.dummies, args.ring, name=name)
-    ring = args.ring if args.ring is not None else "ptap"
+    ring = args.ring
+    if ring is None and args.dev not in kitmod.CAPACITORS:
+        ring = "ptap"
     return P.UnitArray(args.dev, args.units, args.pattern, args.dummies, name=name, ring=ring,
                        w=w, l=l)
 

@@ -1,11 +1,13 @@
 import math
 
 MIN_WIDTH_RULE = {"Metal1": "M1_a", "Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a",
-                  "Metal5": "Mn_a"}
+                  "Metal5": "Mn_a", "TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}
 # space rules of a layer: plain, then (space, wider than, parallel run over) for wide lines
 SPACE_RULES = {"Metal1": ("M1_b", ("M1_e", "M1_e_w", "M1_e_cr"), ("M1_f", "M1_f_w", "M1_f_cr"))}
 for _m in ("Metal2", "Metal3", "Metal4", "Metal5"):
     SPACE_RULES[_m] = ("Mn_b", ("Mn_e", "Mn_e_w", "Mn_e_cr"), ("Mn_f", "Mn_f_w", "Mn_f_cr"))
+SPACE_RULES["TopMetal1"] = ("TM1_b",)
+SPACE_RULES["TopMetal2"] = ("TM2_b", ("TM2_bR", "TM2_bR_w", "TM2_bR_cr"))
 
 
 class MetalError(ValueError):

@@ -68,13 +68,14 @@ def build(spec, follower=True):
         add("follower", _array(spec, "follower", top, {"A": {"d": "VIN", "g": "VG_F", "s": "VMID"}},
                                bulk="VSS", ring="ptap",
                                currents={"VIN": I_LOAD_MAX_MA, "VMID": I_LOAD_MAX_MA}))
-        add("vg_filter_r", _array(spec, "vg_filter_r", top, {"A": {"1": "VIN", "2": "VG_F"}}, bulk="VSS"))
+        add("vg_filter_r", _array(spec, "vg_filter_r", top, {"A": {"1": "VIN", "2": "VG_F"}}, bulk="VSS",
+                                  ring="ptap"))
         add("vg_filter_c", _array(spec, "vg_filter_c", top, {"A": {"plus": "VG_F", "minus": "VSS"}},
                                   bulk="VSS"))
     add("miller_cap", _array(spec, "miller_cap", top, {"A": {"plus": "VGP", "minus": "VOUT"}}, bulk="VSS"))
     add("divider", _array(spec, "divider", top, {"A": {"1": "VSENSE", "2": "VFB"},
-                                                 "B": {"1": "VFB", "2": "VSS"}}, bulk="VSS"))
-    add("bias_r", _array(spec, "bias_r", top, {"A": {"1": "RS", "2": "VSS"}}, bulk="VSS"))
+                                                 "B": {"1": "VFB", "2": "VSS"}}, bulk="VSS", ring="ptap"))
+    add("bias_r", _array(spec, "bias_r", top, {"A": {"1": "RS", "2": "VSS"}}, bulk="VSS", ring="ptap"))
     add("bias_p", _array(spec, "bias_p", top, {"A": {"d": "PB", "g": "PB", "s": "VIN"},
                                                "B": {"d": "NB", "g": "PB", "s": "VIN"},
                                                "C": {"d": "TAIL", "g": "PB", "s": "VIN"}},

@@ -1,7 +1,7 @@
 from .. import kit as kitmod
 from .. import patterns
 from ..placement import validate, DescriptionError, MAX_SLOTS
-from . import rings, units as unitmod
+from . import mim, rings, units as unitmod
 from .draw import Box, Canvas, on_grid, near_grid
 from .routing import Router, RoutingError, check_space
 
@@ -49,7 +49,8 @@ def slot_nets(desc):
     for s in desc.slots:
         if s.dummy:
             d = desc.device(s.device)
-            names = ("bot", "top") if d.kind in kitmod.RESISTORS else ("d", "g", "s")
+            names = {"rhigh": ("bot", "top"), "rppd": ("bot", "top"),
+                     "cap_cmim": ("plus", "minus")}.get(d.kind, ("d", "g", "s"))
             out[(s.row, s.col)] = {t: s.rail for t in names}
     return out
 
@@ -77,6 +78,8 @@ class Tiler:
             raise DescriptionError("slots: nothing to place")
         if len(desc.slots) > MAX_SLOTS:
             raise DescriptionError("slots: %d, over the %d the tiler places" % (len(desc.slots), MAX_SLOTS))
+        if any(d.kind in kitmod.CAPACITORS for d in desc.devices):
+            return self.place_mim(desc)
         for d in desc.devices:
             unitmod.check_size(k, d)
         rings.check(k, desc)
@@ -88,6 +91,7 @@ class Tiler:
         unit_h = max(u.bbox.h for u in units.values())
         nets_at = slot_nets(desc)
         router = Router(canvas, desc, units, nets_at)
+        router.plan(pitch_x, units)
         row_y = router.stack(unit_h)
 
         # units and their stubs
@@ -126,5 +130,41 @@ class Tiler:
         router.tracks(ring_boxes)
         router.straps(ring_boxes, near_grid(k, row_y[len(row_y) // 2] + unit_h / 2))
         router.labels()
+        check_space(canvas)
+        return Placed(canvas.layout, canvas.top, desc, centres)
+
+    def place_mim(self, desc):
+        """An array of cmim units: plates in rows, each plate's stubs to tracks in the
+        channels between rows, the tracks to trunks right of the array."""
+        k = self.kit
+        others = sorted({d.kind for d in desc.devices if d.kind not in kitmod.CAPACITORS})
+        if others:
+            raise DescriptionError("devices: cap_cmim units are tiled alone, not with %s" % ", ".join(others))
+        if desc.rings:
+            raise DescriptionError("rings: cap_cmim units take no ring; their plates do not reach the substrate")
+        for d in desc.devices:
+            mim.check_size(k, d)
+        if len({tuple(sorted(d.params.items())) for d in desc.devices}) > 1:
+            raise DescriptionError("devices: the units of a MIM array must be of one size")
+        canvas = Canvas(k, desc.name)
+        plate = mim.build(canvas, desc.devices[0])
+        cells = {d.name: plate.cell for d in desc.devices}
+        nets_at = slot_nets(desc)
+        wires = mim.MimArray(canvas, desc, plate, nets_at)
+        row_y = wires.stack()
+        b = plate.bbox
+        pitch_x = mim.pitch(k, plate)
+
+        placed, centres = [], {}
+        letters = {d.name: chr(ord("A") + i) for i, d in enumerate(desc.devices)}
+        for s in desc.slots:
+            ox = on_grid(k, s.col * pitch_x - b.x0)
+            oy = on_grid(k, row_y[s.row] - b.y0)
+            canvas.instance(cells[s.device], ox, oy)
+            placed.append((s, ox, oy))
+            if not s.dummy:
+                centres.setdefault(letters[s.device], []).append((ox + plate.mim.cx, oy + plate.mim.cy))
+        wires.stubs(placed)
+        wires.trunks(max(on_grid(k, x + b.x1) for _, x, _ in placed))
         check_space(canvas)
         return Placed(canvas.layout, canvas.top, desc, centres)

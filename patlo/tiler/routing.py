@@ -12,7 +12,8 @@ CUT_RULES = {"Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr"), "Via2": ("Vn_a", "Vn
 # The rule file gives no endcap for the metal above a cut, so the one below's is used for it.
 ENCLOSURE = {("Via1", "Metal1"): ("V1_c", "V1_c1"), ("Via1", "Metal2"): ("Mn_c", "V1_c1"),
              ("Via2", "Metal2"): ("Vn_c", "Vn_c1"), ("Via2", "Metal3"): ("Mn_c", "Vn_c1")}
-CUT_SPACE = {"Via1": "V1_b", "Via2": "Vn_b"}
+CUT_SPACE = {"Via1": "V1_b", "Via2": "Vn_b", "Via3": "Vn_b", "Via4": "Vn_b", "TopVia1": "TV1_b",
+             "TopVia2": "TV2_b"}
 SIDES = ("below", "above")
 
 
@@ -70,13 +71,16 @@ def enclosure(kit, via, layer):
 class Channels:
     """The routing channels between rows: channel c lies under row c (channel 0 below the
     array, channel N above the top row). Each net that a channel's pins reach gets one Metal2
-    track there; tracks of nets that only the row below reaches come first, then the one net
-    that both rows reach, then the nets of the row above."""
+    track there. Tracks of nets that only the row below reaches lie lowest, then the one net
+    that both rows reach, then the nets of the row above, so that stubs from below and above
+    never cross. Within each group a net takes the lowest track row where its span clears
+    the spans already there, left edge first."""
 
     def __init__(self, kit, nrows):
         self.kit = kit
         self.nets = [dict() for _ in range(nrows + 1)]
         self.widest_stub = [0.0] * (nrows + 1)
+        self.spans = [dict() for _ in range(nrows + 1)]
         self.order = []
         self.y = []
 
@@ -97,6 +101,26 @@ class Channels:
     def channels_of(self, net):
         return [c for c, nets in enumerate(self.nets) if net in nets]
 
+    def rows(self, c, space):
+        """Track rows of channel c, each a list of nets, lowest first."""
+        rank = {frozenset(["below"]): 0, frozenset(SIDES): 1, frozenset(["above"]): 2}
+        out = []
+        for group in range(3):
+            ends = []
+            nets = [n for n in self.order[c] if rank[frozenset(self.nets[c][n])] == group]
+            span = self.spans[c]
+            for n in sorted(nets, key=lambda n: (span.get(n, (-math.inf, math.inf))[0], n)):
+                x0, x1 = span.get(n, (-math.inf, math.inf))
+                for i, end in enumerate(ends):
+                    if end + space <= x0 + EPS:
+                        ends[i] = x1
+                        out[len(out) - len(ends) + i].append(n)
+                        break
+                else:
+                    ends.append(x1)
+                    out.append([n])
+        return out
+
     def stack(self, c, y, height, width):
         """Centre y of each track of channel c, stacked upwards from y, where height(net) is
         the track's height with its via pads and width(net) the Metal2 line's width. Returns
@@ -108,11 +132,14 @@ class Channels:
         track_space = max(metal.space_um(kit, "Metal2", widest), m1_space)
         ys = {}
         y += m1_space
-        for i, n in enumerate(order):
+        for i, row in enumerate(self.rows(c, track_space)):
             if i:
                 y += track_space
-            ys[n] = near_grid(kit, y + height(n) / 2)
-            y = ys[n] + height(n) / 2
+            h = max(height(n) for n in row)
+            centre = near_grid(kit, y + h / 2)
+            for n in row:
+                ys[n] = centre
+            y = centre + h / 2
         self.y.append(ys)
         return on_grid(kit, y + m1_space)
 
@@ -124,7 +151,7 @@ class Router:
 
     def __init__(self, canvas, desc, units, nets_at):
         k = self.kit = canvas.kit
-        self.canvas, self.desc = canvas, desc
+        self.canvas, self.desc, self.nets_at = canvas, desc, nets_at
         self.nrows = desc.rows()
         self.current = {n.name: n.current_ma for n in desc.nets}
         self.sharing = Counter()
@@ -175,6 +202,31 @@ class Router:
     def wire(self, layer, net):
         return even_grid(self.kit, max(self.kit.rule("Mn_a"),
                                        metal.width_um(self.kit, layer, self.current.get(net, 0.0))))
+
+    def plan(self, pitch_x, units):
+        """The x span of each net's track in each channel, as tracks() will draw it: from its
+        first cut to its last, and out to the right for a net that reaches a trunk or the ring."""
+        k, desc = self.kit, self.desc
+        cap2 = enclosure(k, "Via1", "Metal2")[1]
+        rings = {r.net for r in desc.rings}
+        out = set(desc.ports) | rings | {n for c in self.chan.nets for n in c
+                                          if len(self.chan.channels_of(n)) > 1}
+        for s in desc.slots:
+            d = desc.device(s.device)
+            u = units[d.name]
+            ox = on_grid(k, s.col * pitch_x - u.bbox.x0)
+            for t, (box, side) in u.pins.items():
+                net = self.nets_at[(s.row, s.col)][t]
+                c = s.row + 1 if side == "top" else s.row
+                cut = self.stub_cuts[(net, d.kind)].outline(k, near_grid(k, ox + box.cx), 0.0)
+                span = self.chan.spans[c].setdefault(net, [cut.x0 - cap2, cut.x1 + cap2])
+                span[0], span[1] = min(span[0], cut.x0 - cap2), max(span[1], cut.x1 + cap2)
+        for c, spans in enumerate(self.chan.spans):
+            for net, span in spans.items():
+                if net in out:
+                    span[1] = math.inf
+                elif span[1] - span[0] < k.rule("Mn_d") / self.width2[net]:
+                    span[1] = on_grid(k, span[0] + k.rule("Mn_d") / self.width2[net])
 
     def stack(self, unit_h):
         """Rows and channels upwards from channel 0; returns the bottom of each row."""
@@ -309,8 +361,7 @@ def check_space(canvas):
     in the bin that holds the corner of the overlap of their reaches."""
     kit = canvas.kit
     size = 2.0
-    reach = max(kit.rule("M1_f"), kit.rule("Mn_f"))
-    rules = {}
+    rules, reach = {}, {}
     for layer in {m[0] for m in canvas.metal}:
         if layer in CUT_SPACE:
             rules[layer] = (kit.rule(CUT_SPACE[layer]), ())
@@ -319,25 +370,28 @@ def check_space(canvas):
             plain, *wide = metal.SPACE_RULES[layer]
             rules[layer] = (kit.rule(plain), tuple((kit.rule(a), kit.rule(b), kit.rule(c))
                                                    for a, b, c in wide))
+        reach[layer] = max([rules[layer][0]] + [w[0] for w in rules[layer][1]])
     bins = defaultdict(list)
     for i, (layer, _, b) in enumerate(canvas.metal):
-        for bx in range(math.floor((b.x0 - reach) / size), math.floor((b.x1 + reach) / size) + 1):
-            for by in range(math.floor((b.y0 - reach) / size), math.floor((b.y1 + reach) / size) + 1):
+        r = reach[layer]
+        for bx in range(math.floor((b.x0 - r) / size), math.floor((b.x1 + r) / size) + 1):
+            for by in range(math.floor((b.y0 - r) / size), math.floor((b.y1 + r) / size) + 1):
                 bins[(layer, bx, by)].append(i)
     shapes = canvas.metal
     for (layer, bx, by), items in bins.items():
         plain, wide = rules[layer]
+        r = reach[layer]
         cut = layer in CUT_SPACE
         for p in range(len(items)):
             _, na, a = shapes[items[p]]
             for q in range(p + 1, len(items)):
                 _, nb, b = shapes[items[q]]
-                if (math.floor((max(a.x0, b.x0) - reach) / size) != bx
-                        or math.floor((max(a.y0, b.y0) - reach) / size) != by):
+                if (math.floor((max(a.x0, b.x0) - r) / size) != bx
+                        or math.floor((max(a.y0, b.y0) - r) / size) != by):
                     continue
                 dx = max(b.x0 - a.x1, a.x0 - b.x1, 0.0)
                 dy = max(b.y0 - a.y1, a.y0 - b.y1, 0.0)
-                if dx >= reach or dy >= reach:
+                if dx >= r or dy >= r:
                     continue
                 gap = math.hypot(dx, dy)
                 if gap < EPS:

@@ -41,8 +41,6 @@ def si_um(text):
 def check_size(kit, dev):
     """Refuse sizes the PCell draws broken (signoff help drawn, traps): a width or length
     under the PCell's own Wmin or Lmin, or off the kit's grid."""
-    if dev.kind in kitmod.CAPACITORS:
-        raise DescriptionError("devices: the tiler does not draw %s units yet" % dev.kind)
     decl = kit.library.layout().pcell_declaration(kit.pcell(dev.kind))
     defaults = {p.name: p.default for p in decl.get_parameters()}
     grid = kit.rule("grid")
@@ -69,8 +67,6 @@ def check_size(kit, dev):
 
 def build(canvas, dev):
     kit = canvas.kit
-    if dev.kind in kitmod.CAPACITORS:
-        raise DescriptionError("devices: the tiler does not draw %s units yet" % dev.kind)
     check_size(kit, dev)
     layout = canvas.layout
     cell = layout.create_cell(kit.pcell(dev.kind), "SG13_dev", dict(dev.params))
