@@ -13,16 +13,19 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
 # the LDO's parts tiled as cells of their own, from its design point
-PARTS := pass_array follower bias_p bias_n startup_p startup_n ea_pair ea_load_a ea_load_b ea_top
+PARTS := pass_array follower bias_p bias_n startup_p startup_n ea_pair ea_load_a ea_load_b ea_top \
+         vg_filter miller_cap divider
 CELLS := pair array mirror_p mirror_n $(PARTS)
+# the Miller capacitor has no ring: MIM plates do not reach the substrate
+RING_CELLS := $(filter-out miller_cap,$(CELLS))
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds sweep views views-ldo check-rings check-rules unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings check-rules passives unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
-test: venv gds sweep check-rings unit analyse-tt signoff check-rules pending
+test: venv gds sweep check-rings unit analyse-tt signoff check-rules passives pending
 
 venv: $(VENV)/.stamp
 
@@ -62,7 +65,7 @@ views-ldo: venv
 
 # Each ring of each tile cell is a closed tap loop on its net round its devices.
 check-rings: venv
-	for c in $(CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
+	for c in $(RING_CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
 
 # LU.b and the space beside wide metal measured on every tile cell of make gds and make sweep,
 # beside the kit deck's verdict from the last signoff run of each
@@ -72,6 +75,12 @@ check-rules: venv
 
 unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
+
+# the filter, Miller and divider cells' extracted values beside hand values from the kit's
+# sheet and area figures, and the filter's corner beside the analysis; after make signoff
+passives: venv
+	$(PY) -m patlo.ldo.passives --netlists build/signoff/ldo/netlists --spec $(LDO_SPEC) \
+	  --analysis docs/runs/analyse-ldo.txt
 
 # Hand analysis beside ngspice (docs/analysis.md): every corner, or tt alone in make test.
 analyse: venv

@@ -45,9 +45,14 @@ def _read_description(desc_path, cell_name):
         raise CheckError("cannot read the description %s: %s" % (desc_path, _one_line(e)))
     if desc.name != cell_name:
         raise CheckError("description %s is of cell '%s', not '%s'" % (desc_path, desc.name, cell_name))
-    if not desc.rings:
+    if not any(d.rings for d in _parts(desc)):
         raise CheckError("description %s has no ring" % desc_path)
     return desc
+
+
+def _parts(desc):
+    """The description and its children's, whose cells a stack draws flat in one top cell."""
+    return [desc] + [c.description for c in desc.children]
 
 
 class Shapes:
@@ -250,10 +255,11 @@ def check_rings(gds_path, cell_name, desc_path):
     layout, cell = read_layout(gds_path, cell_name)
     desc = _read_description(desc_path, cell_name)
     shapes = Shapes(layout, cell, kitmod.Kit())
-    lines = ["cell = %s" % cell_name, "rings_count = %d" % len(desc.rings)]
+    rings = [(d, r) for d in _parts(desc) for r in d.rings]
+    lines = ["cell = %s" % cell_name, "rings_count = %d" % len(rings)]
     taken = []
-    for i, ring in enumerate(desc.rings):
-        loop, ring_lines = _check_ring(shapes, desc, i, ring, taken)
+    for i, (d, ring) in enumerate(rings):
+        loop, ring_lines = _check_ring(shapes, d, i, ring, taken)
         taken.append(loop)
         lines += ring_lines
     return lines

@@ -10,6 +10,8 @@ I_LOAD_MAX_MA = 2.0
 PARTS = ("pass_array", "follower", "vg_filter_r", "vg_filter_c", "miller_cap", "divider",
          "bias_r", "bias_p", "bias_n", "startup_p", "startup_n", "ea_pair", "ea_load_a",
          "ea_load_b", "ea_top")
+# cells of more than one part: the filter's resistor string under its MIM plates
+STACKS = {"vg_filter": ("vg_filter_r", "vg_filter_c")}
 FOLLOWER_PARTS = ("follower", "vg_filter_r", "vg_filter_c")
 
 
@@ -110,8 +112,13 @@ def build(spec, follower=True):
 
 def part(spec, key):
     """One part of the tree as a cell of its own, named after the part: the description that
-    `build` gives the LDO's child, with the same nets and currents."""
+    `build` gives the LDO's child, with the same nets and currents. A stack is a cell whose
+    children are its parts, on the parts' own nets."""
     import copy
+    if key in STACKS:
+        children = [Child(description=part(spec, p), name=p) for p in STACKS[key]]
+        ports = list(dict.fromkeys(n for c in children for n in c.description.ports))
+        return validate(Description(name=key, children=children, ports=ports))
     for c in build(spec).children:
         if c.name == key:
             desc = copy.deepcopy(c.description)

@@ -2,7 +2,7 @@ from .. import kit as kitmod
 from .. import patterns
 from ..placement import validate, DescriptionError, MAX_SLOTS
 from . import mim, rings, units as unitmod
-from .draw import Box, Canvas, on_grid, near_grid
+from .draw import Box, Canvas, on_grid, near_grid, even_grid
 from .routing import Router, RoutingError, check_space
 
 __all__ = ["Tiler", "Placed", "RoutingError", "Box"]
@@ -11,9 +11,12 @@ __all__ = ["Tiler", "Placed", "RoutingError", "Box"]
 class Placed:
     """A tiled cell: the layout, its top cell, and figures of the placement."""
 
-    def __init__(self, layout, cell, desc, unit_centres):
+    def __init__(self, layout, cell, desc, unit_centres, canvas=None, trunks=None, rows=None):
         self.layout, self.cell, self.description = layout, cell, desc
         self.unit_centres = unit_centres
+        self.canvas = canvas
+        self.trunks = trunks or {}
+        self.rows = rows or []
 
     @property
     def bbox(self):
@@ -73,7 +76,7 @@ class Tiler:
             if s.orient != "R0":
                 raise DescriptionError("slots: the tiler draws orient R0 only, not %s" % s.orient)
         if desc.children:
-            raise DescriptionError("children: the tiler draws one primitive, not a tree")
+            return self.place_stack(desc)
         if not desc.slots:
             raise DescriptionError("slots: nothing to place")
         if len(desc.slots) > MAX_SLOTS:
@@ -131,7 +134,8 @@ class Tiler:
         router.straps(ring_boxes, near_grid(k, row_y[len(row_y) // 2] + unit_h / 2))
         router.labels()
         check_space(canvas)
-        return Placed(canvas.layout, canvas.top, desc, centres)
+        trunks = {n: [box] for n, box in router.trunk_box.items()}
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas, trunks)
 
     def place_mim(self, desc):
         """An array of cmim units: plates in rows, each plate's stubs to tracks in the
@@ -167,4 +171,97 @@ class Tiler:
         wires.stubs(placed)
         wires.trunks(max(on_grid(k, x + b.x1) for _, x, _ in placed))
         check_space(canvas)
-        return Placed(canvas.layout, canvas.top, desc, centres)
+        rows = [Box(b.x0, y, max(x for _, x, _ in placed) + b.x1, y + b.h) for y in row_y]
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas, wires.trunk_box, rows)
+
+    def place_stack(self, desc):
+        """A resistor array with a MIM array centred over it, as one cell. Each net of both
+        is joined on Metal4 from trunk to trunk across the middle of a MIM row, where no MIM
+        track runs."""
+        k = self.kit
+        kinds = [{d.kind for d in c.description.devices} for c in desc.children]
+        lower = [c for c, kind in zip(desc.children, kinds) if kind and kind <= set(kitmod.RESISTORS)]
+        upper = [c for c, kind in zip(desc.children, kinds) if kind and kind <= set(kitmod.CAPACITORS)]
+        if len(desc.children) != 2 or len(lower) != 1 or len(upper) != 1:
+            raise DescriptionError("children: the tiler stacks one resistor array under one MIM array, "
+                                   "not %s" % ", ".join(c.instance() for c in desc.children))
+        for c in desc.children:
+            if c.description.children or any(c.net_of(p) != p for p in c.description.ports):
+                raise DescriptionError("children: %s must be a primitive on its parent's nets" % c.instance())
+        extra = set(p for c in desc.children for p in c.description.ports) ^ set(desc.ports)
+        if extra:
+            raise DescriptionError("ports: %s are not the children's ports" % ", ".join(sorted(extra)))
+        low = self.place(lower[0].description)
+        high = self.place(upper[0].description)
+
+        # the MIM over the middle of the resistors
+        lb, hb = low.bbox, high.bbox
+        dx = near_grid(k, lb.x0 - hb.x0)
+        dy = near_grid(k, lb.cy - hb.cy)
+
+        canvas = Canvas(k, desc.name)
+        for placed, (ox, oy) in ((low, (0.0, 0.0)), (high, (dx, dy))):
+            sub = canvas.layout.create_cell(placed.cell.name)
+            sub.copy_tree(placed.cell)
+            canvas.top.insert(db_instance(sub, ox, oy))
+            for layer, net, b in placed.canvas.metal:
+                canvas.metal.append((layer, net, b.moved(ox, oy)))
+        canvas.top.flatten(1, True)
+
+        joined = sorted(n for n in low.trunks if n in high.trunks)
+        rows = [r.moved(dx, dy) for r in high.rows]
+        for n in joined:
+            _, rbox = low.trunks[n][0]
+            layer, mbox = high.trunks[n][0]
+            mbox = mbox.moved(dx, dy)
+            free = [r for r in rows if mbox.y0 + 1.0 <= r.cy <= mbox.y1 - 1.0]
+            if not free:
+                raise RoutingError("routing: no MIM row left to join %s across" % n)
+            rows.remove(free[0])
+            _join(canvas, n, rbox, layer, mbox, near_grid(k, free[0].cy))
+        check_space(canvas)
+        centres = {}
+        for child, placed, (ox, oy) in ((lower[0], low, (0.0, 0.0)), (upper[0], high, (dx, dy))):
+            for letter, points in placed.unit_centres.items():
+                centres["%s_%s" % (child.instance(), letter)] = [(x + ox, y + oy) for x, y in points]
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas)
+
+
+def db_instance(cell, x, y):
+    import klayout.db as db
+    return db.DCellInstArray(cell.cell_index(), db.DTrans(x, y))
+
+
+def _join(canvas, net, rbox, layer, mbox, y):
+    """A Metal4 bar at height y from a resistor trunk on Metal3 to a MIM trunk on Metal5 or
+    TopMetal2, with the cuts at each end; the Metal3 trunk is drawn on to y where it stops short."""
+    k = canvas.kit
+    size, enc = k.rule("Vn_a"), k.rule("Vn_c1")
+    w4 = even_grid(k, size + 2 * enc)
+    xr, xm = near_grid(k, rbox.cx), near_grid(k, mbox.cx)
+    if not rbox.y0 + size / 2 + enc <= y <= rbox.y1 - size / 2 - enc:
+        reach = Box(rbox.x0, min(rbox.y0, y - size / 2 - enc), rbox.x1, max(rbox.y1, y + size / 2 + enc))
+        canvas.box("Metal3", reach, net)
+    if not mbox.y0 <= y <= mbox.y1:
+        raise RoutingError("routing: the MIM trunk of %s does not reach y = %.3f" % (net, y))
+
+    def cut(via, x):
+        s = {"Via3": "Vn_a", "Via4": "Vn_a", "TopVia1": "TV1_a", "TopVia2": "TV2_a"}[via]
+        a = k.rule(s)
+        x0, y0 = near_grid(k, x - a / 2), near_grid(k, y - a / 2)
+        canvas.box(via, Box(x0, y0, x0 + a, y0 + a), net)
+        return a
+
+    cut("Via3", xr)
+    canvas.box("Metal4", Box(xr - w4 / 2, y - w4 / 2, xm + w4 / 2, y + w4 / 2), net)
+    cut("Via4", xm)
+    if layer == "TopMetal2":
+        a1, enc5, enc1 = k.rule("TV1_a"), k.rule("TV1_c"), k.rule("TV1_d")
+        pad5 = even_grid(k, a1 + 2 * enc5)
+        pad1 = even_grid(k, max(k.rule("TM1_a"), a1 + 2 * enc1, k.rule("TV2_a") + 2 * k.rule("TV2_c")))
+        canvas.box("Metal5", Box(xm - pad5 / 2, y - pad5 / 2, xm + pad5 / 2, y + pad5 / 2), net)
+        cut("TopVia1", xm)
+        canvas.box("TopMetal1", Box(xm - pad1 / 2, y - pad1 / 2, xm + pad1 / 2, y + pad1 / 2), net)
+        cut("TopVia2", xm)
+    elif layer != "Metal5":
+        raise RoutingError("routing: no join from Metal3 to %s" % layer)

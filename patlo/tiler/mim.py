@@ -227,6 +227,7 @@ class MimArray:
                         trunk[t].append(n)
                 trunk[t].sort(key=lambda n: n in both)
         labelled = set()
+        self.trunk_box = {}
 
         w5, w2 = self.width("Metal5"), self.width("TopMetal2")
         x = on_grid(k, right + metal.space_um(k, "Metal5", self.plate.bbox.narrow, self.plate.bbox.h))
@@ -283,6 +284,7 @@ class MimArray:
                 hi = on_grid(k, lo + least)
             tb = Box(xs[(t, n)] - w / 2, lo, xs[(t, n)] + w / 2, hi)
             canvas.box(layer, tb, n)
+            self.trunk_box.setdefault(n, []).append((layer, tb))
             if n in desc.ports and n not in labelled and (t == "plus" or n not in both):
                 canvas.box(layer, tb, purpose="pin")
                 canvas.text(layer, n, xs[(t, n)], near_grid(k, (lo + hi) / 2))

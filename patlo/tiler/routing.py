@@ -293,6 +293,7 @@ class Router:
             self.trunk_x[n] = near_grid(k, x + self.width3[n] / 2)
             x = self.trunk_x[n] + self.width3[n] / 2 + space3
         self.reach = {n: [] for n in self.trunk_nets}
+        self.trunk_box = {}
 
     def tracks(self, ring_boxes):
         """Tracks, each reaching its trunk and dropping onto the ring where it carries its net."""
@@ -349,6 +350,7 @@ class Router:
             x, w = self.trunk_x[n], self.width3[n]
             tb = Box(x - w / 2, lo, x + w / 2, hi)
             canvas.box("Metal3", tb, n)
+            self.trunk_box[n] = ("Metal3", tb)
             if n in self.desc.ports:
                 canvas.box("Metal3", tb, purpose="pin")
                 canvas.text("Metal3", n, x, near_grid(k, (lo + hi) / 2))
