@@ -43,7 +43,10 @@ BAD = {
                                         "--pattern", "ABBAAB/BAABBA/ABBAAB"), "LU.b"),
     "name_of_a_kit_device": (with_arg(PAIR, "--name", "SG13_HV_NMOS"), "kit device"),
     "name_not_ascii": (with_arg(PAIR, "--name", "pa\u00efr"), "cell name"),
-    "mim_units": (["tile", "array", "--dev", "cap_cmim", "--units", "2", "--pattern", "AB"], "cap_cmim"),
+    "mim_ring": (["tile", "array", "--dev", "cap_cmim", "--units", "2", "--pattern", "AB", "--ring", "ptap"],
+                 "take no ring"),
+    "mim_small": (["tile", "array", "--dev", "cap_cmim", "--w", "2", "--l", "2", "--units", "2", "--pattern", "AB"],
+                  "top plate"),
 }
 
 

@@ -123,11 +123,23 @@ def test_unit_count_and_centroid_from_gds(cells, part, pcell, units):
     assert sum(1 for l in spice.splitlines() if l.startswith("XMA_")) == units
 
 
-@pytest.mark.parametrize("part, says", [("nopart", "pass_array"), ("divider", "ptap ring"),
-                                         ("miller_cap", "cap_cmim")])
-def test_part_refused_with_nothing_written(tmp_path, capfd, part, says):
-    rc = cli.main(["build", "part", "--spec", SPEC, "--part", part, "--gds-dir", str(tmp_path),
-                   "--spice-dir", str(tmp_path)])
+@pytest.mark.parametrize("part, edit, says", [
+    ("nopart", None, "pass_array"),
+    ("divider", ("divider: {dev: rppd, w: 0.5,", "divider: {dev: rppd, w: 0.45,"), "Wmin"),
+    ("miller_cap", ("miller_cap: {dev: cap_cmim, w: 20, l: 20,", "miller_cap: {dev: cap_cmim, w: 2, l: 2,"),
+     "top plate"),
+    ("vg_filter", ("vg_filter_c: {dev: cap_cmim, w: 20, l: 20,", "vg_filter_c: {dev: cap_cmim, w: 80, l: 80,"),
+     "MIM.g")])
+def test_part_refused_with_nothing_written(tmp_path, capfd, part, edit, says):
+    spec = SPEC
+    if edit:
+        text = Path(SPEC).read_text()
+        assert edit[0] in text
+        spec = str(tmp_path / "spec.yaml")
+        Path(spec).write_text(text.replace(edit[0], edit[1]))
+    out = tmp_path / "out"
+    rc = cli.main(["build", "part", "--spec", spec, "--part", part, "--gds-dir", str(out),
+                   "--spice-dir", str(out)])
     err = capfd.readouterr().err.strip().splitlines()
     assert rc == 2 and len(err) == 1 and says in err[0], err
-    assert not any(tmp_path.iterdir())
+    assert not out.exists() or not any(out.iterdir())

@@ -38,13 +38,27 @@ pytest into `.venv`) and calls `make test`.
 `tile` writes `build/gds/NAME.gds`, `build/gds/NAME.json` (the placement description) and
 `cells/NAME.spice` (or the folders `--gds-dir`, `--spice-dir` name), and prints `name = value`:
 width, height, area and the centroid error of each device in um. An array of rhigh or rppd
-without `--w/--l` uses 0.5 x 50 um units (100 squares); an array gets a ptap ring unless
-`--ring` names another kind.
+without `--w/--l` uses 0.5 x 50 um units (100 squares), and an array of cap_cmim 20 x 20 um
+units. An array gets a ptap ring unless `--ring` names another kind. A cap_cmim array takes no
+ring, since its plates do not reach the substrate.
+
+Units stand in rows, and their wires run in the channels between rows, each net on a track of
+its own that reaches a trunk right of the array where the net is a port or spans channels.
+Tracks whose spans do not overlap share a row of the channel, left edge first, which keeps a
+long resistor string's channels low. In a MOS or resistor array the units leave on Metal1
+stubs to Metal2 tracks and Metal3 trunks, where the ports are labelled. In a cap_cmim array the
+bottom plate (minus, Metal5) drops on a Metal5 stub to a Metal4 track and a Metal5 trunk, and
+the top plate (plus, TopMetal1) rises through TopVia2 on a TopMetal2 stub to a TopMetal1 track
+and a TopMetal2 trunk, where each port is labelled. The plates stand at the wide-line space of
+their Metal5 (0.6 um for 20 um plates).
 
 `build part` tiles one part of the LDO, such as `pass_array` or `follower`, from its design point
 with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the same
-figures. `make gds` tiles the ten MOS parts this way. The resistor parts have no ring in the
-design point yet, and the MIM parts are not drawn. Metal widths and cut counts follow each net's
+figures. `make gds` tiles thirteen parts this way: the ten MOS parts, `divider`, `miller_cap`,
+and `vg_filter`. The last is a stack, the follower's gate filter as one cell with the 368 rhigh
+strips of `vg_filter_r` (ports VIN, VG_F, VSS) under the 42 MIM plates of `vg_filter_c`, whose
+trunks are joined to the resistors' on Metal4 across the middle of a MIM row. Its outline is
+the union of the two arrays' outlines. Metal widths and cut counts follow each net's
 current and the kit's DCCURRENTDENSITY: for the 2 mA nets of `pass_array` and `follower`, 1.0 um
 Metal2 tracks, 1.02 um Metal3 trunks with six Via2 cuts at each junction, and one Via1 cut a unit.
 
@@ -59,7 +73,9 @@ clean is refused with one line on stderr and exit 2, before any file is written:
 | a MOS or resistor tile without one ring of its body's kind (ptap: sg13_hv_nmos, rhigh, rppd; ntap: sg13_hv_pmos) | the body would have no tie |
 | a MOS diffusion over 20 um from the ring | the latch-up rules LU.a and LU.b; the ring is the tile's one tie |
 | over 16,384 slots, units and dummies together | |
-| cap_cmim units | not drawn yet |
+| a cap_cmim unit under the PCell's 1.14 um, with an area outside the 1.3 to 5,625 um2 of MIM.f and MIM.g, or whose top plate cannot hold a TopVia2 cut with its enclosure (under 2.4 um a side) | the PCell or the rules |
+| a cap_cmim array with a ring, mixed with other devices, or of units of more than one size | |
+| a cap_cmim array with more than one net on both top and bottom plates | the array joins one such net (a dummy's rail) |
 | two nets that the channels cannot keep apart by the metal rules | the tiler checks its own wires before writing |
 
 From Python:
@@ -136,6 +152,7 @@ the search distance).
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
+| `make passives` | the extracted values of `vg_filter`, `miller_cap` and `divider` beside hand values from the kit's sheet and area figures, and the filter's corner beside the analysis; after `make signoff` in `make test` |
 | `make check-rules` | `patlo check rules` on every tile cell of `make gds` and `make sweep`, beside the kit deck's verdict from signoff's last reports; run after `make signoff` in `make test` |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
 | `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
@@ -149,8 +166,8 @@ the search distance).
 ## Layout
 
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py sweep.py cli.py
-    patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) rings.py draw.py
-    patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs)
+    patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) mim.py (MIM arrays) rings.py draw.py
+    patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs) passives.py
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
