@@ -14,9 +14,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from patlo import sweep  # noqa: E402
 
-LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5, 0.96), "rppd": (0.5, 0.5)}
-MOST = {"sg13_hv_nmos": (30, 20), "sg13_hv_pmos": (30, 20), "rhigh": (15, 200), "rppd": (15, 200)}
-RING = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap", "rhigh": "ptap", "rppd": "ptap"}
+LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5, 0.96), "rppd": (0.5, 0.5),
+         "cap_cmim": (2.4, 2.4)}
+MOST = {"sg13_hv_nmos": (30, 20), "sg13_hv_pmos": (30, 20), "rhigh": (15, 200), "rppd": (15, 200),
+        "cap_cmim": (75, 75)}
+RING = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap", "rhigh": "ptap", "rppd": "ptap", "cap_cmim": None}
 
 
 def size(rnd, lo, hi):
@@ -50,7 +52,9 @@ def draw(rnd):
     else:
         p = pattern(rnd, 2 if kind == "pair" else rnd.randint(1, 3))
         args += ["--units", str(len(p.replace("/", "")) * rnd.randint(1, 4)), "--pattern", p]
-    args += ["--dummies", str(rnd.choice([0, 1, 2, 3, 4])), "--ring", RING[dev]]
+    args += ["--dummies", str(rnd.choice([0, 1, 2, 3, 4]))]
+    if RING[dev]:
+        args += ["--ring", RING[dev]]
     return args
 
 

@@ -130,9 +130,9 @@ runs. A cell that fails, or on which the deck disagrees, fails the target unless
 and agrees fails it too. The kit's deck reports LU.b only for an N+ area no part of which lies
 near a tie, so for LU.b this measure stands in (`patlo:check:lu_b` in `signoff/pending`).
 
-In the CI run of commit 58129af all 54 cells passed, and the deck agreed on every one. The
-LDO's parts gave these figures (`none`: no N+ area outside NWell, or no wide-line stretch within
-the search distance).
+In the CI run of commit c2b97ef all 79 cells passed (the 17 of `make gds` and the 62 that the
+sweep tiles), and the deck agreed on every one. The LDO's parts gave these figures (`none`: no
+N+ area outside NWell, or no wide-line stretch within the search distance).
 
 | part | LU.b, largest distance | least space beside a wide line |
 |---|---|---|
@@ -142,6 +142,30 @@ the search distance).
 | bias_n | 7.020 um | none |
 | startup_n | 2.290 um | none |
 | ea_load_a, ea_load_b | 9.770 um | none |
+| vg_filter, miller_cap | none | 0.600 um between Metal5 plates (M5.e and M5.f) |
+| divider | none | none |
+
+## Passive values after extraction
+
+`make passives` simulates, at tt, the netlists that signoff extracts from `vg_filter`,
+`miller_cap` and `divider`, and sets each unit's value beside a hand value from the kit's
+model files: a resistor's sheet resistance over its effective width (rhigh w - 0.04 um, rppd
+w + 0.006 um) with its two end resistances, and a MIM unit's area and edge capacitance. The
+filter's corner is set beside the one the analysis uses at tt (docs/runs/analyse-ldo.txt). A
+ratio outside 0.7 to 1.4 fails the target. From the CI run of commit c2b97ef:
+
+| figure | extracted | reference | ratio |
+|---|---|---|---|
+| rhigh strip, 0.5 x 50 um (368 in series) | 162.2 kOhm | 148.1 kOhm | 1.095 |
+| MIM unit of the filter, 20 x 20 um (42 in parallel) | 624.2 fF | 603.2 fF | 1.035 |
+| MIM unit of the Miller capacitor (20 in parallel) | 608.1 fF | 603.2 fF | 1.008 |
+| rppd strip, 0.5 x 50 um (24 in series) | 25.53 kOhm | 25.83 kOhm | 0.988 |
+| filter corner, VIN to VG_F | 101.7 Hz | 105.4 Hz (analysis) | 0.964 |
+
+The kit's rhigh model reads 9.5 % above the sheet-and-ends figure on the schematic as well, so
+that difference is the model's, not the layout's. The filter's MIM unit carries its share of
+the 2,685 fF of wiring that signoff extracts in the cell, and of the rhigh string's own
+capacitance to its body (2.3 % of a unit on the schematic).
 
 ## Make targets
 

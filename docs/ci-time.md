@@ -23,7 +23,8 @@ runs, named in the table, and were not timed again.
 | signoff `spec` | 269 ngspice runs on the LDO schematic: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56 | 184 s |
 | signoff `faults` | 5 copies: ring_spacing (DRC on the cells of make gds), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make views-ldo`, load_regulation at 7 corners) | 38 s |
 | `make check-rules` (`python -m patlo.rules`, in one process) | 54 cells measured: the 14 of `make gds` and the 40 tiled by the sweep (run of 58129af, timed alone in its clone) | 2.6 s |
-| whole `.ci/run` | | 390 s for `make test`; 400 s in the run of 58129af, with `make check-rules` |
+| `make passives` | 3 ngspice runs at tt on the extracted vg_filter, miller_cap and divider (timed alone in the work tree at commit 2719e4c) | 33 s |
+| whole `.ci/run` | | 390 s for `make test`; 400 s in the run of 58129af, with `make check-rules`; 477 s in the run of c2b97ef (7 min 57 s real, 34 min 43 s of user CPU), with 17 cells, 85 sweep cases and `make passives` |
 
 The 56 start-up transients (20 ms each, about 20 s of CPU apiece) are the largest share of the
 spec check. The whole run used 30 min of CPU, so on 2 cores it would take about 15 min or more,
@@ -70,7 +71,11 @@ distance of each edge, so the cost grows with the shapes of the cell.
 ## Random probe (not a test)
 
 `make probe-tiles` (tests/probe_tiles.py) draws 150 tile commands with seed 1 across every
-device kind, size, pattern, ratio and dummy count that the CLI accepts, and signoff judges the
-tiled ones with drc and lvs. The last run (2026-12-25, docs/runs/probe-tiles.txt) tiled 119,
-all clean, and refused 31, each for the latch-up distance to the ring. It takes about 3 min on
-this machine and is not part of CI.
+device kind (cap_cmim from commit c2b97ef on), size, pattern, ratio and dummy count that the CLI
+accepts, and signoff judges the tiled ones with drc and lvs. The last run (2026-12-25, work tree
+at commit c2b97ef with the probe's cap_cmim draws, docs/runs/probe-tiles.txt) tiled 121 and
+refused 29, each for the latch-up distance to the ring. Of the tiled, 115 were clean and 6 failed
+drc, every one of them a MIM tile and every one on MIM.gR alone. That rule bounds the MIM area of
+a whole chip, and signoff's run summed it over all the probe's cells (529,919 um2), so it is
+listed as a `tool:` row in signoff/pending. It takes about 3 min on this machine and is not part
+of CI.
