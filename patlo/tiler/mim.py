@@ -29,37 +29,24 @@ def _box(b):
 
 
 def check_size(kit, dev):
-    """Refuse a MIM unit that the kit's rules or the PCell do not allow: under Wmin or Lmin,
-    off the grid, an area outside MIM.f and MIM.g, or a top plate too small for a TopVia2
-    cut with its enclosure."""
-    from .units import si_um
-    decl = kit.library.layout().pcell_declaration(kit.pcell(dev.kind))
-    defaults = {p.name: p.default for p in decl.get_parameters()}
-    grid = kit.rule("grid")
-    size = {}
-    for key, least in (("w", "Wmin"), ("l", "Lmin")):
-        v = si_um(dev.params.get(key, ""))
-        if v is None:
-            raise DescriptionError("devices: %s.%s = '%s' is not a size" % (dev.name, key, dev.params.get(key)))
-        if v < si_um(defaults[least]) - 1e-9:
-            raise DescriptionError("devices: %s.%s = %.10gu is under the PCell's %s of %s"
-                                   % (dev.name, key, v, least, defaults[least]))
-        if abs(v / grid - round(v / grid)) > 1e-6:
-            raise DescriptionError("devices: %s.%s = %.10gu is off the %g um grid" % (dev.name, key, v, grid))
-        size[key] = v
-    area = size["w"] * size["l"]
+    """Refuse a MIM unit that the PCell or the kit's rules do not allow: the sizes that every
+    unit is held to, and an area outside MIM.f and MIM.g."""
+    from .units import check_size as unit_size, si_um
+    unit_size(kit, dev)
+    area = si_um(dev.params["w"]) * si_um(dev.params["l"])
     if area < kit.rule("Mim_f") - 1e-9 or area > kit.rule("Mim_g") + 1e-9:
         raise DescriptionError("devices: %s is %.10g um2, outside the %g to %g um2 of MIM.f and MIM.g"
                                % (dev.name, area, kit.rule("Mim_f"), kit.rule("Mim_g")))
 
 
 def build(canvas, dev):
+    """The unit's PCell and plates; a top plate too small for a TopVia2 cut with its
+    enclosure is refused."""
+    from .units import pcell
     kit = canvas.kit
     check_size(kit, dev)
     layout = canvas.layout
-    cell = layout.create_cell(kit.pcell(dev.kind), "SG13_dev", dict(dev.params))
-    if cell is None:
-        raise DescriptionError("devices: the kit's PCell for %s did not build" % dev.kind)
+    cell = pcell(canvas, dev)
 
     def only(name):
         b = cell.dbbox_per_layer(layout.layer(*kit.layer(name)))

@@ -65,13 +65,18 @@ def check_size(kit, dev):
         raise DescriptionError("devices: %s units are drawn straight (b = 0) only" % dev.name)
 
 
+def pcell(canvas, dev):
+    cell = canvas.layout.create_cell(canvas.kit.pcell(dev.kind), "SG13_dev", dict(dev.params))
+    if cell is None:
+        raise DescriptionError("devices: the kit's PCell for %s did not build" % dev.kind)
+    return cell
+
+
 def build(canvas, dev):
     kit = canvas.kit
     check_size(kit, dev)
     layout = canvas.layout
-    cell = layout.create_cell(kit.pcell(dev.kind), "SG13_dev", dict(dev.params))
-    if cell is None:
-        raise DescriptionError("devices: the kit's PCell for %s did not build" % dev.kind)
+    cell = pcell(canvas, dev)
     b = cell.dbbox()
     bbox = Box(b.left, b.bottom, b.right, b.top)
 
