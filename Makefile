@@ -21,11 +21,11 @@ RING_CELLS := $(filter-out miller_cap,$(CELLS))
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
-.PHONY: all test venv gds sweep views views-ldo check-rings check-rules passives unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings check-mim check-rules passives unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
-test: venv gds sweep check-rings unit analyse-tt signoff check-rules passives pending
+test: venv gds sweep check-rings check-mim unit analyse-tt signoff check-rules passives pending
 
 venv: $(VENV)/.stamp
 
@@ -67,6 +67,12 @@ views-ldo: venv
 check-rings: venv
 	for c in $(RING_CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
 
+# MIM per chip (MIM.gR): the LDO as the sum of its parts until its floorplan is drawn, and every
+# tile cell of make gds and make sweep as a chip of its own
+check-mim: venv
+	$(PATLO) check mim $(PARTS:%=$(GDS_DIR)/%.gds)
+	$(PATLO) check mim --each $(CELLS:%=$(GDS_DIR)/%.gds) build/sweep/*.gds
+
 # LU.b and the space beside wide metal measured on every tile cell of make gds and make sweep,
 # beside the kit deck's verdict from the last signoff run of each
 check-rules: venv
@@ -80,9 +86,9 @@ unit: venv
 # sheet and area figures, and the filter's corner beside the analysis; after make signoff
 passives: venv
 	$(PY) -m patlo.ldo.passives --netlists build/signoff/ldo/netlists --spec $(LDO_SPEC) \
-	  --analysis docs/runs/analyse-ldo.txt
+	  --analysis doc/runs/analyse-ldo.txt
 
-# Hand analysis beside ngspice (docs/analysis.md): every corner, or tt alone in make test.
+# Hand analysis beside ngspice (doc/analysis.md): every corner, or tt alone in make test.
 analyse: venv
 	$(PATLO) analyse ldo --spec $(LDO_SPEC)
 
@@ -99,10 +105,10 @@ pending:
 # op and startup at the corner crossings outside the seven corners; a study, not in CI
 # the table is kept whatever the verdict, and a miss or a failed run still fails the target
 crossings: venv
-	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > docs/runs/crossings.txt.new; \
-	rc=$$?; mv docs/runs/crossings.txt.new docs/runs/crossings.txt; exit $$rc
+	$(PY) -m patlo.ldo.crossings --spec $(LDO_SPEC) > doc/runs/crossings.txt.new; \
+	rc=$$?; mv doc/runs/crossings.txt.new doc/runs/crossings.txt; exit $$rc
 
-# time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md); a benchmark, not a test
+# time per unit to tile 256, 1,024 and 4,096 units (doc/ci-time.md); a benchmark, not a test
 bench-tiler: venv
 	$(PY) tests/bench_tiler.py
 
@@ -112,8 +118,8 @@ bench-rules: venv
 
 # random tiles judged by signoff's drc and lvs; a score, not a gate, and not in CI
 probe-tiles: venv
-	$(PY) tests/probe_tiles.py --seed 1 --count 150 > docs/runs/probe-tiles.txt.new; \
-	rc=$$?; mv docs/runs/probe-tiles.txt.new docs/runs/probe-tiles.txt; cat docs/runs/probe-tiles.txt; exit $$rc
+	$(PY) tests/probe_tiles.py --seed 1 --count 150 > doc/runs/probe-tiles.txt.new; \
+	rc=$$?; mv doc/runs/probe-tiles.txt.new doc/runs/probe-tiles.txt; cat doc/runs/probe-tiles.txt; exit $$rc
 
 # Not built yet: each stands in signoff/pending as patlo:make:TARGET.
 drc lvs pex sim corners mc ldo release:

@@ -26,7 +26,7 @@ Review of the plan
      - 368 rhigh strips (about 60 MOhm) under 42 MIM plates (about 25 pF): 105 Hz at tt and
        196 Hz at the hot bcs corners, the fastest.
      - ``patlo analyse ldo`` (PSRR at 1 kHz split into loop and follower per corner,
-       docs/analysis.md); the ``psrr_1k`` row on the schematic in ``signoff run``. The row
+       doc/analysis.md); the ``psrr_1k`` row on the schematic in ``signoff run``. The row
        waits for the layout (``ldo:spec:psrr_1k``).
    * - DR-2
      - Iq at the hot bcs corners with a constant-gm bias runs up to 2.2x typical.
@@ -54,16 +54,16 @@ Review of the plan
    * - DR-6
      - CI time over budget, run count unknown.
      - medium
-     - Run count and time of each check in docs/ci-time.md; 100-square resistor and
+     - Run count and time of each check in doc/ci-time.md; 100-square resistor and
        20 x 20 um MIM units by default.
-     - docs/ci-time.md, from a ``.ci/run`` on a clean clone.
+     - doc/ci-time.md, from a ``.ci/run`` on a clean clone.
    * - DR-7
      - The half-pass-array fault rests on a thin margin at the 2.7 V corners.
      - medium
      - The analysis prints the full and half array currents at the least VSD; the array is not
        shrunk to catch the fault.
      - ``patlo analyse ldo`` (ss_cold, ss_hot, sf); the ``half_pass_array`` fault in
-       signoff/ldo.toml and its schematic run in docs/analysis.md. Pending
+       signoff/ldo.toml and its schematic run in doc/analysis.md. Pending
        ``ldo:faults:half_pass_array``.
    * - DR-8
      - ``psrr_tran`` with a 10 mV ripple measures solver noise.

@@ -263,3 +263,37 @@ def check_rings(gds_path, cell_name, desc_path):
         taken.append(loop)
         lines += ring_lines
     return lines
+
+
+def mim_area(gds_path, cell_name, kit):
+    """Drawn MIM of a cell and all below it, merged, in um2."""
+    layout, top = read_layout(gds_path, cell_name)
+    try:
+        layer = layout.layer(*kit.layer("MIM"))
+    except kitmod.KitError as e:
+        raise CheckError(str(e))
+    import klayout.db as db
+    return db.Region(top.begin_shapes_rec(layer)).merged().area() * layout.dbu ** 2
+
+
+def check_mim(cells, each=False, kit=None):
+    """MIM of (gds, cell) pairs against the kit's per-chip MIM.gR: their sum as one block, or
+    with EACH every cell alone as a block of its own. Returns the figures' lines and the
+    blocks over the rule."""
+    kit = kit or kitmod.Kit()
+    try:
+        limit = kit.rule("Mim_gR")
+    except kitmod.KitError as e:
+        raise CheckError(str(e))
+    if not cells:
+        raise CheckError("no cell to measure")
+    areas = [(cell, mim_area(gds, cell, kit)) for gds, cell in cells]
+    lines = ["mim_um2.%s = %.3f" % (cell, a) for cell, a in areas]
+    lines.append("mim_gr_um2 = %g" % limit)
+    if each:
+        over = [(c, a) for c, a in areas if a > limit]
+    else:
+        total = sum(a for _, a in areas)
+        lines.append("mim_um2 = %.3f" % total)
+        over = [("the block of %s" % ", ".join(c for c, _ in areas), total)] if total > limit else []
+    return lines, ["%s holds %.3f um2 of MIM, over the %g um2 of MIM.gR" % (c, a, limit) for c, a in over]

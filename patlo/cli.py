@@ -35,9 +35,10 @@ def _parser():
     t.add_argument("--gds-dir", default="build/gds")
     t.add_argument("--spice-dir", default="cells")
     c = sub.add_parser("check", help="check a built cell")
-    c.add_argument("what", choices=["rings", "rules"])
-    c.add_argument("gds")
-    c.add_argument("--cell", required=True)
+    c.add_argument("what", choices=["rings", "rules", "mim"])
+    c.add_argument("gds", nargs="+", help="GDS file (mim: one or more, each holding the cell of its name)")
+    c.add_argument("--cell", help="the cell (rings, rules; mim with one GDS: default its file name)")
+    c.add_argument("--each", action="store_true", help="mim: every cell a block of its own, not their sum")
     c.add_argument("--desc", help="rings: the cell's description (default: GDS path with .json)")
     c.add_argument("--json", action="store_true", help="rules: the figures as one JSON object")
     b = sub.add_parser("build", help="netlist a block, or tile one of its parts, from its design point")
@@ -200,6 +201,15 @@ def analyse_ldo(args):
 
 def check(args):
     from . import checks
+    if args.what == "mim":
+        return check_mim(args)
+    if args.each:
+        raise UsageError("--each is for check mim")
+    if len(args.gds) != 1:
+        raise UsageError("check %s takes one GDS file" % args.what)
+    if not args.cell:
+        raise UsageError("check %s needs --cell" % args.what)
+    args.gds = args.gds[0]
     if args.what == "rules":
         return check_rules(args)
     if args.json:
@@ -222,6 +232,21 @@ def check_rules(args):
     failures = result.failures()
     if failures:
         raise CheckError("; ".join("%s: %s" % f for f in failures))
+    return 0
+
+
+def check_mim(args):
+    from . import checks
+    if args.desc or args.json:
+        raise UsageError("--desc and --json are for check rings and rules")
+    if args.cell and len(args.gds) > 1:
+        raise UsageError("--cell names the cell of one GDS file; with several, each holds the cell of its name")
+    cells = [(g, args.cell or os.path.splitext(os.path.basename(g))[0]) for g in args.gds]
+    lines, over = checks.check_mim(cells, each=args.each)
+    print("\n".join(lines))
+    if over:
+        raise checks.CheckError("; ".join(over))
+    print("mim = PASS")
     return 0
 
 

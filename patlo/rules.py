@@ -7,6 +7,7 @@ from collections import namedtuple
 
 from . import kit as kitmod
 from .checks import CheckError, Shapes, read_layout
+from .reports import ReportError, drc_status, format_table, pending_rows, read_report, read_table
 
 # the figures the specification states, by their names in the kit's rule file
 STATED = {
@@ -322,21 +323,19 @@ TABLE_HEAD = ("cell", "lu_b_um", "M1.e", "M1.f", "Mn.e", "Mn.f", "TM2.bR", "own"
 
 
 def read_pending(path):
-    from .sweep import SweepError, pending_rows
     try:
         return {name: reason for name, (reason, _) in pending_rows(path, PENDING_PREFIX).items()}
-    except SweepError as e:
+    except ReportError as e:
         raise CheckError(str(e))
 
 
 def deck_verdicts(report_paths, cells):
     """The kit deck's failing rules of RULES for each cell, from signoff's reports."""
-    from .sweep import SweepError, drc_status, read_report
     out = {}
     for path in report_paths:
         try:
             checks = read_report(path)
-        except SweepError as e:
+        except ReportError as e:
             raise CheckError(str(e))
         items = {str(i.get("name", "")).split("/")[0] for i in checks["drc"].get("items", [])}
         for cell in cells:
@@ -361,7 +360,6 @@ def _least(result, rules):
 
 
 def table(gds_paths, pending_path, report_paths=()):
-    from .sweep import format_table
     listed = read_pending(pending_path)
     cells = [os.path.splitext(os.path.basename(p))[0] for p in gds_paths]
     if len(set(cells)) != len(cells):
@@ -421,7 +419,6 @@ def table(gds_paths, pending_path, report_paths=()):
 
 def main(argv=None):
     import argparse
-    from .sweep import SweepError, read_table
     p = argparse.ArgumentParser(prog="python -m patlo.rules",
                                 description="patlo check rules on many cells, beside the kit deck's drc")
     p.add_argument("gds", nargs="*", help="GDS files, each holding the cell of its name")
@@ -437,7 +434,7 @@ def main(argv=None):
         if not gds:
             raise CheckError("no cell to measure")
         return table(gds, args.pending, args.report)
-    except (CheckError, SweepError, kitmod.KitError) as e:
+    except (CheckError, ReportError, kitmod.KitError) as e:
         print("patlo.rules: error: %s" % e, file=sys.stderr)
         return 2
 

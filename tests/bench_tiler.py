@@ -1,4 +1,4 @@
-"""Tiler benchmark (docs/ci-time.md): time per unit to place a two-row array of sg13_hv_nmos
+"""Tiler benchmark (doc/ci-time.md): time per unit to place a two-row array of sg13_hv_nmos
 units with a ptap ring, at 256, 1,024 and 4,096 units. A benchmark, not a test: it prints
 name = value and gates nothing.
 Run: make bench-tiler   (or: python tests/bench_tiler.py)

@@ -12,7 +12,7 @@ from collections import Counter
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from patlo import sweep  # noqa: E402
+from patlo import reports, sweep  # noqa: E402
 
 LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5, 0.96), "rppd": (0.5, 0.5),
          "cap_cmim": (2.4, 2.4)}
@@ -90,11 +90,11 @@ def main(argv=None):
                 % (json.dumps([c.name for c in tiled]), cells, cells))
     subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], stdout=subprocess.DEVNULL)
     report = os.path.join("build", "signoff", "probe", "report.json")
-    checks = sweep.read_report(report)
+    checks = reports.read_report(report)
     dirty = 0
     for case in tiled:
-        drc, rules = sweep.drc_status(checks, case.name, report)
-        lvs = sweep.lvs_status(checks, case.name, report)
+        drc, rules = reports.drc_status(checks, case.name, report)
+        lvs = reports.lvs_status(checks, case.name, report)
         if drc != "pass" or lvs != "pass":
             dirty += 1
             print("dirty = %s %s (drc %s %s, lvs %s)" % (case.name, " ".join(case.args), drc,

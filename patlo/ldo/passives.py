@@ -7,8 +7,9 @@ import sys
 from .. import kit as kitmod
 from . import design, sim
 
-# a measured figure within these bounds of its hand value; a factor of 2 falls outside
-LOW, HIGH = 0.7, 1.4
+# bounds on a figure's ratio to its reference: a strip's wiring adds little resistance, a MIM
+# unit carries its share of the wiring and the rhigh string's own capacitance (under 5 %)
+BOUNDS = {"r_strip_ohm": (0.97, 1.03), "c_unit_f": (0.95, 1.10), "corner_hz": (0.90, 1.10)}
 CELLS = {"vg_filter": ("VIN", "VG_F", "VSS"), "miller_cap": ("VGP", "VOUT"), "divider": ("VSENSE", "VFB", "VSS")}
 
 
@@ -49,7 +50,8 @@ def _subckt(name):
 
 def hand(kind, w, l):
     """A unit's value at tt from the kit's sheet and area figures: a resistor's sheet over its
-    effective width and its two end resistances (ohm), a MIM's area and perimeter terms (F)."""
+    effective width (the subcircuit's weff and the model card's xw) and its two end resistances
+    (ohm), a MIM's area and perimeter terms (F)."""
     models = _model_files()
     if kind == "cap_cmim":
         text = _section(os.path.join(models, "cornerCAP.lib"), "cap_typ")
@@ -63,7 +65,13 @@ def hand(kind, w, l):
     m = re.search(r"weff\s*=\s*w\s*([-+])\s*([0-9.eE-]+)", body)
     if not m:
         raise PassiveError("%s: no weff of %s" % (where, kind))
-    weff = w + (1 if m.group(1) == "+" else -1) * float(m.group(2)) * 1e6
+    offset = (1 if m.group(1) == "+" else -1) * float(m.group(2)) * 1e6
+
+    # the model card narrows or widens the strip once more, by its xw in um
+    cards = re.findall(r"^\.model\s+\S+\s+r3_cmc\b(.*?)(?=^[^+])", body, re.M | re.S)
+    if len(cards) != 1:
+        raise PassiveError("%s: %d r3_cmc model cards in %s, not one" % (where, len(cards), kind))
+    weff = w + offset + _param(cards[0], "xw", "the model card of " + kind)
     rz = _param(body, "rzspec", where) * 1e6 / w
     return rsh * l / weff + 2 * rz
 
@@ -169,6 +177,11 @@ def measure(netlists, spec_path, analysis_path, workdir=None):
     return rows
 
 
+def within(name, ratio):
+    low, high = BOUNDS[name.split(".", 1)[1]]
+    return math.isfinite(ratio) and low <= ratio <= high
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m patlo.ldo.passives",
                                 description="extracted filter, Miller and divider values beside hand values")
@@ -185,11 +198,12 @@ def main(argv=None):
     misses = 0
     for name, got, ref, what in rows:
         ratio = got / ref
-        ok = LOW <= ratio <= HIGH and math.isfinite(ratio)
+        ok = within(name, ratio)
         misses += not ok
         print("%s = %.6g" % (name, got))
         print("%s_ref = %.6g" % (name, ref))
-        print("%s_ratio = %.4f  (%s; %s)" % (name, ratio, what, "within" if ok else "OUTSIDE"))
+        print("%s_ratio = %.4f  (%s; %s %g to %g)" % (name, ratio, what, "within" if ok else "OUTSIDE",
+                                                     *BOUNDS[name.split(".", 1)[1]]))
     print("passives_misses = %d" % misses)
     return 1 if misses else 0
 

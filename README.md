@@ -8,7 +8,7 @@ The plan is the architecture document (patlo: architecture); the specification i
 ## On a fresh machine
 
     make all     # sets up .venv, builds every cell that exists, runs signoff run signoff/ldo.toml
-    make test    # the same set-up, make gds, the size sweep, ring check, unit tests, analysis at tt, signoff run, rule measure, prints signoff/pending
+    make test    # the same set-up, make gds, the size sweep, ring and MIM checks, unit tests, analysis at tt, signoff run, rule measure, prints signoff/pending
 
 `.ci/run` installs what the machine lacks (apt: make, patch, python3-venv; pip: the package and
 pytest into `.venv`) and calls `make test`.
@@ -18,6 +18,7 @@ pytest into `.venv`) and calls `make test`.
 | tool | for |
 |---|---|
 | `signoff` | the project's sign-off (`signoff help`). Its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means all that fails is listed in `signoff/pending` |
+| Python 3.11 or newer | the package and its tests (`tomllib`) |
 | KLayout (Python module `klayout`, from pip), Magic, Netgen, ngspice | drawing, and signoff's DRC, LVS and extraction |
 | the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | PCells, rule values, current densities, layers, models |
 
@@ -28,6 +29,7 @@ pytest into `.venv`) and calls `make test`.
     patlo tile mirror --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
     patlo check rings build/gds/CELL.gds --cell CELL
     patlo check rules build/gds/CELL.gds --cell CELL [--json]   # LU.b and the space beside wide metal
+    patlo check mim build/gds/A.gds build/gds/B.gds [--each]   # MIM of the cells as one chip, against MIM.gR
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
     patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
@@ -149,23 +151,42 @@ N+ area outside NWell, or no wide-line stretch within the search distance).
 
 `make passives` simulates, at tt, the netlists that signoff extracts from `vg_filter`,
 `miller_cap` and `divider`, and sets each unit's value beside a hand value from the kit's
-model files: a resistor's sheet resistance over its effective width (rhigh w - 0.04 um, rppd
-w + 0.006 um) with its two end resistances, and a MIM unit's area and edge capacitance. The
-filter's corner is set beside the one the analysis uses at tt (docs/runs/analyse-ldo.txt). A
-ratio outside 0.7 to 1.4 fails the target. From the CI run of commit c2b97ef:
+model files. A resistor's hand value is its sheet resistance over its effective width with its
+two end resistances. The kit offsets the width twice, once in the subcircuit (`weff`) and once
+more in the r3_cmc model card (`xw`), and both offsets are read from the model files: rhigh
+w - 0.04 - 0.04 um, rppd w + 0.006 + 0.006 um. A MIM unit's hand value is its area and edge
+capacitance. The filter's corner is set beside the one the analysis uses at tt
+(doc/runs/analyse-ldo.txt). A resistor strip outside 0.97 to 1.03 of its hand value, a MIM unit
+outside 0.95 to 1.10, or the corner outside 0.90 to 1.10 fails the target. From the extracted
+netlists of the CI run of commit e29d135:
 
 | figure | extracted | reference | ratio |
 |---|---|---|---|
-| rhigh strip, 0.5 x 50 um (368 in series) | 162.2 kOhm | 148.1 kOhm | 1.095 |
+| rhigh strip, 0.5 x 50 um (368 in series) | 162.2 kOhm | 162.2 kOhm | 1.000 |
 | MIM unit of the filter, 20 x 20 um (42 in parallel) | 624.2 fF | 603.2 fF | 1.035 |
 | MIM unit of the Miller capacitor (20 in parallel) | 608.1 fF | 603.2 fF | 1.008 |
-| rppd strip, 0.5 x 50 um (24 in series) | 25.53 kOhm | 25.83 kOhm | 0.988 |
+| rppd strip, 0.5 x 50 um (24 in series) | 25.53 kOhm | 25.53 kOhm | 1.000 |
 | filter corner, VIN to VG_F | 101.7 Hz | 105.4 Hz (analysis) | 0.964 |
 
-The kit's rhigh model reads 9.5 % above the sheet-and-ends figure on the schematic as well, so
-that difference is the model's, not the layout's. The filter's MIM unit carries its share of
-the 2,685 fF of wiring that signoff extracts in the cell, and of the rhigh string's own
-capacitance to its body (2.3 % of a unit on the schematic).
+The filter's MIM unit carries its share of the 2,685 fF of wiring that signoff extracts in the
+cell, and of the rhigh string's own capacitance to its body (2.3 % of a unit on the schematic).
+One strip of each resistor kind, simulated alone with the kit's models, is within 0.2 % of its
+hand value (tests/test_passives.py).
+
+## MIM per chip
+
+The kit's rule MIM.gR recommends at most 174,800 um2 of MIM on a chip. signoff's drc merges every
+cell of one run into one layout, so its MIM.gR sums cells that never share a chip
+(`patlo:check:mim_total_area` in `signoff/pending`). `patlo check mim` stands in: it measures
+the merged MIM of each cell given and sets their sum, as one block, against the value in the
+kit's rule file, or with `--each` every cell alone. `make check-mim` judges the LDO as the sum
+of its thirteen parts until its floorplan is drawn, and every tile cell of `make gds` and
+`make sweep` alone.
+
+| block | MIM (e29d135) |
+|---|---|
+| ldo: vg_filter (42 plates of 20 x 20 um) and miller_cap (20 plates) | 24,800 um2 (16,800 and 8,000) |
+| the sweep's largest cell alone, array_cmim_filter | 16,800 um2 |
 
 ## Make targets
 
@@ -176,20 +197,21 @@ capacitance to its body (2.3 % of a unit on the schematic).
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
+| `make check-mim` | `patlo check mim` on the LDO's parts as one block and on every tile cell of `make gds` and `make sweep` alone |
 | `make passives` | the extracted values of `vg_filter`, `miller_cap` and `divider` beside hand values from the kit's sheet and area figures, and the filter's corner beside the analysis; after `make signoff` in `make test` |
 | `make check-rules` | `patlo check rules` on every tile cell of `make gds` and `make sweep`, beside the kit deck's verdict from signoff's last reports; run after `make signoff` in `make test` |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
-| `make analyse` | `patlo analyse ldo` at all seven corners (docs/analysis.md); `make analyse-tt` at tt, as in `make test` |
+| `make analyse` | `patlo analyse ldo` at all seven corners (doc/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
-| `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (docs/ci-time.md) |
-| `make bench-rules` | time per unit of `patlo check rules` on the same arrays (docs/ci-time.md) |
+| `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (doc/ci-time.md) |
+| `make bench-rules` | time per unit of `patlo check rules` on the same arrays (doc/ci-time.md) |
 | `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
-| `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (docs/runs/crossings.txt) |
+| `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (doc/runs/crossings.txt) |
 | `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
 
 ## Layout
 
-    patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py sweep.py cli.py
+    patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) mim.py (MIM arrays) rings.py draw.py
     patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs) passives.py
     specs/      ldo_ssr.yaml, the LDO's design point
@@ -197,5 +219,5 @@ capacitance to its body (2.3 % of a unit on the schematic).
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
     tests/      unit tests, misses.txt, bench_tiler.py, bench_rules.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs)
     benches/    ngspice decks op, lstb, psrr, psrr_tran, linereg, loadreg, step, startup, noise (README.md)
-    doc/        design_review.rst (findings of the reviews and what covers each)
-    docs/       ci-time.md, analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)
+    doc/        design_review.rst (findings of the reviews and what covers each), ci-time.md,
+                analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)

@@ -44,7 +44,7 @@ The load is a conductance that draws `iload` at 1.2 V, because a current sink wo
 below ground while the block is off. `t_start_us` counts from the start of the ramp until VOUT
 stays within 2 % of 1.2 V. The follower's gate charges through about 60 MOhm into 25 pF, so a
 start from a discharged filter takes milliseconds; 20 ms covers the slowest corner with margin
-(worst `t_start_us` in docs/analysis.md).
+(worst `t_start_us` in doc/analysis.md).
 
 ## Step
 

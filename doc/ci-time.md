@@ -73,7 +73,7 @@ distance of each edge, so the cost grows with the shapes of the cell.
 `make probe-tiles` (tests/probe_tiles.py) draws 150 tile commands with seed 1 across every
 device kind (cap_cmim from commit c2b97ef on), size, pattern, ratio and dummy count that the CLI
 accepts, and signoff judges the tiled ones with drc and lvs. The last run (2026-12-25, work tree
-at commit c2b97ef with the probe's cap_cmim draws, docs/runs/probe-tiles.txt) tiled 121 and
+at commit c2b97ef with the probe's cap_cmim draws, doc/runs/probe-tiles.txt) tiled 121 and
 refused 29, each for the latch-up distance to the ring. Of the tiled, 115 were clean and 6 failed
 drc, every one of them a MIM tile and every one on MIM.gR alone. That rule bounds the MIM area of
 a whole chip, and signoff's run summed it over all the probe's cells (529,919 um2), so it is

@@ -10,7 +10,7 @@ because the state it leaves is not settled. Each figure below names its run:
 - **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
   seven corners, 2026-12-25, on the design point of this commit (Miller capacitor of 20 plates,
   EA pair 4/2 um x 4 a side, loads and top mirror 4/8 um x 2 a side). Its whole output is
-  docs/runs/analyse-ldo.txt.
+  doc/runs/analyse-ldo.txt.
 - **[L]** `Runner.op` of patlo/ldo/analysis.py at VIN = 2.7 to 3.6 V in steps of 50 mV, 0 A and
   2 mA, the seven corners, 2026-12-25, same design point, with the model's supply transfer read
   at each .op. Its output was not kept.
@@ -353,7 +353,7 @@ ratio_error (worst -0.21 % at ss_hot, 2 mA).
 
 **[X]** `make crossings` (`.venv/bin/python -m patlo.ldo.crossings --spec specs/ldo_ssr.yaml`,
 patlo/ldo/crossings.py), 2026-12-25, on the design point of this commit. Its whole output is
-docs/runs/crossings.txt.
+doc/runs/crossings.txt.
 
 The seven corners pair each process with one supply, one temperature and one resistor and
 capacitor corner, so the operating range holds crossings that no corner visits. Twenty-one of them
