@@ -158,7 +158,7 @@ w - 0.04 - 0.04 um, rppd w + 0.006 + 0.006 um. A MIM unit's hand value is its ar
 capacitance. The filter's corner is set beside the one the analysis uses at tt
 (doc/runs/analyse-ldo.txt). A resistor strip outside 0.97 to 1.03 of its hand value, a MIM unit
 outside 0.95 to 1.10, or the corner outside 0.90 to 1.10 fails the target. From the extracted
-netlists of the CI run of commit e29d135:
+netlists of the CI run of commit e8b173d:
 
 | figure | extracted | reference | ratio |
 |---|---|---|---|
@@ -183,7 +183,7 @@ kit's rule file, or with `--each` every cell alone. `make check-mim` judges the 
 of its thirteen parts until its floorplan is drawn, and every tile cell of `make gds` and
 `make sweep` alone.
 
-| block | MIM (e29d135) |
+| block | MIM (CI run of e8b173d) |
 |---|---|
 | ldo: vg_filter (42 plates of 20 x 20 um) and miller_cap (20 plates) | 24,800 um2 (16,800 and 8,000) |
 | the sweep's largest cell alone, array_cmim_filter | 16,800 um2 |
