@@ -38,16 +38,46 @@ def letters(rows):
     return want
 
 
-def fill(pattern, units):
-    """The active grid: the pattern's rows repeated side by side until they hold `units`."""
-    if not isinstance(units, int) or isinstance(units, bool) or units <= 0:
+def _whole(n):
+    return isinstance(n, int) and not isinstance(n, bool)
+
+
+def check_units(units):
+    if not _whole(units) or units <= 0:
         raise PatternError("units must be a positive whole number, not %r" % (units,))
-    rows = parse(pattern)
+    return units
+
+
+def check_dummies(dummies):
+    if not _whole(dummies) or dummies < 0:
+        raise PatternError("dummies must be a whole number >= 0, not %r" % (dummies,))
+    return dummies
+
+
+def _repeats(pattern, rows, units):
     per = sum(len(r) for r in rows)
     if units % per:
         raise PatternError("pattern '%s' holds %d units, which does not divide units = %d"
                            % (pattern, per, units))
-    k = units // per
+    return units // per
+
+
+def shape(pattern, units, dummies=0):
+    """(rows, columns) of the grid that fill and with_dummies would give, found without
+    building it, so a caller can bound a count before anything is expanded."""
+    check_units(units)
+    check_dummies(dummies)
+    rows = parse(pattern)
+    k = _repeats(pattern, rows, units)
+    letters(rows)
+    return len(rows) + 2 * dummies, len(rows[0]) * k + 2 * dummies
+
+
+def fill(pattern, units):
+    """The active grid: the pattern's rows repeated side by side until they hold `units`."""
+    check_units(units)
+    rows = parse(pattern)
+    k = _repeats(pattern, rows, units)
     grid = [r * k for r in rows]
     letters(grid)
     return grid
@@ -55,8 +85,7 @@ def fill(pattern, units):
 
 def with_dummies(grid, dummies):
     """Grid with a border `dummies` slots deep; dummy places hold None."""
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise PatternError("dummies must be a whole number >= 0, not %r" % (dummies,))
+    check_dummies(dummies)
     w = len(grid[0]) + 2 * dummies
     out = [[None] * w for _ in range(dummies)]
     for r in grid:
@@ -116,11 +145,18 @@ def balanced_row(counts):
     return "".join(half) + mid + "".join(reversed(half))
 
 
+def check_ratio(ratio):
+    """The ratio, a tuple or list of two positive whole numbers, as a tuple."""
+    if (not isinstance(ratio, (tuple, list)) or len(ratio) != 2
+            or any(not _whole(x) or x <= 0 for x in ratio)):
+        raise PatternError("ratio must be two positive whole numbers, not %r" % (ratio,))
+    return tuple(ratio)
+
+
 def ratio_pattern(ratio):
     """Centroid-balanced pattern for a ratio (m, n) of A to B units: one palindromic row where one
     exists, else two rows, the second the first reversed (a 2-D common centroid)."""
-    if len(ratio) != 2 or any(not isinstance(x, int) or isinstance(x, bool) or x <= 0 for x in ratio):
-        raise PatternError("ratio must be two positive whole numbers, not %r" % (ratio,))
+    ratio = check_ratio(ratio)
     counts = {"A": ratio[0], "B": ratio[1]}
     row = balanced_row(counts)
     if row is not None:

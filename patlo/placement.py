@@ -154,6 +154,47 @@ def _num(v):
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
+# node names as the committed netlists write them, read alike by ngspice and the LVS
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def check_net(net, where):
+    if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+        raise DescriptionError("%s: %r is not a SPICE node name (a letter or _, then letters, digits, _)"
+                               % (where, net))
+    return net
+
+
+def ring_limits(kind):
+    """(least spacing, least width, most, rule) in um for a ring of `kind`. The least are the kit's
+    (Kit.ring_size). The most is the latch-up rule of the kind (LU_a for ntap, LU_b for ptap), the
+    farthest a tie may lie from the diffusion it serves, and the ring is the tile's one tie."""
+    kit = kitmod.Kit()
+    spacing, width = kit.ring_size(kind)
+    rule = "LU_a" if kind == "ntap" else "LU_b"
+    return spacing, width, kit.rule(rule), rule
+
+
+def check_ring_size(kind, field, value, where):
+    """Refuse a ring spacing or width that is no length, under the kit's least or past the
+    latch-up rule."""
+    if not _num(value) or value <= 0:
+        raise DescriptionError("%s: %r must be a positive length in um" % (where, value))
+    least_spacing, least_width, most, rule = ring_limits(kind)
+    least = least_spacing if field == "spacing" else least_width
+    if value < least - 1e-9:
+        raise DescriptionError("%s: %g um is under the least %g um of a %s ring" % (where, value, least, kind))
+    if value > most + 1e-9:
+        name = rule.replace("_", ".")
+        if field == "spacing":
+            raise DescriptionError("%s: %g um is past latch-up rule %s (%g um), beyond which a %s ring "
+                                   "ties no diffusion inside it" % (where, value, name, most, kind))
+        # the ring draws one row of contacts a side at any width
+        raise DescriptionError("%s: %g um is over the %g um a ring may be wide (latch-up rule %s), "
+                               "since a wider ring adds area and no tie" % (where, value, most, name))
+    return float(value)
+
+
 def validate(desc):
     """Raise DescriptionError naming the first bad field; return desc when sound."""
     if not isinstance(desc.name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", desc.name):
@@ -170,6 +211,9 @@ def validate(desc):
             raise DescriptionError("%s: name and kind must be strings" % where)
         if not isinstance(d.params, dict) or not isinstance(d.nets, dict):
             raise DescriptionError("%s.params/nets: must be mappings" % where)
+        if not NET_NAME.fullmatch(d.name):
+            raise DescriptionError("%s.name: %r is not a SPICE device name (a letter or _, then letters, "
+                                   "digits, _)" % (where, d.name))
         if d.name in names:
             raise DescriptionError("%s.name: '%s' twice" % (where, d.name))
         names.add(d.name)
@@ -184,6 +228,8 @@ def validate(desc):
         if sorted(d.nets) != sorted(terms):
             raise DescriptionError("%s.nets: terminals %s, expected %s"
                                    % (where, sorted(d.nets), list(terms)))
+        for t, n in d.nets.items():
+            check_net(n, "%s.nets.%s" % (where, t))
     seen = set()
     for i, s in enumerate(desc.slots):
         where = "slots[%d]" % i
@@ -196,8 +242,8 @@ def validate(desc):
         seen.add((s.row, s.col))
         if s.orient not in ORIENTS:
             raise DescriptionError("%s.orient: '%s' not one of %s" % (where, s.orient, ORIENTS))
-        if s.dummy and not s.rail:
-            raise DescriptionError("%s.rail: a dummy needs a rail" % where)
+        if s.dummy:
+            check_net(s.rail, "%s.rail" % where)
     for d in desc.devices:
         if desc.slots and not desc.units(d.name):
             raise DescriptionError("devices: '%s' has no unit in slots" % d.name)
@@ -205,10 +251,9 @@ def validate(desc):
         where = "rings[%d]" % i
         if r.kind not in RING_KINDS:
             raise DescriptionError("%s.kind: unknown ring kind '%s' (ptap or ntap)" % (where, r.kind))
+        check_net(r.net, "%s.net" % where)
         for f in ("spacing", "width"):
-            v = getattr(r, f)
-            if not _num(v) or v <= 0:
-                raise DescriptionError("%s.%s: %r must be a positive length in um" % (where, f, v))
+            check_ring_size(r.kind, f, getattr(r, f), "%s.%s" % (where, f))
         if not isinstance(r.encloses, list):
             raise DescriptionError("%s.encloses: must be a list of device names" % where)
         for e in r.encloses:
@@ -219,6 +264,7 @@ def validate(desc):
     all_nets |= {r.net for r in desc.rings}
     for i, n in enumerate(desc.nets):
         where = "nets[%d]" % i
+        check_net(n.name, "%s.name" % where)
         if not _num(n.current_ma) or n.current_ma < 0:
             raise DescriptionError("%s.current_ma: %r must be a current >= 0" % (where, n.current_ma))
         if not isinstance(n.pins, list) or not all(isinstance(p, str) for p in n.pins):
@@ -240,11 +286,31 @@ def validate(desc):
         bad = sorted(set(c.nets) - set(c.description.ports))
         if bad:
             raise DescriptionError("%s.nets: '%s' is no port of %s" % (where, bad[0], c.description.name))
+        for port, net in c.nets.items():
+            check_net(net, "%s.nets.%s" % (where, port))
         inst = c.instance()
         if inst in instances or inst in names:
             raise DescriptionError("%s.name: instance '%s' twice" % (where, inst))
         instances.add(inst)
         child_ports |= {c.net_of(p) for p in c.description.ports}
+    for i, p in enumerate(desc.ports):
+        check_net(p, "ports[%d]" % i)
+
+    # SPICE is blind to case, and a resistor string names its inner nodes itself
+    used = all_nets | child_ports | set(desc.ports) | {n.name for n in desc.nets}
+    folded = {}
+    for n in sorted(used):
+        other = folded.setdefault(n.lower(), n)
+        if other != n:
+            raise DescriptionError("nets: '%s' and '%s' differ only in case, and SPICE would join them"
+                                   % (other, n))
+    for d in desc.devices:
+        if d.kind in kitmod.RESISTORS and desc.slots:
+            inner = {n.lower() for n in desc.series_nodes(d.name)[1:-1]}
+            clash = sorted(n for n in used if n.lower() in inner)
+            if clash:
+                raise DescriptionError("nets: '%s' is the name of an inner node of the string %s"
+                                       % (clash[0], d.name))
     if len(set(desc.ports)) != len(desc.ports):
         raise DescriptionError("ports: a port is listed twice")
     for p in desc.ports:

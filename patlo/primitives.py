@@ -4,7 +4,7 @@ import math
 from . import kit as kitmod
 from . import patterns
 from .placement import (Description, Device, Slot, Ring, Net, validate, DescriptionError, RING_KINDS,
-                        MAX_SLOTS)
+                        MAX_SLOTS, check_net, check_ring_size)
 
 
 def _um(v, what):
@@ -14,9 +14,21 @@ def _um(v, what):
     return "%.10gu" % v
 
 
+# PCell parameters a unit takes besides w and l
+UNIT_EXTRAS = {"sg13_hv_nmos": ("ng",), "sg13_hv_pmos": ("ng",), "rhigh": ("b",), "rppd": ("b",),
+               "cap_cmim": ()}
+
+
 def unit_params(dev, w=None, l=None, **extra):
     """PCell strings for one unit. MOS: w, l, ng; resistors: w, l, b; MIM: w, l."""
     kitmod.check_device(dev)
+    for k in extra:
+        if k == "m":
+            raise DescriptionError("m: %s units are repeated as instances and never given m; "
+                                   "ask for more units instead" % dev)
+        if k not in UNIT_EXTRAS[dev]:
+            raise DescriptionError("%s: not a parameter of %s units, which take %s"
+                                   % (k, dev, ", ".join(("w", "l") + UNIT_EXTRAS[dev])))
     p = {}
     if w is not None:
         p["w"] = _um(w, "w")
@@ -57,19 +69,20 @@ def UnitArray(dev, units, pattern, dummies=0, name="array", ring=None, nets=None
     nets: {letter: {terminal: net}} to join devices (a shared source, a chain); default one set of
     nets a letter. bulk: the body or substrate net; rail: where dummies go (default bulk)."""
     kitmod.check_device(dev)
-    if isinstance(units, int) and units > MAX_SLOTS:
-        raise DescriptionError("units: %d is over the %d slots a primitive may hold" % (units, MAX_SLOTS))
-    grid = patterns.fill(pattern, units)
-    if isinstance(dummies, int) and dummies >= 0:
-        slots = (len(grid) + 2 * dummies) * (len(grid[0]) + 2 * dummies)
-        if slots > MAX_SLOTS:
-            raise DescriptionError("dummies: %d units with %d dummies deep take %d slots, over the %d "
-                                   "a primitive may hold" % (units, dummies, slots, MAX_SLOTS))
-    full = patterns.with_dummies(grid, dummies)
-    bulk = bulk or default_bulk(dev)
-    rail = rail or bulk
     up = unit_params(dev, **params)
+    check_slots(pattern, units, dummies)
+    grid = patterns.fill(pattern, units)
+    full = patterns.with_dummies(grid, dummies)
+    if bulk is None:
+        bulk = default_bulk(dev)
+    if rail is None:
+        rail = bulk
     letters = patterns.letters(grid)
+    for L, joined in (nets or {}).items():
+        if L not in letters:
+            raise DescriptionError("nets: the pattern '%s' has no device %s" % (pattern, L))
+        if not isinstance(joined, dict):
+            raise DescriptionError("nets.%s: a mapping of terminal to net, not %r" % (L, joined))
     devices = []
     for L in letters:
         n = default_nets(dev, L, bulk)
@@ -92,6 +105,16 @@ def UnitArray(dev, units, pattern, dummies=0, name="array", ring=None, nets=None
     if ring:
         desc = GuardRing(ring, desc, net=bulk)
     return validate(desc)
+
+
+def check_slots(pattern, units, dummies):
+    """Refuse a grid of more than MAX_SLOTS from the counts alone, before any pattern is expanded."""
+    if patterns.check_units(units) > MAX_SLOTS:
+        raise DescriptionError("units: %d is over the %d slots a primitive may hold" % (units, MAX_SLOTS))
+    rows, cols = patterns.shape(pattern, units, dummies)
+    if rows * cols > MAX_SLOTS:
+        raise DescriptionError("dummies: %d units with %d dummies deep take %d slots, over the %d "
+                               "a primitive may hold" % (units, dummies, rows * cols, MAX_SLOTS))
 
 
 def _nets(desc, currents):
@@ -122,8 +145,8 @@ def Pair(dev, w, l, units, pattern, dummies=0, ring=None, name="pair", currents=
     if dev not in kitmod.MOS:
         kitmod.check_device(dev)
         raise DescriptionError("Pair takes a MOS device, not %s" % dev)
-    grid = patterns.fill(pattern, units)
-    if len(patterns.letters(grid)) != 2:
+    check_slots(pattern, units, dummies)
+    if len(patterns.letters(patterns.parse(pattern))) != 2:
         raise DescriptionError("pattern: a pair needs the letters A and B")
     desc = UnitArray(dev, units, pattern, dummies, name=name, ring=None,
                      nets={"A": {"s": "S"}, "B": {"s": "S"}}, bulk=bulk, currents=currents,
@@ -141,8 +164,12 @@ def Mirror(dev, w, l, ratio=(1, 4), dummies=0, ring=None, name="mirror", current
     if dev not in kitmod.MOS:
         kitmod.check_device(dev)
         raise DescriptionError("Mirror takes a MOS device, not %s" % dev)
-    pattern = patterns.ratio_pattern(tuple(ratio))
+    ratio = patterns.check_ratio(ratio)
+    # bound the ratio before its pattern is built, then the pattern, whose two rows hold it twice
+    _check_ratio_units(ratio, sum(ratio))
+    pattern = patterns.ratio_pattern(ratio)
     units = sum(len(r) for r in pattern.split("/"))
+    _check_ratio_units(ratio, units)
     desc = UnitArray(dev, units, pattern, dummies, name=name, ring=None,
                      nets={"A": {"s": "S", "g": "DA"}, "B": {"s": "S", "g": "DA"}},
                      bulk=bulk, currents=currents, w=w, l=l)
@@ -153,17 +180,30 @@ def Mirror(dev, w, l, ratio=(1, 4), dummies=0, ring=None, name="mirror", current
     return validate(desc)
 
 
+def _check_ratio_units(ratio, units):
+    if units > MAX_SLOTS:
+        raise DescriptionError("ratio: %d:%d takes %d units, over the %d slots a primitive may hold"
+                               % (ratio[0], ratio[1], units, MAX_SLOTS))
+
+
 def GuardRing(kind, around, spacing=None, width=None, net=None):
     """A closed tap ring around every device of `around`. spacing (um, from the units' drawn
     outline to the ring's diffusion) and width (um of diffusion) default to the least the
-    kit's rules allow (Kit.ring_size)."""
+    kit's rules allow (Kit.ring_size), and neither may pass the latch-up rule of the ring's kind
+    (placement.ring_limits)."""
     if kind not in RING_KINDS:
         raise DescriptionError("ring: unknown ring kind '%s' (ptap or ntap)" % kind)
+    if not isinstance(around, Description):
+        raise DescriptionError("around: a ring goes around a description, not a %s" % type(around).__name__)
     dspace, dwidth = kitmod.Kit().ring_size(kind)
+    spacing = dspace if spacing is None else check_ring_size(kind, "spacing", spacing, "spacing")
+    width = dwidth if width is None else check_ring_size(kind, "width", width, "width")
     desc = copy.deepcopy(around)
-    net = net or (desc.ports[-1] if desc.ports else "VSS")
-    desc.rings.append(Ring(kind=kind, net=net, spacing=float(spacing or dspace),
-                           width=float(width or dwidth), encloses=[d.name for d in desc.devices]))
+    if net is None:
+        net = desc.ports[-1] if desc.ports else "VSS"
+    check_net(net, "net")
+    desc.rings.append(Ring(kind=kind, net=net, spacing=spacing, width=width,
+                           encloses=[d.name for d in desc.devices]))
     if not desc.net(net):
         desc.nets.append(Net(name=net, pins=[]))
     if net not in desc.ports:

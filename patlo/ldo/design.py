@@ -1,7 +1,14 @@
+import contextlib
+import functools
+import math
+
 import yaml
 
-from ..placement import Description, Child, DescriptionError, validate
+from .. import kit as kitmod
+from ..patterns import PatternError, parse
+from ..placement import Description, Child, DescriptionError, validate, MAX_SLOTS
 from ..primitives import UnitArray, Pair, Mirror
+from ..tiler import mim, units as unitmod
 
 PORTS = ["VIN", "VSS", "VREF", "VOUT", "VSENSE"]
 # Current in the supply path at the specification's largest load, for metal sizing (mA).
@@ -13,41 +20,194 @@ PARTS = ("pass_array", "follower", "vg_filter_r", "vg_filter_c", "miller_cap", "
 # cells of more than one part: the filter's resistor string under its MIM plates
 STACKS = {"vg_filter": ("vg_filter_r", "vg_filter_c")}
 FOLLOWER_PARTS = ("follower", "vg_filter_r", "vg_filter_c")
+MIRRORS = ("ea_load_a", "ea_load_b", "ea_top")
+
+# keys of the file
+TOP_KEYS = ("name", "ports", "ea_top_supply") + PARTS
+ARRAY_KEYS = ("dev", "w", "l", "units", "pattern", "dummies")
+MIRROR_KEYS = ("dev", "w", "l", "ratio", "dummies")
+ARRAY_NEEDS = ("dev", "w", "l", "pattern")
+PAIR_NEEDS = ("dev", "w", "l", "units", "pattern")
+MIRROR_NEEDS = ("dev", "w", "l", "ratio")
+
+# The device kinds each part may take. A MOS part's nets, bulk and ring are those of its polarity.
+PMOS = ("sg13_hv_pmos",)
+NMOS = ("sg13_hv_nmos",)
+KINDS = {"pass_array": PMOS, "follower": NMOS, "vg_filter_r": kitmod.RESISTORS,
+         "vg_filter_c": kitmod.CAPACITORS, "miller_cap": kitmod.CAPACITORS, "divider": kitmod.RESISTORS,
+         "bias_r": kitmod.RESISTORS, "bias_p": PMOS, "bias_n": NMOS, "startup_p": PMOS,
+         "startup_n": NMOS, "ea_pair": PMOS, "ea_load_a": NMOS, "ea_load_b": NMOS, "ea_top": PMOS}
+EA_TOP_SUPPLIES = ("VIN", "pass_source")
+
+
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _mapping(loader, node):
+    # YAML keeps the last of two equal keys without a word; a design point must not
+    keys = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node)
+        if key in keys:
+            raise DescriptionError("spec: key '%s' is given twice (line %d)"
+                                   % (key, key_node.start_mark.line + 1))
+        keys.add(key)
+    return loader.construct_mapping(node)
+
+
+_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
 
 
 def load(path):
+    """The design point of the file at `path`. Every field is checked, and the tree is built once
+    with the tiler's size checks, so a bad file is refused before any netlist, layout or run."""
     try:
         with open(path) as f:
-            spec = yaml.safe_load(f)
+            spec = yaml.load(f, Loader=_Loader)
     except OSError as e:
         raise DescriptionError("spec: cannot read %s (%s)" % (path, e.strerror))
+    except UnicodeDecodeError:
+        raise DescriptionError("spec: %s is not UTF-8 text" % path)
     except yaml.YAMLError as e:
         raise DescriptionError("spec: %s is not YAML (%s)" % (path, str(e).splitlines()[0]))
     if not isinstance(spec, dict):
         raise DescriptionError("spec: %s holds no mapping" % path)
-    missing = [p for p in PARTS if p not in spec]
-    if missing:
-        raise DescriptionError("spec: %s lacks %s" % (path, ", ".join(missing)))
-    if spec.get("ports") != PORTS:
-        raise DescriptionError("spec.ports: want %s" % " ".join(PORTS))
+    build(spec)
     return spec
 
 
-def _part(spec, key):
-    p = spec[key]
-    if not isinstance(p, dict) or "dev" not in p:
-        raise DescriptionError("spec.%s: needs at least dev" % key)
-    return p
+def _shown(v):
+    text = repr(v)
+    return text if len(text) <= 40 else text[:37] + "..."
+
+
+def _size(v):
+    try:
+        return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+    except OverflowError:
+        return False
+
+
+def _whole(v):
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def check(spec):
+    """Refuse a design point with a missing, unknown or mistyped field, naming it."""
+    if not isinstance(spec, dict):
+        raise DescriptionError("spec: holds no mapping")
+    for key in spec:
+        if key not in TOP_KEYS:
+            raise DescriptionError("spec: unknown key '%s' (name, ports, ea_top_supply and the parts %s)"
+                                   % (key, ", ".join(PARTS)))
+    missing = [p for p in PARTS if p not in spec]
+    if missing:
+        raise DescriptionError("spec: needs %s" % ", ".join(missing))
+    if "name" not in spec:
+        raise DescriptionError("spec: needs name")
+    try:
+        validate(Description(name=spec["name"]))
+    except DescriptionError as e:
+        raise DescriptionError("spec.%s" % e)
+    if spec.get("ports") != PORTS:
+        raise DescriptionError("spec.ports: want %s" % " ".join(PORTS))
+    if spec.get("ea_top_supply") not in EA_TOP_SUPPLIES:
+        raise DescriptionError("spec.ea_top_supply: VIN or pass_source, not %s"
+                               % _shown(spec.get("ea_top_supply")))
+    for key in PARTS:
+        _check_part(key, spec[key])
+    return spec
+
+
+def _check_part(key, p):
+    if key in MIRRORS:
+        allowed, needs = MIRROR_KEYS, MIRROR_NEEDS
+    else:
+        allowed, needs = ARRAY_KEYS, PAIR_NEEDS if key == "ea_pair" else ARRAY_NEEDS
+    if not isinstance(p, dict):
+        raise DescriptionError("spec.%s: a mapping of %s, not %s" % (key, ", ".join(allowed), _shown(p)))
+    for k in p:
+        if k not in allowed:
+            raise DescriptionError("spec.%s: unknown key '%s' (%s)" % (key, k, ", ".join(allowed)))
+    for k in needs:
+        if k not in p:
+            raise DescriptionError("spec.%s: needs %s" % (key, k))
+
+    def bad(field, want):
+        text = "the text " if isinstance(p[field], str) and field != "dev" else ""
+        return DescriptionError("spec.%s.%s: %s, not %s%s" % (key, field, want, text, _shown(p[field])))
+
+    if p["dev"] not in KINDS[key]:
+        raise bad("dev", " or ".join(KINDS[key]))
+    for k in ("w", "l"):
+        if not _size(p[k]):
+            raise bad(k, "a positive size in um")
+    if "units" in p and not (_whole(p["units"]) and p["units"] > 0):
+        raise bad("units", "a positive whole number")
+    if "dummies" in p and not (_whole(p["dummies"]) and p["dummies"] >= 0):
+        raise bad("dummies", "a whole number, 0 or more")
+    if "pattern" in p and not isinstance(p["pattern"], str):
+        raise bad("pattern", "letters in rows")
+    if "ratio" in p:
+        r = p["ratio"]
+        if not (isinstance(r, list) and len(r) == 2 and all(_whole(x) and x > 0 for x in r)):
+            raise bad("ratio", "two positive whole numbers")
+        # a mirror's pattern is worked out unit by unit, so a huge ratio would hang
+        if sum(r) > MAX_SLOTS:
+            raise DescriptionError("spec.%s.ratio: %d units, over the %d slots a primitive may hold"
+                                   % (key, sum(r), MAX_SLOTS))
+
+
+@contextlib.contextmanager
+def _naming(key):
+    """Errors of the primitives and the tiler's checks, prefixed with the part."""
+    try:
+        yield
+    except (DescriptionError, PatternError) as e:
+        raise DescriptionError("spec.%s: %s" % (key, e)) from None
+
+
+def _letters(key, pattern, want):
+    with _naming(key):
+        used = set("".join(parse(pattern)))
+    extra = sorted(used - set(want))
+    lacking = sorted(set(want) - used)
+    faults = []
+    if extra:
+        faults.append("has %s, which the part does not use" % ", ".join(extra))
+    if lacking:
+        faults.append("lacks %s" % ", ".join(lacking))
+    if faults:
+        raise DescriptionError("spec.%s.pattern: '%s' %s (the part's letters: %s)"
+                               % (key, pattern, " and ".join(faults), ", ".join(sorted(want))))
+
+
+@functools.lru_cache(maxsize=None)
+def _kit():
+    return kitmod.Kit()
+
+
+def _check_sizes(key, desc):
+    """The tiler's own size checks on every device of a part, so that a netlist is never written
+    for a unit that the tiler would refuse to draw."""
+    kit = _kit()
+    with _naming(key):
+        for d in desc.devices:
+            if d.kind in kitmod.CAPACITORS:
+                mim.check_size(kit, d)
+            else:
+                unitmod.check_size(kit, d)
+    return desc
 
 
 def _array(spec, key, top, nets, bulk, ring=None, currents=None):
-    p = _part(spec, key)
-    units = p.get("units", len(p.get("pattern", "").replace("/", "")))
-    try:
+    p = spec[key]
+    _letters(key, p["pattern"], nets)
+    units = p.get("units", len(p["pattern"].replace("/", "")))
+    with _naming(key):
         return UnitArray(p["dev"], units, p["pattern"], p.get("dummies", 0), name="%s_%s" % (top, key),
                          ring=ring, nets=nets, bulk=bulk, currents=currents, w=p["w"], l=p["l"])
-    except KeyError as e:
-        raise DescriptionError("spec.%s: needs %s" % (key, e.args[0]))
 
 
 def build(spec, follower=True):
@@ -57,12 +217,13 @@ def build(spec, follower=True):
     reference's high-PSR regulator, section 3). With follower=False the same parts make
     `ldo_nofollower`, with the pass source, n-well and top mirror on VIN and no follower or
     filter."""
+    check(spec)
     top = spec["name"] if follower else spec["name"] + "_nofollower"
     src = "VMID" if follower else "VIN"
     ch = []
 
     def add(key, desc, nets=None):
-        ch.append(Child(description=desc, nets=nets or {}, name=key))
+        ch.append(Child(description=_check_sizes(key, desc), nets=nets or {}, name=key))
 
     add("pass_array", _array(spec, "pass_array", top, {"A": {"d": "VOUT", "g": "VGP", "s": src}},
                              bulk=src, ring="ntap", currents={"VOUT": I_LOAD_MAX_MA, src: I_LOAD_MAX_MA}))
@@ -91,21 +252,21 @@ def build(spec, follower=True):
     add("startup_n", _array(spec, "startup_n", top, {"A": {"d": "SU", "g": "NB", "s": "VSS"},
                                                      "B": {"d": "PB", "g": "SU", "s": "VSS"}},
                             bulk="VSS", ring="ptap"))
-    p = _part(spec, "ea_pair")
-    add("ea_pair", Pair(p["dev"], p["w"], p["l"], p["units"], p["pattern"], p.get("dummies", 0),
-                        ring="ntap", name="%s_ea_pair" % top, bulk="TAIL"),
-        {"DA": "D1", "DB": "D2", "GA": "VFB", "GB": "VREF", "S": "TAIL"})
+    p = spec["ea_pair"]
+    _letters("ea_pair", p["pattern"], "AB")
+    with _naming("ea_pair"):
+        pair = Pair(p["dev"], p["w"], p["l"], p["units"], p["pattern"], p.get("dummies", 0),
+                    ring="ntap", name="%s_ea_pair" % top, bulk="TAIL")
+    add("ea_pair", pair, {"DA": "D1", "DB": "D2", "GA": "VFB", "GB": "VREF", "S": "TAIL"})
     # the EA's output stage: its top mirror on VIN (the output tracks VIN) or on the pass source
-    top_supply = spec.get("ea_top_supply")
-    if top_supply not in ("VIN", "pass_source"):
-        raise DescriptionError("spec.ea_top_supply: VIN or pass_source, not '%s'" % (top_supply,))
-    ea_src = "VIN" if top_supply == "VIN" else src
+    ea_src = "VIN" if spec["ea_top_supply"] == "VIN" else src
     for key, da, db, s, bulk, ring in (("ea_load_a", "D1", "VGP", "VSS", "VSS", "ptap"),
                                        ("ea_load_b", "D2", "M6D", "VSS", "VSS", "ptap"),
                                        ("ea_top", "M6D", "VGP", ea_src, ea_src, "ntap")):
-        p = _part(spec, key)
-        m = Mirror(p["dev"], p["w"], p["l"], ratio=tuple(p["ratio"]), dummies=p.get("dummies", 0),
-                   ring=ring, name="%s_%s" % (top, key), bulk=bulk)
+        p = spec[key]
+        with _naming(key):
+            m = Mirror(p["dev"], p["w"], p["l"], ratio=tuple(p["ratio"]), dummies=p.get("dummies", 0),
+                       ring=ring, name="%s_%s" % (top, key), bulk=bulk)
         add(key, m, {"DA": da, "DB": db, "S": s, bulk: bulk})
     return validate(Description(name=top, children=ch, ports=list(PORTS)))
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 
 from .. import kit as kitmod
 
@@ -29,6 +30,19 @@ ERROR = re.compile(r"(?im)^\s*(error|.*\berror\b:|.*fatal|.*undefined|.*unknown 
 
 class SimError(RuntimeError):
     pass
+
+
+_running = set()
+_lock = threading.Lock()
+_stopped = threading.Event()
+
+
+def stop():
+    """Kill every ngspice run of this process and refuse new ones."""
+    _stopped.set()
+    with _lock:
+        for p in _running:
+            p.kill()
 
 
 def resolve(corner):
@@ -108,8 +122,21 @@ def run(deck, want=(), workdir=None):
     with open(path, "w") as f:
         f.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=d)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
-    text = p.stdout + "\n" + p.stderr
+    with _lock:
+        if _stopped.is_set():
+            raise SimError("stopped before ngspice ran in %s" % d)
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True)
+        _running.add(p)
+    try:
+        stdout, stderr = p.communicate()
+    finally:
+        with _lock:
+            _running.discard(p)
+        if p.poll() is None:
+            p.kill()
+            p.wait()
+    text = stdout + "\n" + stderr
     with open(os.path.join(d, "run.out"), "w") as f:
         f.write(text)
     if p.returncode != 0:
@@ -117,10 +144,10 @@ def run(deck, want=(), workdir=None):
     bad = _first_error(text)
     if bad:
         raise SimError("ngspice error in %s: %s" % (d, bad))
-    figures = parse(p.stdout, want)
+    figures = parse(stdout, want)
     if not figures:
         raise SimError("ngspice printed no figure in %s" % d)
-    return figures, p.stdout
+    return figures, stdout
 
 
 def _first_error(text):
