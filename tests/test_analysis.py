@@ -1,8 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from patlo.ldo import analysis as A
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # A round small-signal point (not the design's): pass 100 uA/V, follower 1 mA/V, EA 10 uA/V.
 M = {"gm_p": 100e-6, "gds_p": 1e-6, "cgs_p": 1e-12, "cgd_p": 0.0, "cdb_p": 0.0,
@@ -320,3 +323,12 @@ def test_regulation_sign_read_only_above_the_floor():
 def test_bad_ratio_comparison_fails(args):
     with pytest.raises(A.AnalysisError):
         A.compare(*args)
+
+
+def test_nofollower_benches_at_tt(tmp_path):
+    # the psrr bench itself, and the own op deck whose VSD is VIN - VOUT: 3.3 - 1.2 V at tt
+    r = A.Runner(str(ROOT / "specs" / "ldo_ssr.yaml"), workdir=str(tmp_path))
+    psrr = r.nofollower_bench("psrr", "tt", "2m", "20p", ["psrr_1k_db", "psrr_1m_db"])
+    assert 20 < psrr["psrr_1k_db"] < 60
+    op = r.nofollower_bench("op_nofollower", "tt", "2m", "20p", ["vsd_pass_v"])
+    assert op["vsd_pass_v"] == pytest.approx(3.3 - 1.2, abs=0.03)

@@ -174,3 +174,14 @@ def test_cli(pair, tmp_path, capsys):
     cut, _ = _edited(pair, tmp_path, _cut("top"), name="cut")
     assert cli.main(["check", "rings", cut, "--cell", "pair"]) != 0
     assert "check failed" in capsys.readouterr().err
+
+
+def test_ring_around_one_unit(tmp_path, capsys):
+    argv = ["tile", "array", "--dev", "rhigh", "--units", "1", "--pattern", "A", "--dummies", "0",
+            "--gds-dir", str(tmp_path), "--spice-dir", str(tmp_path)]
+    assert cli.main(argv) == 0
+    capsys.readouterr()
+    assert cli.main(["check", "rings", str(tmp_path / "array.gds"), "--cell", "array"]) == 0
+    assert "rings = PASS" in capsys.readouterr().out
+    desc = checks._read_description(str(tmp_path / "array.json"), "array")
+    assert len(desc.rings) == 1 and len(desc.units("RA")) == 1

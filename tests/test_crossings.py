@@ -252,3 +252,20 @@ def test_sim_refuses_the_transient_fallback():
     text = "Warning: source stepping failed\nNote: Transient op started\n"
     assert "transient fallback" in sim._first_error(text)
     assert sim._first_error("Note: Starting dynamic gmin stepping\n") == ""
+
+
+@pytest.mark.parametrize("iq, line", [(12.01, "crossings: 1 crossing(s) miss a row"), (5.0, None)])
+def test_the_miss_line_on_stderr(tmp_path, monkeypatch, capsys, iq, line):
+    def run(bench, corner, params, cells, want, workdir):
+        figures, text = fake_run()(bench, corner, params, cells, want, workdir)
+        return dict(figures, iq_ua=iq) if bench.endswith("op.sp") else figures, text
+    monkeypatch.setattr(crossings, "write_cells", lambda spec, root: "cell.spice")
+    monkeypatch.setattr(crossings.sim, "run_bench", run)
+    rc = crossings.main(["--spec", "x.yaml", "--crossing", crossings.CROSSINGS[0].name,
+                         "--workdir", str(tmp_path)], out=io.StringIO())
+    err = capsys.readouterr().err
+    assert rc == (1 if line else 0)
+    if line:
+        assert line in err.splitlines()
+    else:
+        assert "miss a row" not in err

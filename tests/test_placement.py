@@ -115,3 +115,8 @@ def test_wrong_typed_field_fails_with_description_error(pair, spoil):
     spoil(j)
     with pytest.raises(DescriptionError):
         Description.from_json(json.dumps(j))
+
+
+def test_mirror_default_ratio_is_one_to_four():
+    m = P.Mirror("sg13_hv_nmos", 2, 2)
+    assert (len(m.units("MA")), len(m.units("MB"))) == (1, 4)

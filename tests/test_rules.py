@@ -440,3 +440,26 @@ def test_table_bad_pending_line_and_no_cells(tmp_path, two_cells, capsys):
     assert rules.main([*two_cells, "--pending", pending(tmp_path, "patlo:rules:bad\n")]) == 2
     assert rules.main(["--pending", pending(tmp_path, "")]) == 2
     assert rules.main([*two_cells, "--pending", str(tmp_path / "none")]) == 2
+
+
+@pytest.mark.parametrize("order", [("M2.e", "M3.e"), ("M3.e", "M2.e")])
+def test_summary_column_names_the_layer_of_a_group(order):
+    # pass_array's Mn.e column reads 0.285 M2; a column of one rule needs no layer
+    least = {"M2.e": 0.285, "M3.e": 0.3, "M1.e": 0.22}
+    result = rules.Result("x.gds", "x", {}, None, [rules.Space(r, None, None, None, None, least[r], None, 1, None)
+                                                     for r in order + ("M1.e",)])
+    assert rules._least(result, ("M2.e", "M3.e", "M4.e", "M5.e")) == "0.285 M2"
+    assert rules._least(result, ("M1.e",)) == "0.220"
+    assert rules._least(result, ("M1.f",)) == "none"
+
+
+def test_table_row_names_the_layer_of_a_group(tmp_path, capsys):
+    # a Metal2 line 0.4 um wide beside another 0.23 um away (M2.e), and a Metal1 pair the same
+    shapes = [("Metal2", 0, 0, 1.1, 0.40), ("Metal2", 0, 0.63, 1.1, 0.83),
+              ("Metal1", 0, 5, 1.1, 5.40), ("Metal1", 0, 5.62, 1.1, 5.82)]
+    gds = draw(tmp_path / "wide.gds", shapes, "wide")
+    assert rules.main([gds, "--pending", pending(tmp_path, "patlo:rules:wide  M2.e under 0.24 um\n")]) == 0
+    row = next(line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("wide "))
+    head = list(rules.TABLE_HEAD)
+    assert row[head.index("M1.e")] == "0.220"
+    assert row[head.index("Mn.e"):head.index("Mn.e") + 2] == ["0.230", "M2"]
