@@ -12,12 +12,11 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 # 1:4 mirrors, the error amplifier's loads and sinks to come (architecture section 3)
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
-# the LDO's parts tiled as cells of their own, from its design point
-PARTS := pass_array follower bias_p bias_n startup_p startup_n ea_pair ea_load_a ea_load_b ea_top \
-         vg_filter miller_cap divider
+# the LDO's cells, tiled from its design point: ea and bias are groups of arrays side by side,
+# vg_filter and miller_divider stacks of MIM plates over resistor strips (patlo/ldo/design.py)
+PARTS := pass_array follower vg_filter miller_divider bias_r bias ea
 CELLS := pair array mirror_p mirror_n $(PARTS)
-# the Miller capacitor has no ring: MIM plates do not reach the substrate
-RING_CELLS := $(filter-out miller_cap,$(CELLS))
+RING_CELLS := $(CELLS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
 
@@ -43,6 +42,7 @@ gds: venv
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	for p in $(PARTS); do $(PATLO) build part --spec $(LDO_SPEC) --part $$p --gds-dir $(GDS_DIR) --spice-dir build/cells || exit 1; done
+	$(PY) -m patlo.ldo.area --gds-dir $(GDS_DIR) --spec $(LDO_SPEC)
 
 # the cases of tests/cases/sweep.txt tiled into build/sweep, the clean ones through DRC and LVS
 # the summary is printed whatever signoff's verdict, and signoff's exit code is kept

@@ -5,8 +5,9 @@ from . import kit as kitmod
 from .placement import Description
 
 SIDES = ("bottom", "top", "left", "right")
-# from a ring's Metal1 up to the port labels, which the tiler puts on Metal3
-CHAIN = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+# from a ring's Metal1 up to the port labels, which the tiler puts on Metal3; a row joins its
+# arrays' trunks on Metal4
+CHAIN = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 LABEL_METALS = ("Metal1", "Metal2", "Metal3")
 
 
@@ -45,14 +46,15 @@ def _read_description(desc_path, cell_name):
         raise CheckError("cannot read the description %s: %s" % (desc_path, _one_line(e)))
     if desc.name != cell_name:
         raise CheckError("description %s is of cell '%s', not '%s'" % (desc_path, desc.name, cell_name))
-    if not any(d.rings for d in _parts(desc)):
+    if not any(d.rings for d, _ in _parts(desc)):
         raise CheckError("description %s has no ring" % desc_path)
     return desc
 
 
 def _parts(desc):
-    """The description and its children's, whose cells a stack draws flat in one top cell."""
-    return [desc] + [c.description for c in desc.children]
+    """(description, its nets in the top cell) of the description and its children, whose cells
+    a stack or a row draws flat in one top cell."""
+    return [(desc, lambda n: n)] + [(c.description, c.net_of) for c in desc.children]
 
 
 class Shapes:
@@ -87,8 +89,10 @@ class Shapes:
         return texts
 
 
-def _units(cell, desc, ring, where):
-    """Boxes (dbu) of the top cell's instances of the PCells that draw the ring's devices."""
+def _units(cell, desc, ring, where, alone=True):
+    """Boxes (dbu) of the top cell's instances of the PCells that draw the ring's devices, and
+    the number of the description's slots they must fill. ALONE: the cell holds no other
+    instances of those PCells, as in a primitive's own cell."""
     if not ring.encloses:
         raise CheckError("%s encloses no device" % where)
     kinds = {kitmod.PCELLS[desc.device(e).kind] for e in ring.encloses}
@@ -111,10 +115,13 @@ def _units(cell, desc, ring, where):
             boxes.append((child.name, cbox.transformed(t)))
     if expected == 0:
         raise CheckError("%s: the description has no slot for %s" % (where, ", ".join(ring.encloses)))
-    if len(boxes) != expected:
+    if alone and len(boxes) != expected:
         raise CheckError("%s: the top cell holds %d instances of %s, the description's slots %d"
                          % (where, len(boxes), "/".join(sorted(kinds)), expected))
-    return boxes
+    if len(boxes) < expected:
+        raise CheckError("%s: the top cell holds %d instances of %s, under the description's %d slots"
+                         % (where, len(boxes), "/".join(sorted(kinds)), expected))
+    return boxes, expected
 
 
 def _holes(region):
@@ -132,9 +139,10 @@ def _inside(box, hole):
     return (db.Region(box) - db.Region(hole)).is_empty()
 
 
-def _loop(region, units, layer, where, dbu, taken=(), touching=None):
+def _loop(region, units, layer, where, dbu, taken=(), touching=None, count=None):
     """The loop of `region` whose hole holds the most units (ties: the smallest hole); with
-    `touching`, only loops that overlap that region."""
+    `touching`, only loops that overlap that region. With COUNT, the loop whose hole holds
+    exactly that many units, and units outside it belong to other rings of the cell."""
     import klayout.db as db
     best = None
     for poly, hole in _holes(region):
@@ -143,7 +151,7 @@ def _loop(region, units, layer, where, dbu, taken=(), touching=None):
         if touching is not None and db.Region(poly).interacting(touching).is_empty():
             continue
         n = sum(1 for _, b in units if _inside(b, hole))
-        if n == 0:
+        if n == 0 or (count is not None and n != count):
             continue
         key = (-n, hole.area())
         if best is None or key < best[0]:
@@ -152,10 +160,11 @@ def _loop(region, units, layer, where, dbu, taken=(), touching=None):
         raise CheckError("%s: no closed %s loop round its units (the loop is open or a side is "
                          "missing)" % (where, layer))
     _, poly, hole = best
-    for name, b in units:
-        if not _inside(b, hole):
-            raise CheckError("%s: unit %s at (%.3f, %.3f) um lies outside the %s loop's hole"
-                             % (where, name, b.left * dbu, b.bottom * dbu, layer))
+    if count is None:
+        for name, b in units:
+            if not _inside(b, hole):
+                raise CheckError("%s: unit %s at (%.3f, %.3f) um lies outside the %s loop's hole"
+                                 % (where, name, b.left * dbu, b.bottom * dbu, layer))
     return poly, hole
 
 
@@ -185,12 +194,15 @@ def _net_labels(shapes, m1_loop):
     return labels
 
 
-def _check_ring(shapes, desc, i, ring, taken):
+def _check_ring(shapes, desc, i, ring, taken, net=None, alone=True):
     import klayout.db as db
-    where = "ring %d (%s on %s)" % (i, ring.kind, ring.net)
+    net = net or ring.net
+    where = "ring %d (%s on %s)" % (i, ring.kind, net)
     dbu = shapes.layout.dbu
-    units = _units(shapes.cell, desc, ring, where)
-    activ, hole = _loop(shapes.region("Activ"), units, "Activ", where, dbu, taken)
+    units, expected = _units(shapes.cell, desc, ring, where, alone)
+    count = None if alone else expected
+    activ, hole = _loop(shapes.region("Activ"), units, "Activ", where, dbu, taken, count=count)
+    units = [(name, b) for name, b in units if _inside(b, hole)]
     loop = db.Region(activ)
     # the loop's implant
     psd, nwell = shapes.region("pSD"), shapes.region("NWell")
@@ -207,7 +219,7 @@ def _check_ring(shapes, desc, i, ring, taken):
     else:
         raise CheckError("%s: unknown ring kind '%s'" % (where, ring.kind))
     m1, m1_hole = _loop(shapes.region("Metal1"), units, "Metal1", where, dbu,
-                        touching=loop)
+                        touching=loop, count=count)
     # contacts: inside both loops, each counted on the side that holds its centre
     ob, hb = activ.bbox(), hole.bbox()
     cuts = shapes.contacts().inside(loop & db.Region(m1))
@@ -230,10 +242,10 @@ def _check_ring(shapes, desc, i, ring, taken):
             raise CheckError("%s: no contact on its %s side" % (where, s))
     # the net
     labels = _net_labels(shapes, m1)
-    if ring.net not in labels:
+    if net not in labels:
         raise CheckError("%s: its Metal1 reaches no label %s (labels reached: %s)"
-                         % (where, ring.net, ", ".join(sorted(set(labels))) or "none"))
-    others = sorted(set(labels) - {ring.net})
+                         % (where, net, ", ".join(sorted(set(labels))) or "none"))
+    others = sorted(set(labels) - {net})
     if others:
         raise CheckError("%s: its Metal1 also reaches labels %s" % (where, ", ".join(others)))
     # figures: diffusion width of the narrowest side, least distance from a unit to the hole
@@ -241,7 +253,7 @@ def _check_ring(shapes, desc, i, ring, taken):
     space = min(min(b.left - hb.left, hb.right - b.right, b.bottom - hb.bottom, hb.top - b.top)
                 for _, b in units)
     p = "ring_%d_" % i
-    lines = [p + "kind = %s" % ring.kind, p + "net = %s" % ring.net,
+    lines = [p + "kind = %s" % ring.kind, p + "net = %s" % net,
              p + "units = %d" % len(units), p + "contacts = %d" % sum(count.values())]
     lines += [p + "contacts_%s = %d" % (s, count[s]) for s in SIDES]
     lines += [p + "width_um = %.3f" % (width * dbu), p + "unit_to_hole_um = %.3f" % (space * dbu)]
@@ -255,11 +267,11 @@ def check_rings(gds_path, cell_name, desc_path):
     layout, cell = read_layout(gds_path, cell_name)
     desc = _read_description(desc_path, cell_name)
     shapes = Shapes(layout, cell, kitmod.Kit())
-    rings = [(d, r) for d in _parts(desc) for r in d.rings]
+    rings = [(d, net_of, r) for d, net_of in _parts(desc) for r in d.rings]
     lines = ["cell = %s" % cell_name, "rings_count = %d" % len(rings)]
     taken = []
-    for i, (d, ring) in enumerate(rings):
-        loop, ring_lines = _check_ring(shapes, d, i, ring, taken)
+    for i, (d, net_of, ring) in enumerate(rings):
+        loop, ring_lines = _check_ring(shapes, d, i, ring, taken, net_of(ring.net), alone=len(rings) == 1)
         taken.append(loop)
         lines += ring_lines
     return lines

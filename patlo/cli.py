@@ -273,7 +273,7 @@ def _print(lines):
 
 def build_part(args):
     from .ldo import design
-    names = design.PARTS + tuple(design.STACKS)
+    names = design.CELLS
     if args.part not in names:
         raise UsageError("build part needs --part, one of %s" % ", ".join(names))
     desc = design.part(design.load(args.spec), args.part)

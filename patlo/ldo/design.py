@@ -1,4 +1,5 @@
 import contextlib
+import copy
 import functools
 import math
 
@@ -17,8 +18,18 @@ I_LOAD_MAX_MA = 2.0
 PARTS = ("pass_array", "follower", "vg_filter_r", "vg_filter_c", "miller_cap", "divider",
          "bias_r", "bias_p", "bias_n", "startup_p", "startup_n", "ea_pair", "ea_load_a",
          "ea_load_b", "ea_top")
-# cells of more than one part: the filter's resistor string under its MIM plates
-STACKS = {"vg_filter": ("vg_filter_r", "vg_filter_c")}
+# cells of more than one part: the filter's resistor string under its MIM plates, and the Miller
+# plates over the divider's strips
+STACKS = {"vg_filter": ("vg_filter_r", "vg_filter_c"), "miller_divider": ("divider", "miller_cap")}
+# stacks built for the area study alone, not cells of the LDO
+STUDY_STACKS = {"miller_pass": ("pass_array", "miller_cap")}
+# arrays drawn side by side as one cell, each in its own ring: the EA pair with its loads and
+# top mirror, and the bias core with the start-up. bias_r stays a cell of its own, since its
+# 50 um strips would set the height of the whole row.
+GROUPS = {"ea": ("ea_pair", "ea_load_a", "ea_load_b", "ea_top"),
+          "bias": ("bias_p", "bias_n", "startup_p", "startup_n")}
+# the keys `patlo build part` takes
+CELLS = PARTS + tuple(STACKS) + tuple(STUDY_STACKS) + tuple(GROUPS)
 FOLLOWER_PARTS = ("follower", "vg_filter_r", "vg_filter_c")
 MIRRORS = ("ea_load_a", "ea_load_b", "ea_top")
 
@@ -271,16 +282,44 @@ def build(spec, follower=True):
     return validate(Description(name=top, children=ch, ports=list(PORTS)))
 
 
+def cell_of(key):
+    """The cell that draws the part KEY: its stack, its group or its own."""
+    for cell, parts in list(STACKS.items()) + list(GROUPS.items()):
+        if key in parts:
+            return cell
+    return key
+
+
+# the LDO's cells as make gds builds them, each part in exactly one
+LDO_CELLS = tuple(dict.fromkeys(cell_of(p) for p in PARTS))
+
+
 def part(spec, key):
     """One part of the tree as a cell of its own, named after the part: the description that
     `build` gives the LDO's child, with the same nets and currents. A stack is a cell whose
-    children are its parts, on the parts' own nets."""
-    import copy
-    if key in STACKS:
-        children = [Child(description=part(spec, p), name=p) for p in STACKS[key]]
+    children are its parts, on the parts' own nets. A group is a cell whose children are its
+    parts on the LDO's nets, and its ports are the nets that the rest of the LDO or its pins
+    use, in order of first use."""
+    ldo = build(spec)
+    stacks = dict(STACKS, **STUDY_STACKS)
+    if key in stacks:
+        children = [Child(description=_own(ldo, p), name=p) for p in stacks[key]]
         ports = list(dict.fromkeys(n for c in children for n in c.description.ports))
         return validate(Description(name=key, children=children, ports=ports))
-    for c in build(spec).children:
+    if key in GROUPS:
+        inside = GROUPS[key]
+        nets = {c.name: c.nets for c in ldo.children}
+        children = [Child(description=_own(ldo, p), nets=dict(nets[p]), name=p) for p in inside]
+        outside = {c.net_of(port) for c in ldo.children if c.name not in inside
+                   for port in c.description.ports}
+        used = dict.fromkeys(c.net_of(port) for c in children for port in c.description.ports)
+        ports = [n for n in used if n in outside or n in PORTS]
+        return validate(Description(name=key, children=children, ports=ports))
+    return _own(ldo, key)
+
+
+def _own(ldo, key):
+    for c in ldo.children:
         if c.name == key:
             desc = copy.deepcopy(c.description)
             desc.name = key

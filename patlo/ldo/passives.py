@@ -10,7 +10,6 @@ from . import design, sim
 # bounds on a figure's ratio to its reference: a strip's wiring adds little resistance, a MIM
 # unit carries its share of the wiring and the rhigh string's own capacitance (under 5 %)
 BOUNDS = {"r_strip_ohm": (0.97, 1.03), "c_unit_f": (0.95, 1.10), "corner_hz": (0.90, 1.10)}
-CELLS = {"vg_filter": ("VIN", "VG_F", "VSS"), "miller_cap": ("VGP", "VOUT"), "divider": ("VSENSE", "VFB", "VSS")}
 
 
 class PassiveError(Exception):
@@ -97,24 +96,20 @@ echo "c_f = $&c"
 .endc
 .end
 """,
-    "miller_cap": """
-X1 a1 0 miller_cap
-Va1 a1 0 dc 0 ac 1
-.control
-ac lin 1 1k 1k
-let c = abs(imag(i(va1))) / (2 * pi * 1e3)
-echo "c_f = $&c"
-.endc
-.end
-""",
-    "divider": """
-X1 a1 b1 0 divider
-Va1 a1 0 dc 1
-Vb1 b1 0 dc 0
+    # the Miller capacitor VGP to VOUT at 1 kHz, and the divider's top string VSENSE to VFB
+    "miller_divider": """
+X1 s1 f1 0 g1 o1 miller_divider
+Vs1 s1 0 dc 1
+Vf1 f1 0 dc 0
+Vg1 g1 0 dc 0 ac 1
+Vo1 o1 0 dc 0
 .control
 op
-let r = 1 / abs(i(va1))
+let r = 1 / abs(i(vs1))
 echo "r_ohm = $&r"
+ac lin 1 1k 1k
+let c = abs(imag(i(vg1))) / (2 * pi * 1e3)
+echo "c_f = $&c"
 .endc
 .end
 """,
@@ -146,12 +141,13 @@ def _analysis_corner(path):
 def measure(netlists, spec_path, analysis_path, workdir=None):
     spec = design.load(spec_path)
     rows = []
-    for cell in ("vg_filter", "miller_cap", "divider"):
+    # cell, its figures, and the parts that own its resistance and its capacitance
+    for cell, want, r_part, c_part in (("vg_filter", ("r_ohm", "fc_hz", "c_f"), "vg_filter", "vg_filter"),
+                                       ("miller_divider", ("r_ohm", "c_f"), "divider", "miller_cap")):
         path = os.path.join(netlists, cell + ".spice")
         if not os.path.isfile(path):
             raise PassiveError("extracted netlist missing: %s" % path)
         deck = "passives %s\n" % cell + sim.header("tt") + ".include '%s'\n" % os.path.abspath(path) + DECKS[cell]
-        want = {"vg_filter": ("r_ohm", "fc_hz", "c_f"), "miller_cap": ("c_f",), "divider": ("r_ohm",)}[cell]
         run_dir = os.path.join(workdir, cell) if workdir else None
         try:
             figures, _ = sim.run(deck, want=want, workdir=run_dir)
@@ -160,16 +156,16 @@ def measure(netlists, spec_path, analysis_path, workdir=None):
         units = _units(design.part(spec, cell))
         res = [u for u in units if u[1] in kitmod.RESISTORS]
         caps = [u for u in units if u[1] in kitmod.CAPACITORS]
-        if cell == "divider":
+        if cell == "miller_divider":
             # VSENSE to VFB is the top string alone, VFB being held at 0 V
             res = [u for u in res if u[5].get("1") == "VSENSE"]
         if "r_ohm" in figures:
             _, kind, w, l, n, _ = res[0]
-            rows.append(("%s.r_strip_ohm" % cell, figures["r_ohm"] / n, hand(kind, w, l),
+            rows.append(("%s.r_strip_ohm" % r_part, figures["r_ohm"] / n, hand(kind, w, l),
                          "ref: sheet and ends, %s %g/%g um, %d in series" % (kind, w, l, n)))
         if "c_f" in figures:
             _, kind, w, l, n, _ = caps[0]
-            rows.append(("%s.c_unit_f" % cell, figures["c_f"] / n, hand(kind, w, l),
+            rows.append(("%s.c_unit_f" % c_part, figures["c_f"] / n, hand(kind, w, l),
                          "ref: area and perimeter, cap_cmim %g x %g um, %d in parallel" % (w, l, n)))
         if "fc_hz" in figures:
             rows.append(("%s.corner_hz" % cell, figures["fc_hz"], _analysis_corner(analysis_path),

@@ -1,9 +1,13 @@
 from .. import kit as kitmod
+from .. import metal
 from .. import patterns
 from ..placement import validate, DescriptionError, MAX_SLOTS
 from . import mim, rings, units as unitmod
 from .draw import Box, Canvas, on_grid, near_grid, even_grid
 from .routing import Router, RoutingError, check_space
+
+# label layers of a tile cell, taken off a row's children before the row's own go on
+LABEL_METALS = ("Metal1", "Metal2", "Metal3")
 
 __all__ = ["Tiler", "Placed", "RoutingError", "Box"]
 
@@ -11,9 +15,10 @@ __all__ = ["Tiler", "Placed", "RoutingError", "Box"]
 class Placed:
     """A tiled cell: the layout, its top cell, and figures of the placement."""
 
-    def __init__(self, layout, cell, desc, unit_centres, canvas=None, trunks=None, rows=None):
+    def __init__(self, layout, cell, desc, unit_centres, canvas=None, trunks=None, rows=None, parts=None):
         self.layout, self.cell, self.description = layout, cell, desc
         self.unit_centres = unit_centres
+        self.parts = parts or {}
         self.canvas = canvas
         self.trunks = trunks or {}
         self.rows = rows or []
@@ -29,7 +34,15 @@ class Placed:
         return b.w * b.h
 
     def centroid_error_um(self):
-        return patterns.centroid_error(self.unit_centres)
+        """Each device's centroid error within its own array; a stack's or row's arrays are
+        matched each on its own, never with one another."""
+        if not self.parts:
+            return patterns.centroid_error(self.unit_centres)
+        out = {}
+        for child, places in self.parts.items():
+            for letter, err in patterns.centroid_error(places).items():
+                out["%s_%s" % (child, letter)] = err
+        return out
 
     def write(self, path):
         self.layout.write(path)
@@ -76,7 +89,8 @@ class Tiler:
             if s.orient != "R0":
                 raise DescriptionError("slots: the tiler draws orient R0 only, not %s" % s.orient)
         if desc.children:
-            return self.place_stack(desc)
+            mims = [c for c in desc.children if any(d.kind in kitmod.CAPACITORS for d in c.description.devices)]
+            return self.place_stack(desc) if mims else self.place_row(desc)
         if not desc.slots:
             raise DescriptionError("slots: nothing to place")
         if len(desc.slots) > MAX_SLOTS:
@@ -175,16 +189,17 @@ class Tiler:
         return Placed(canvas.layout, canvas.top, desc, centres, canvas, wires.trunk_box, rows)
 
     def place_stack(self, desc):
-        """A resistor array with a MIM array centred over it, as one cell. Each net of both
-        is joined on Metal4 from trunk to trunk across the middle of a MIM row, where no MIM
-        track runs."""
+        """A resistor or MOS array with a MIM array centred over it, as one cell: the array's
+        wiring stays on Metal1 to Metal3, under the plates. Each net of both is joined on Metal4
+        from trunk to trunk across the middle of a MIM row, where no MIM track runs."""
         k = self.kit
         kinds = [{d.kind for d in c.description.devices} for c in desc.children]
-        lower = [c for c, kind in zip(desc.children, kinds) if kind and kind <= set(kitmod.RESISTORS)]
+        under = set(kitmod.RESISTORS) | set(kitmod.MOS)
+        lower = [c for c, kind in zip(desc.children, kinds) if kind and kind <= under]
         upper = [c for c, kind in zip(desc.children, kinds) if kind and kind <= set(kitmod.CAPACITORS)]
         if len(desc.children) != 2 or len(lower) != 1 or len(upper) != 1:
-            raise DescriptionError("children: the tiler stacks one resistor array under one MIM array, "
-                                   "not %s" % ", ".join(c.instance() for c in desc.children))
+            raise DescriptionError("children: the tiler stacks one resistor or MOS array under one MIM "
+                                   "array, not %s" % ", ".join(c.instance() for c in desc.children))
         for c in desc.children:
             if c.description.children or any(c.net_of(p) != p for p in c.description.ports):
                 raise DescriptionError("children: %s must be a primitive on its parent's nets" % c.instance())
@@ -220,11 +235,87 @@ class Tiler:
             rows.remove(free[0])
             _join(canvas, n, rbox, layer, mbox, near_grid(k, free[0].cy))
         check_space(canvas)
-        centres = {}
-        for child, placed, (ox, oy) in ((lower[0], low, (0.0, 0.0)), (upper[0], high, (dx, dy))):
-            for letter, points in placed.unit_centres.items():
-                centres["%s_%s" % (child.instance(), letter)] = [(x + ox, y + oy) for x, y in points]
-        return Placed(canvas.layout, canvas.top, desc, centres, canvas)
+        parts = {child.instance(): {letter: [(x + ox, y + oy) for x, y in points]
+                                    for letter, points in placed.unit_centres.items()}
+                 for child, placed, (ox, oy) in ((lower[0], low, (0.0, 0.0)), (upper[0], high, (dx, dy)))}
+        centres = {"%s_%s" % (child, letter): points for child, places in parts.items()
+                   for letter, points in places.items()}
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas, parts=parts)
+
+
+    def place_row(self, desc):
+        """MOS and resistor arrays side by side, left to right with their bottoms level, as one
+        cell. Each net that two of them share runs on a Metal4 bar in a channel above the row,
+        dropping by Via3 onto the Metal3 trunk of that net in each array, which is drawn on up to
+        the bar. The row's ports are labelled on a trunk each; the arrays' own labels go."""
+        k = self.kit
+        if len(desc.children) < 2:
+            raise DescriptionError("children: a row holds two arrays or more, not %d" % len(desc.children))
+        for c in desc.children:
+            if c.description.children or not c.description.devices:
+                raise DescriptionError("children: %s must be a primitive array" % c.instance())
+        placed = [self.place(c.description) for c in desc.children]
+
+        # arrays left to right, a well space apart
+        gap = on_grid(k, k.rule("NW_b1"))
+        canvas = Canvas(k, desc.name)
+        offsets, x = [], 0.0
+        for c, p in zip(desc.children, placed):
+            b = p.bbox
+            ox, oy = near_grid(k, x - b.x0), near_grid(k, -b.y0)
+            sub = canvas.layout.create_cell(c.instance())
+            sub.copy_tree(p.cell)
+            canvas.top.insert(db_instance(sub, ox, oy))
+            for layer, net, box in p.canvas.metal:
+                canvas.metal.append((layer, c.net_of(net), box.moved(ox, oy)))
+            offsets.append((ox, oy))
+            x = ox + b.x1 + gap
+        canvas.top.flatten(1, True)
+        for name in LABEL_METALS:
+            for purpose in ("text", "pin"):
+                canvas.top.shapes(canvas.layer(name, purpose)).clear()
+
+        # each shared net's trunks, and the largest current any array gives it
+        trunks, current = {}, {}
+        for c, p, (ox, oy) in zip(desc.children, placed, offsets):
+            for port in c.description.ports:
+                if port not in p.trunks:
+                    raise RoutingError("routing: %s has no trunk for its port %s" % (c.instance(), port))
+                layer, box = p.trunks[port][0]
+                net = c.net_of(port)
+                trunks.setdefault(net, []).append(box.moved(ox, oy))
+                own = c.description.net(port)
+                current[net] = max(current.get(net, 0.0), own.current_ma if own else 0.0)
+        shared = [n for n in trunks if len(trunks[n]) > 1]
+        y = max(p.bbox.h for p in placed)
+        size, space, enc = k.rule("Vn_a"), k.rule("Vn_b"), k.rule("Vn_c1")
+        for net in shared:
+            # wide enough for its current, and for the rows of cuts the narrowest trunk needs
+            cuts = metal.via_count(k, "Via3", current[net])
+            columns = min(_cut_count(k, b.w) for b in trunks[net])
+            rows = -(-cuts // columns)
+            w4 = max(even_grid(k, rows * (size + space) - space + 2 * enc),
+                     metal.width_um(k, "Metal4", current[net]))
+            y = near_grid(k, y + metal.space_um(k, "Metal4", w4) + w4 / 2)
+            _bar(canvas, net, trunks[net], y, w4, cuts)
+            y += w4 / 2
+
+        # the row's ports, each on its first trunk
+        for port in desc.ports:
+            if port not in trunks:
+                raise DescriptionError("ports: %s is on no array of the row" % port)
+            box = trunks[port][0]
+            canvas.box("Metal3", box, purpose="pin")
+            canvas.text("Metal3", port, near_grid(k, box.cx), near_grid(k, box.cy))
+        check_space(canvas)
+        parts = {c.instance(): {letter: [(px + ox, py + oy) for px, py in points]
+                                for letter, points in p.unit_centres.items()}
+                 for c, p, (ox, oy) in zip(desc.children, placed, offsets)}
+        centres = {"%s_%s" % (child, letter): points for child, places in parts.items()
+                   for letter, points in places.items()}
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas,
+                      {n: [("Metal3", boxes[0])] for n, boxes in trunks.items() if n in desc.ports},
+                      parts=parts)
 
 
 def db_instance(cell, x, y):
@@ -265,3 +356,38 @@ def _join(canvas, net, rbox, layer, mbox, y):
         cut("TopVia2", xm)
     elif layer != "Metal5":
         raise RoutingError("routing: no join from Metal3 to %s" % layer)
+
+
+def _bar(canvas, net, trunks, y, width, cuts):
+    """A Metal4 bar at height y across the Metal3 trunks of one net, each trunk drawn on to the
+    bar and joined to it by a column of Via3 cuts."""
+    k = canvas.kit
+    size, space = k.rule("Vn_a"), k.rule("Vn_b")
+    rows = _cut_count(k, width)
+    for box in trunks:
+        cols = _cut_count(k, box.w)
+        if rows * cols < cuts:
+            raise RoutingError("routing: %s needs %d Via3 cuts, and a %.3f um trunk under a %.3f um bar "
+                               "holds %d" % (net, cuts, box.w, width, rows * cols))
+        reach = Box(box.x0, min(box.y0, y - width / 2), box.x1, max(box.y1, y + width / 2))
+        canvas.box("Metal3", reach, net)
+        placed = 0
+        pitch = size + space
+        x0 = near_grid(k, box.cx - (min(cols, cuts) * pitch - space) / 2)
+        y0 = near_grid(k, y - (min(rows, -(-cuts // cols)) * pitch - space) / 2)
+        for i in range(rows):
+            for j in range(cols):
+                if placed == cuts:
+                    break
+                cx, cy = x0 + j * pitch, y0 + i * pitch
+                canvas.box("Via3", Box(cx, cy, cx + size, cy + size), net)
+                placed += 1
+    x0 = min(b.x0 for b in trunks)
+    x1 = max(b.x1 for b in trunks)
+    canvas.box("Metal4", Box(x0, y - width / 2, x1, y + width / 2), net)
+
+
+def _cut_count(kit, span):
+    """Via3 cuts side by side in a span of Metal3 or Metal4, each enclosed by Vn_c1."""
+    size, space, enc = kit.rule("Vn_a"), kit.rule("Vn_b"), kit.rule("Vn_c1")
+    return max(1, int((span - 2 * enc + space) / (size + space) + 1e-6))

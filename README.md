@@ -56,11 +56,26 @@ their Metal5 (0.6 um for 20 um plates).
 
 `build part` tiles one part of the LDO, such as `pass_array` or `follower`, from its design point
 with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the same
-figures. `make gds` tiles thirteen parts this way: the ten MOS parts, `divider`, `miller_cap`,
-and `vg_filter`. The last is a stack, the follower's gate filter as one cell with the 368 rhigh
-strips of `vg_filter_r` (ports VIN, VG_F, VSS) under the 42 MIM plates of `vg_filter_c`, whose
-trunks are joined to the resistors' on Metal4 across the middle of a MIM row. Its outline is
-the union of the two arrays' outlines. Metal widths and cut counts follow each net's
+figures. `make gds` draws the LDO's fifteen parts as seven cells, then prints each cell's area
+and their sum beside the specification's area row (`python -m patlo.ldo.area`):
+
+| cell | parts | kind |
+|---|---|---|
+| pass_array, follower, bias_r | one each | array |
+| vg_filter | 368 rhigh strips of `vg_filter_r` under the 42 MIM plates of `vg_filter_c` | stack |
+| miller_divider | the 48 rppd strips of `divider` under the 20 plates of `miller_cap` | stack |
+| bias | bias_p, bias_n, startup_p, startup_n | row |
+| ea | ea_pair, ea_load_a, ea_load_b, ea_top | row |
+
+A stack is a resistor or MOS array with a MIM array centred over it; each net of both is joined
+on Metal4 from trunk to trunk across the middle of a MIM row, and its outline is the union of
+the two. A row is two arrays or more side by side, each in its own ring and a well space
+(NW.b1) apart; each net that two of them share runs on a Metal4 bar in a channel above them,
+dropping by Via3 onto its trunk in every array. The row's ports are the nets that the rest of
+the LDO or its pins use, and its other labels are taken off. `bias_r` is kept out of the bias
+row, since its 50 um strips would set the row's height. `patlo build part --part miller_pass`
+builds the Miller plates over the pass array for the area study alone (doc/analysis.md). Metal
+widths and cut counts follow each net's
 current and the kit's DCCURRENTDENSITY: for the 2 mA nets of `pass_array` and `follower`, 1.0 um
 Metal2 tracks, 1.02 um Metal3 trunks with six Via2 cuts at each junction, and one Via1 cut a unit.
 
@@ -161,25 +176,23 @@ runs. A cell that fails, or on which the deck disagrees, fails the target unless
 and agrees fails it too. The kit's deck reports LU.b only for an N+ area no part of which lies
 near a tie, so for LU.b this measure stands in (`patlo:check:lu_b` in `signoff/pending`).
 
-In the CI run of commit c2b97ef all 79 cells passed (the 17 of `make gds` and the 62 that the
-sweep tiles), and the deck agreed on every one. The LDO's parts gave these figures (`none`: no
-N+ area outside NWell, or no wide-line stretch within the search distance).
+`patlo check rules` on the LDO's cells of `make gds` gave these figures (`none`: no N+ area
+outside NWell, or no wide-line stretch within the search distance); the CI run of each commit
+prints the whole table with the sweep's cells.
 
-| part | LU.b, largest distance | least space beside a wide line |
+| cell | LU.b, largest distance | least space beside a wide line |
 |---|---|---|
 | pass_array | none | 0.285 um on Metal2 (M2.e) |
 | follower | 6.950 um | 0.285 um on Metal2 (M2.e) |
-| bias_p, startup_p, ea_pair, ea_top | none | none |
-| bias_n | 7.020 um | none |
-| startup_n | 2.290 um | none |
-| ea_load_a, ea_load_b | 9.770 um | none |
-| vg_filter, miller_cap | none | 0.600 um between Metal5 plates (M5.e and M5.f) |
-| divider | none | none |
+| bias | 7.020 um | none |
+| ea | 9.770 um | none |
+| vg_filter, miller_divider | none | 0.600 um between Metal5 plates (M5.e and M5.f) |
+| bias_r | none | none |
 
 ## Passive values after extraction
 
-`make passives` simulates, at tt, the netlists that signoff extracts from `vg_filter`,
-`miller_cap` and `divider`, and sets each unit's value beside a hand value from the kit's
+`make passives` simulates, at tt, the netlists that signoff extracts from `vg_filter` and
+`miller_divider`, and sets each unit's value beside a hand value from the kit's
 model files. A resistor's hand value is its sheet resistance over its effective width with its
 two end resistances. The kit offsets the width twice, once in the subcircuit (`weff`) and once
 more in the r3_cmc model card (`xw`), and both offsets are read from the model files: rhigh
@@ -209,25 +222,25 @@ cell of one run into one layout, so its MIM.gR sums cells that never share a chi
 (`patlo:check:mim_total_area` in `signoff/pending`). `patlo check mim` stands in: it measures
 the merged MIM of each cell given and sets their sum, as one block, against the value in the
 kit's rule file, or with `--each` every cell alone. `make check-mim` judges the LDO as the sum
-of its thirteen parts until its floorplan is drawn, and every tile cell of `make gds` and
+of its seven cells until its floorplan is drawn, and every tile cell of `make gds` and
 `make sweep` alone.
 
 | block | MIM (CI run of e8b173d) |
 |---|---|
-| ldo: vg_filter (42 plates of 20 x 20 um) and miller_cap (20 plates) | 24,800 um2 (16,800 and 8,000) |
+| ldo: vg_filter (42 plates of 20 x 20 um) and miller_divider (20 plates) | 24,800 um2 (16,800 and 8,000) |
 | the sweep's largest cell alone, array_cmim_filter | 16,800 um2 |
 
 ## Make targets
 
 | target | does |
 |---|---|
-| `make gds` | tiles the cells into `build/gds`, pass_array and follower from `specs/ldo_ssr.yaml` (GDS is never committed) |
+| `make gds` | tiles the cells into `build/gds`, the LDO's seven from `specs/ldo_ssr.yaml`, and prints their areas and sum beside the area row (GDS is never committed) |
 | `make sweep` | tiles the cases of `tests/cases/sweep.txt` into `build/sweep`, then `signoff run signoff/sweep.toml --only drc,lvs`, and prints the table of cases |
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
 | `make check-rings` | `patlo check rings` on every tile cell |
 | `make check-mim` | `patlo check mim` on the LDO's parts as one block and on every tile cell of `make gds` and `make sweep` alone |
-| `make passives` | the extracted values of `vg_filter`, `miller_cap` and `divider` beside hand values from the kit's sheet and area figures, and the filter's corner beside the analysis; after `make signoff` in `make test` |
+| `make passives` | the extracted values of `vg_filter` and `miller_divider` beside hand values from the kit's sheet and area figures, and the filter's corner beside the analysis; after `make signoff` in `make test` |
 | `make check-rules` | `patlo check rules` on every tile cell of `make gds` and `make sweep`, beside the kit deck's verdict from signoff's last reports; run after `make signoff` in `make test` |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
 | `make analyse` | `patlo analyse ldo` at all seven corners (doc/analysis.md); `make analyse-tt` at tt, as in `make test` |
@@ -242,7 +255,7 @@ of its thirteen parts until its floorplan is drawn, and every tile cell of `make
 
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) mim.py (MIM arrays) rings.py draw.py
-    patlo/ldo/  design.py (spec -> description tree) analysis.py (hand analysis) sim.py (own ngspice runs) passives.py
+    patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending

@@ -14,6 +14,10 @@ because the state it leaves is not settled. Each figure below names its run:
 - **[L]** `Runner.op` of patlo/ldo/analysis.py at VIN = 2.7 to 3.6 V in steps of 50 mV, 0 A and
   2 mA, the seven corners, 2026-12-25, same design point, with the model's supply transfer read
   at each .op. Its output was not kept.
+- **[G]** `make gds`, 2026-12-25, same design point, on the cells of this commit (the EA and
+  bias groups, the Miller plates over the divider): each cell's outline, from
+  `python -m patlo.ldo.area`, and the centroid errors that `patlo build part` prints. The other
+  stacks in the area study were built with `patlo build part --part P` in the same tree.
 - **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
   items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
   2026-12-24 held only the rows of op, lstb and psrr.
@@ -395,6 +399,77 @@ fs_hot_typ_3v6.
 | fs_cold_wcs_3v6 | fs | 3.6 | -40 | wcs | 4.52 | +0.032 | -0.023 | +0.033 | 3050 | PASS |
 | fs_hot_bcs_2v7 | fs | 2.7 | 125 | bcs | 6.41 | +0.077 | -0.047 | +0.077 | 2230 | PASS |
 | fs_hot_bcs_3v6 | fs | 3.6 | 125 | bcs | 6.79 | +0.076 | -0.028 | +0.076 | 1410 | PASS |
+
+## Area of the parts [G]
+
+The LDO is drawn as seven cells, each clean in signoff's drc, lvs and pex: the two power arrays,
+the follower's gate filter (the rhigh string under its MIM plates), the Miller plates over the
+divider's rppd strips, the bias resistor, and two rows of arrays in rings of their own, the bias
+core with its start-up (`bias`) and the EA's pair, loads and top mirror (`ea`). Their outlines
+add up to the floorplan's least area, before any channel between them.
+
+| cell | parts | outline, um | area, um2 |
+|---|---|---|---|
+| pass_array | pass_array | 77.24 x 15.18 | 1,172.6 |
+| follower | follower | 32.04 x 14.56 | 466.4 |
+| vg_filter | vg_filter_r under vg_filter_c | 135.30 x 212.61 | 28,766.1 |
+| miller_divider | divider under miller_cap | 113.50 x 160.24 | 18,187.2 |
+| bias_r | bias_r | 15.13 x 158.74 | 2,402.5 |
+| bias | bias_p, bias_n, startup_p, startup_n | 182.74 x 17.20 | 3,143.1 |
+| ea | ea_pair, ea_load_a, ea_load_b, ea_top | 204.02 x 34.11 | 6,959.1 |
+| sum | | | 61,097.2 |
+
+The sum is 3.05 times the 20,000 um2 of the area row (stretch), so the row cannot be met by the
+floorplan alone. The filter takes 47 % of it, and the Miller capacitor and the divider 30 %.
+The rows cost area of their own: the parts of `ea` take 4,332 um2 alone and those of `bias`
+1,856 um2, and each row's outline is as tall as its tallest array. `bias_r` stays out of the
+bias row for that reason, since its 50 um strips would make the row 159 um tall (32,295 um2
+when it was tried).
+
+**Attempt 1: the Miller plates over other parts.** A MIM array sits on Metal5 and TopMetal1
+with its own tracks on Metal4, so any array wired on Metal1 to Metal3 can lie under it. Each
+candidate was built as a stack, and the three were compared on their outlines:
+
+| lower array | its own area | stack | area saved |
+|---|---|---|---|
+| pass_array (`patlo build part --part miller_pass`) | 1,172.6 | 113.50 x 96.33 = 10,933.5 | 1,172.6 |
+| the EA's four arrays, as one row | 6,959.1 | 204.02 x 96.33 at least (the row is wider than the plates) | none |
+| divider (`miller_divider`, built) | 10,951.6 | 113.50 x 160.24 = 18,187.2 | 3,697.8 |
+
+The divider gains the most, so it was built. Beside the separate cells the sum falls from
+64,795.0 to 61,097.2 um2. The schematic is unchanged, so PSRR at 1 kHz is the figure of [S],
+47.6 dB at its worst (ss_hot, 2 mA, 100 pF) against 40 dB. After extraction the Miller unit
+reads 608.1 fF against 603.2 fF by hand and the divider's strip 25.53 kOhm against 25.53 kOhm
+(`make passives`), the same as with the two apart, so the plates add no coupling that the
+extraction can see. The divider's strips are one row between two rows of dummies, so its
+outline cannot shrink to the plates' (113.50 x 96.33 um) without fewer dummies.
+
+**What else could bring it down**, in the order of the figures:
+
+| change | estimate | what it costs |
+|---|---|---|
+| a filter corner set from the loop's share at 1 kHz | at ss_hot the loop gives 32.0 dB and the follower 15.4 dB [A], and 8.0 dB would meet the row; with 3 dB kept in hand, the corner at the hot bcs corners can rise from 196 to about 330 Hz, so RC can fall 1.7 times | the filter at 28,766 um2 falls towards 19,000 um2 with the split below; PSRR margin 3 dB instead of 7.6 dB |
+| the filter's RC split so that strips and plates take equal areas | the strings take 26,579 um2 and the plates 22,808 um2 for RC = 60 MOhm x 25 pF; at the same product the least outline of the two is the geometric mean, 24,622 um2 | about 4,100 um2; a longer string of higher noise, or more plates |
+| MOS gate capacitance under MIM plates | sg13_hv gate oxide is 7.43 nm (the kit's `toxo`), 4.65 fF/um2, 3.1 times MIM's 1.5 fF/um2; the Miller plates hide 10,933 um2 of lower layers | a 25 pF filter capacitor as nmos gate in inversion takes 5,400 um2 of gate, which would need room under plates that the divider now fills; below threshold, while VG_F rises at start-up, the gate holds far less |
+
+Each would change the schematic, so each needs its own run of the spec rows; none has been made.
+
+## Matching of the EA pair and the divider [G] [S]
+
+The layout's own share of the ratio error is its centroid error: a linear gradient of threshold
+or sheet resistance across an array shifts a device by the gradient times the distance from its
+centroid to the array's. `patlo build part` prints each device's centroid error in its own
+array.
+
+| array | pattern | centroid error of A and B, um [G] | what sets the ratio |
+|---|---|---|---|
+| ea_pair (in `ea`) | ABBA/BAAB, 1 dummy | 0.0000, 0.0000 | input offset |
+| ea_load_a, ea_load_b, ea_top (in `ea`) | 2:2 mirrors, 1 dummy | 0.0000, 0.0000 each | mirror ratio |
+| divider (in `miller_divider`) | ABBA, 1 dummy | 0.0000, 0.0000 | VOUT / VFB |
+
+So a linear gradient adds nothing to VOUT, and the random mismatch of the schematic is the whole
+figure: `ratio_error_mismatch` from -0.48 % to +0.69 % over 40 samples at tt [S] against the
+row's 1 %. A gradient's second-order term and the strips' end effects are not modelled.
 
 ## Not done here
 
