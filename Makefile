@@ -15,7 +15,7 @@ MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --rat
 # the LDO's cells, tiled from its design point: ea and bias are groups of arrays side by side,
 # vg_filter and miller_divider stacks of MIM plates over resistor strips (patlo/ldo/design.py)
 PARTS := pass_array follower vg_filter miller_divider bias_r bias ea
-CELLS := pair array mirror_p mirror_n $(PARTS)
+CELLS := pair array mirror_p mirror_n $(PARTS) ldo
 RING_CELLS := $(CELLS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
@@ -42,7 +42,8 @@ gds: venv
 	$(PATLO) $(MIRROR_P_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	$(PATLO) $(MIRROR_N_CMD) --gds-dir $(GDS_DIR) --spice-dir build/cells
 	for p in $(PARTS); do $(PATLO) build part --spec $(LDO_SPEC) --part $$p --gds-dir $(GDS_DIR) --spice-dir build/cells || exit 1; done
-	$(PY) -m patlo.ldo.area --gds-dir $(GDS_DIR) --spec $(LDO_SPEC)
+	$(PATLO) build ldo --spec $(LDO_SPEC) --layout --gds-dir $(GDS_DIR) --spice-dir build/cells
+	$(PY) -m patlo.ldo.area --gds-dir $(GDS_DIR) --spec $(LDO_SPEC) --layout
 
 # the cases of tests/cases/sweep.txt tiled into build/sweep, the clean ones through DRC and LVS
 # the summary is printed whatever signoff's verdict, and signoff's exit code is kept
@@ -67,10 +68,11 @@ views-ldo: venv
 check-rings: venv
 	for c in $(RING_CELLS); do $(PATLO) check rings $(GDS_DIR)/$$c.gds --cell $$c || exit 1; done
 
-# MIM per chip (MIM.gR): the LDO as the sum of its parts until its floorplan is drawn, and every
+# MIM per chip (MIM.gR): the LDO as drawn and as the sum of its cells, and every
 # tile cell of make gds and make sweep as a chip of its own
 check-mim: venv
 	$(PATLO) check mim $(PARTS:%=$(GDS_DIR)/%.gds)
+	$(PATLO) check mim $(GDS_DIR)/ldo.gds
 	$(PATLO) check mim --each $(CELLS:%=$(GDS_DIR)/%.gds) build/sweep/*.gds
 
 # LU.b and the space beside wide metal measured on every tile cell of make gds and make sweep,

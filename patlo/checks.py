@@ -194,7 +194,7 @@ def _net_labels(shapes, m1_loop):
     return labels
 
 
-def _check_ring(shapes, desc, i, ring, taken, net=None, alone=True):
+def _check_ring(shapes, desc, i, ring, taken, net=None, alone=True, pinned=True):
     import klayout.db as db
     net = net or ring.net
     where = "ring %d (%s on %s)" % (i, ring.kind, net)
@@ -242,7 +242,7 @@ def _check_ring(shapes, desc, i, ring, taken, net=None, alone=True):
             raise CheckError("%s: no contact on its %s side" % (where, s))
     # the net
     labels = _net_labels(shapes, m1)
-    if net not in labels:
+    if pinned and net not in labels:
         raise CheckError("%s: its Metal1 reaches no label %s (labels reached: %s)"
                          % (where, net, ", ".join(sorted(set(labels))) or "none"))
     others = sorted(set(labels) - {net})
@@ -253,7 +253,7 @@ def _check_ring(shapes, desc, i, ring, taken, net=None, alone=True):
     space = min(min(b.left - hb.left, hb.right - b.right, b.bottom - hb.bottom, hb.top - b.top)
                 for _, b in units)
     p = "ring_%d_" % i
-    lines = [p + "kind = %s" % ring.kind, p + "net = %s" % net,
+    lines = [p + "kind = %s" % ring.kind, p + "net = %s" % net, p + "label = %s" % ("yes" if pinned else "none, not a pin"),
              p + "units = %d" % len(units), p + "contacts = %d" % sum(count.values())]
     lines += [p + "contacts_%s = %d" % (s, count[s]) for s in SIDES]
     lines += [p + "width_um = %.3f" % (width * dbu), p + "unit_to_hole_um = %.3f" % (space * dbu)]
@@ -271,7 +271,10 @@ def check_rings(gds_path, cell_name, desc_path):
     lines = ["cell = %s" % cell_name, "rings_count = %d" % len(rings)]
     taken = []
     for i, (d, net_of, ring) in enumerate(rings):
-        loop, ring_lines = _check_ring(shapes, d, i, ring, taken, net_of(ring.net), alone=len(rings) == 1)
+        # a net inside the cell carries no label, so its ring is only held to reach no other
+        net = net_of(ring.net)
+        loop, ring_lines = _check_ring(shapes, d, i, ring, taken, net, alone=len(rings) == 1,
+                                       pinned=net in desc.ports)
         taken.append(loop)
         lines += ring_lines
     return lines

@@ -61,7 +61,7 @@ def area_limit(path):
     return float(limit)
 
 
-def report(gds_dir, spec_path, limits_path=LIMITS):
+def report(gds_dir, spec_path, limits_path=LIMITS, layout=False):
     spec = design.load(spec_path)
     limit = area_limit(limits_path)
     areas = [(name, cell_area(os.path.join(gds_dir, name + ".gds"), name)) for name in cells(spec)]
@@ -69,6 +69,10 @@ def report(gds_dir, spec_path, limits_path=LIMITS):
     lines = ["area_um2.%s = %.2f" % (name, a) for name, a in areas]
     lines += ["area_um2 = %.2f" % total, "area_limit_um2 = %.10g" % limit,
               "area_margin_um2 = %.2f" % (limit - total)]
+    if layout:
+        drawn = cell_area(os.path.join(gds_dir, spec["name"] + ".gds"), spec["name"])
+        lines += ["layout_area_um2 = %.2f" % drawn, "layout_margin_um2 = %.2f" % (limit - drawn),
+                  "layout_over_cells = %.3f" % (drawn / total)]
     return lines
 
 
@@ -78,9 +82,10 @@ def main(argv=None):
     p.add_argument("--gds-dir", required=True)
     p.add_argument("--spec", required=True)
     p.add_argument("--limits", default=LIMITS)
+    p.add_argument("--layout", action="store_true", help="also the LDO's own layout, NAME.gds")
     try:
         args = p.parse_args(argv)
-        lines = report(args.gds_dir, args.spec, args.limits)
+        lines = report(args.gds_dir, args.spec, args.limits, args.layout)
     except (AreaError, DescriptionError, KitError) as e:
         print("patlo.ldo.area: error: %s" % " ".join(str(e).split()), file=sys.stderr)
         return 2

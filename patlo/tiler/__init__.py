@@ -240,7 +240,10 @@ class Tiler:
                  for child, placed, (ox, oy) in ((lower[0], low, (0.0, 0.0)), (upper[0], high, (dx, dy)))}
         centres = {"%s_%s" % (child, letter): points for child, places in parts.items()
                    for letter, points in places.items()}
-        return Placed(canvas.layout, canvas.top, desc, centres, canvas, parts=parts)
+        trunks = {n: list(boxes) for n, boxes in low.trunks.items()}
+        for n, boxes in high.trunks.items():
+            trunks.setdefault(n, []).extend((layer, box.moved(dx, dy)) for layer, box in boxes)
+        return Placed(canvas.layout, canvas.top, desc, centres, canvas, trunks, parts=parts)
 
 
     def place_row(self, desc):

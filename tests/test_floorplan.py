@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from patlo import cli, metal
+from patlo.kit import Kit
+from patlo.ldo import design, floorplan
+from patlo.tiler import Tiler
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "ldo_ssr.yaml"
+CASES = ROOT / "tests" / "cases" / "ldo_cells"
+
+
+@pytest.fixture(scope="module")
+def ldo(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ldo")
+    assert cli.main(["build", "ldo", "--spec", str(SPEC), "--layout", "--gds-dir", str(out),
+                     "--spice-dir", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out / "ldo.gds"))
+    return out, layout, layout.cell("ldo")
+
+
+def labels(layout, cell):
+    kit = Kit()
+    out = {}
+    for name in floorplan.LABELS:
+        index = layout.layer(*kit.layer(name, "text"))
+        for s in cell.shapes(index).each():
+            out.setdefault(s.text.string, []).append(name)
+    return out
+
+
+def test_pins_are_the_ports_of_the_description(ldo):
+    out, layout, cell = ldo
+    desc = design.build(design.load(str(SPEC)))
+    assert labels(layout, cell) == {p: ["Metal3"] for p in desc.ports}
+    first = (out / "ldo.spice").read_text().split(".subckt ldo ", 1)[1].splitlines()[0]
+    assert first.split() == ["VIN", "VSS", "VREF", "VOUT", "VSENSE"] == desc.ports
+
+
+@pytest.fixture(scope="module")
+def placed():
+    return floorplan.place(design.load(str(SPEC)))
+
+
+@pytest.mark.parametrize("net", ["VIN", "VMID", "VOUT"])
+def test_two_milliamp_wires_against_a_hand_figure(placed, net):
+    # 2 mA over the kit's 2 mA/um of Metal4, and 2 mA at 0.4 mA a cut: five cuts at every drop
+    kit = Kit()
+    assert floorplan.currents(placed.description)[net] == 2.0
+    hand = 2.0 / kit.density("Metal4")
+    low, high = placed.channel
+    bars = [b for layer, n, b in placed.canvas.metal
+            if layer == "Metal4" and n == net and low <= b.y0 and b.y1 <= high]
+    assert len(bars) == 1
+    # five cuts in a column where a trunk holds one: 5 x 0.19 + 4 x 0.22 + 2 x 0.05 = 1.93 um
+    column = 5 * kit.rule("Vn_a") + 4 * kit.rule("Vn_b") + 2 * kit.rule("Vn_c1")
+    assert column == pytest.approx(1.93)
+    assert bars[0].h == pytest.approx(max(hand, column), abs=0.006)
+    cuts = [b for layer, n, b in placed.canvas.metal if layer in ("Via3", "Via4") and n == net
+            and bars[0].y0 <= b.cy <= bars[0].y1]
+    drops = len(placed.drops[net])
+    assert len(cuts) == 5 * drops
+
+
+def test_a_missing_cell_in_the_shelves_fails(monkeypatch):
+    monkeypatch.setattr(floorplan, "SHELVES", (("pass_array",), ("ea",)))
+    with pytest.raises(design.DescriptionError, match="the shelves hold pass_array, ea"):
+        floorplan.place(design.load(str(SPEC)))
+
+
+def test_unplaceable_part_fails_with_one_line(tmp_path, capsys):
+    rc = cli.main(["build", "ldo", "--spec", str(CASES / "ea_pair_pattern_abb.yaml"), "--layout",
+                   "--gds-dir", str(tmp_path), "--spice-dir", str(tmp_path)])
+    err = capsys.readouterr().err
+    assert rc == 2 and len(err.splitlines()) == 1 and "spec.ea_pair" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_shelves_are_the_least_split(placed):
+    kit = Kit()
+    tiler = Tiler(kit)
+    spec = design.load(str(SPEC))
+    outlines = {}
+    for name in design.LDO_CELLS:
+        b = tiler.place(design.part(spec, name)).bbox
+        outlines[name] = (b.w, b.h)
+    low, high = placed.channel
+    best = floorplan.splits(outlines, 2 * kit.rule("NW_b1"), high - low)[0]
+    assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.SHELVES}
+    b = placed.bbox
+    assert b.w * b.h == pytest.approx(best[0], rel=0.01)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_splits_by_hand(order):
+    # three 10 x 10 cells side by side, 1 um apart, 32 um wide on one shelf, the 30 x 2 pass
+    # array alone on the other, about a 5 um channel: 32 x (10 + 5 + 2) = 544
+    outlines = {"ea": (10.0, 10.0), "pass_array": (30.0, 2.0)}
+    outlines.update({n: (10.0, 10.0) for n in order})
+    best = floorplan.splits(outlines, 1.0, 5.0)[0]
+    assert best[0] == pytest.approx(32 * 17)
+    assert sorted(best[1] + best[2]) == sorted(outlines) and len(best[2 if "pass_array" in best[2] else 1]) == 1
+    assert "pass_array" in best[1] + best[2]
+    assert ("ea" in best[1]) != ("pass_array" in best[1])

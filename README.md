@@ -31,6 +31,7 @@ pytest into `.venv`) and calls `make test`.
     patlo check rules build/gds/CELL.gds --cell CELL [--json]   # LU.b and the space beside wide metal
     patlo check mim build/gds/A.gds build/gds/B.gds [--each]   # MIM of the cells as one chip, against MIM.gR
     patlo build ldo --spec specs/ldo_ssr.yaml      # writes cells/ldo.spice, cells/ldo_nofollower.spice
+    patlo build ldo --spec specs/ldo_ssr.yaml --layout --spice-dir build/cells   # and build/gds/ldo.gds
     patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
     signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
@@ -133,6 +134,33 @@ case, and none may take the name of a resistor string's inner node (`ra_1`). A r
 and width lie between the kit's least (0.34 and 0.3 um) and the latch-up distance of 20 um
 (LU.a for ntap, LU.b for ptap); the ring is the tile's one tie. The slot count is checked before
 any pattern is expanded, so `Pair(..., 10**9, "ABBA/BAAB")` is refused at once.
+
+## The LDO's layout
+
+`patlo build ldo --layout` places the seven cells of `make gds` (patlo/ldo/floorplan.py) and
+wires them into `build/gds/ldo.gds`, whose netlist is the one `patlo build ldo` writes. The
+cells stand in two shelves about one routing channel. Below it, their tops level with its lower
+edge, are the Miller plates over the divider, the filter, the bias resistor, the follower and
+the pass array at the far right; above it the EA, its pair at the far left, and the bias core.
+This split has the least outline of the 126 that keep the EA and the pass array apart (tests
+compare it with every split). Cells stand 3.6 um (twice NW.b1) apart.
+
+Each net that two cells share runs on its own Metal4 bar in the channel, the widest current
+lowest. Every cell's trunk of that net is drawn on to the bar, Metal3 where the cell has one,
+else its MIM trunk on Metal5 or TopMetal2 through pads, and joined to the bar by cuts counted
+for the net's current. VIN, VMID and VOUT carry 2 mA, so each of their drops has five Via3
+cuts at the kit's 0.4 mA a cut, and their bars are 1.93 um wide, to hold the five in a column
+under the narrowest trunk (the kit's 2 mA/um on Metal4 asks 1.0 um); the other bars are the
+least, 0.29 um. The pins VIN, VSS,
+VREF, VOUT and VSENSE are labelled on a Metal3 trunk each, and no other label is kept. The
+cells' own rings are the only substrate and well ties; `make check-rings` holds every ring of
+the LDO to its units, and a ring on a net that is no pin (VMID, TAIL) to reaching no label.
+
+The outline is 390.36 x 263.34 um, 102,797 um2, 1.68 times the sum of the cells, because the
+lower shelf is as tall as the filter. signoff's drc, lvs (814 devices) and pex pass on it.
+signoff simulates the extracted netlist with KLU (`[spice] options` in signoff/ldo.toml): its
+coupling capacitors fill the matrix, and Sparse 1.3 took 24 s for one .op that KLU solves in
+1.5 s.
 
 ## Rule measurement
 
@@ -255,7 +283,7 @@ of its seven cells until its floorplan is drawn, and every tile cell of `make gd
 
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) mim.py (MIM arrays) rings.py draw.py
-    patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py
+    patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) floorplan.py analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending

@@ -18,6 +18,9 @@ because the state it leaves is not settled. Each figure below names its run:
   bias groups, the Miller plates over the divider): each cell's outline, from
   `python -m patlo.ldo.area`, and the centroid errors that `patlo build part` prints. The other
   stacks in the area study were built with `patlo build part --part P` in the same tree.
+- **[E]** `signoff run signoff/ldo.toml --only spec -v` on the LDO's layout (patlo/ldo/floorplan.py),
+  2026-12-25, same design point: every row on the netlist that signoff extracts with Magic
+  (wiring capacitance, `parasitics = "c"`), solved with KLU.
 - **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
   items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
   2026-12-24 held only the rows of op, lstb and psrr.
@@ -312,8 +315,8 @@ array or the filter resistor (pending `patlo:tiler:ldo_parts`), so no area is me
 
 ## Every row on the schematic [S]
 
-`signoff run signoff/ldo.toml --only spec` holds each row on the schematic at the seven corners
-(the layout items fail until the LDO is drawn). Worst figure of each row in [S]:
+`signoff run signoff/ldo.toml --only spec` held each row on the schematic at the seven corners
+before the LDO was drawn. Worst figure of each row in [S]:
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -352,6 +355,35 @@ signoff/ldo.toml loadreg --schematic` in a copy with the fault's patch applied, 
 worst `dvout_mv` is +3.37 mV (ss_hot), twice the full array's +1.67 mV but inside the 10 mV row,
 so the fault survives, as DR-7 predicted from the pass current. The same copy's `op` meets
 ratio_error (worst -0.21 % at ss_hot, 2 mA).
+
+## Every row on the extracted LDO [E]
+
+The layout is the seven cells of the area section in two shelves about a Metal4 channel,
+390.36 x 263.34 um. signoff extracts 4,929 fF of wiring capacitance from it and holds every row
+at the seven corners, with 40 mismatch samples at each load for `ratio_error_mismatch`:
+
+| row | limit | extracted [E] | schematic [S] | where (extracted) |
+|---|---|---|---|---|
+| iq_zero_load | at most 12 uA | 6.82 uA | 6.82 uA | ff_hot |
+| ratio_error | -2 to +2 % | +0.100 % | +0.100 % | ff_hot, 0 A |
+| ratio_error_mismatch | -2 to +2 % | +0.855 % | +0.695 % | tt, 0 A, sample 15 of 40 |
+| psrr_1k | at least 40 dB | 47.7 dB | 47.6 dB | ss_hot, 2 mA, 100 pF |
+| phase_margin | at least 45 deg | 49.8 deg | 50.5 deg | ff_hot, 0 A, 100 pF |
+| load_regulation | -10 to +10 mV | +1.67 mV | +1.67 mV | ss_hot |
+| line_regulation | -10 to +10 mV | +0.384 mV | +0.384 mV | ss_hot, 2 mA |
+| startup | -2 to +2 % | +0.101 % | +0.101 % | ff_hot, 0 A, 10 us ramp from a discharged filter |
+| psrr_1m (stretch) | at least 20 dB | 27.5 dB | 28.6 dB | ff_hot, 2 mA, 20 pF |
+| undershoot (stretch) | at most 100 mV | 610 mV, missed | 605 mV, missed | ss_hot, 100 pF |
+| area (stretch) | at most 20,000 um2 | 102,797 um2, missed | | the layout's outline |
+
+Every row of the specification passes on the extracted netlist. The wiring costs 0.7 deg of
+phase margin at the worst corner and 1.1 dB of PSRR at 1 MHz, where the capacitance at VGP and
+VOUT counts; the DC rows do not move. The mismatch row draws its 40 samples over a flat
+netlist whose devices come in another order than the schematic's, so its samples are not the
+same draws, and the two worst figures (+0.855 % and +0.695 %) are two estimates of one spread,
+both well inside the 2 % the row allows. The floorplan's split of the cells into its two
+shelves is the least outline of the 126 splits that keep the EA apart from the pass array; the
+next best, with the follower beside the EA, is 112,345 um2 by the cells' outlines.
 
 ## Crossings outside the seven corners [X]
 
@@ -469,7 +501,7 @@ array.
 
 So a linear gradient adds nothing to VOUT, and the random mismatch of the schematic is the whole
 figure: `ratio_error_mismatch` from -0.48 % to +0.69 % over 40 samples at tt [S] against the
-row's 1 %. A gradient's second-order term and the strips' end effects are not modelled.
+row's 2 %. A gradient's second-order term and the strips' end effects are not modelled.
 
 ## Not done here
 
