@@ -3,6 +3,7 @@ import os
 import sys
 import tomllib
 
+from ..checks import CheckError, read_layout
 from ..kit import KitError
 from ..placement import DescriptionError
 from . import design
@@ -27,17 +28,11 @@ def cells(spec):
 
 def cell_area(gds_path, name):
     """Area in um2 of the bounding box of cell NAME in the GDS file."""
-    import klayout.db as db
-    if not os.path.isfile(gds_path):
-        raise AreaError("GDS file not found: %s" % gds_path)
-    layout = db.Layout()
     try:
-        layout.read(gds_path)
-    except Exception as e:  # KLayout raises RuntimeError on any unreadable stream
-        raise AreaError("cannot read %s as a layout: %s" % (gds_path, " ".join(str(e).split())))
-    if not layout.has_cell(name):
-        raise AreaError("no cell '%s' in %s" % (name, gds_path))
-    box = layout.cell(name).dbbox()
+        _, cell = read_layout(gds_path, name)
+    except CheckError as e:
+        raise AreaError(str(e))
+    box = cell.dbbox()
     if box.empty():
         raise AreaError("cell '%s' in %s is empty" % (name, gds_path))
     return box.width() * box.height()

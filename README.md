@@ -157,7 +157,10 @@ cells' own rings are the only substrate and well ties; `make check-rings` holds 
 the LDO to its units, and a ring on a net that is no pin (VMID, TAIL) to reaching no label.
 
 The outline is 390.36 x 263.34 um, 102,797 um2, 1.68 times the sum of the cells, because the
-lower shelf is as tall as the filter. signoff's drc, lvs (814 devices) and pex pass on it.
+lower shelf is as tall as the filter. signoff's drc, lvs (814 devices) and pex pass on it, and
+every row of the specification passes on its extracted netlist at the seven corners (CI run of
+85f09a1; the figures beside the schematic's are in doc/analysis.md, [E]). The stretch rows
+undershoot (610 mV) and area miss.
 signoff simulates the extracted netlist with KLU (`[spice] options` in signoff/ldo.toml): its
 coupling capacitors fill the matrix, and Sparse 1.3 took 24 s for one .op that KLU solves in
 1.5 s.
@@ -249,13 +252,12 @@ The kit's rule MIM.gR recommends at most 174,800 um2 of MIM on a chip. signoff's
 cell of one run into one layout, so its MIM.gR sums cells that never share a chip
 (`patlo:check:mim_total_area` in `signoff/pending`). `patlo check mim` stands in: it measures
 the merged MIM of each cell given and sets their sum, as one block, against the value in the
-kit's rule file, or with `--each` every cell alone. `make check-mim` judges the LDO as the sum
-of its seven cells until its floorplan is drawn, and every tile cell of `make gds` and
-`make sweep` alone.
+kit's rule file, or with `--each` every cell alone. `make check-mim` judges the LDO's layout, the sum
+of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 
-| block | MIM (CI run of e8b173d) |
+| block | MIM (CI run of 85f09a1) |
 |---|---|
-| ldo: vg_filter (42 plates of 20 x 20 um) and miller_divider (20 plates) | 24,800 um2 (16,800 and 8,000) |
+| ldo's layout: vg_filter (42 plates of 20 x 20 um) and miller_divider (20 plates) | 24,800 um2 (16,800 and 8,000) |
 | the sweep's largest cell alone, array_cmim_filter | 16,800 um2 |
 
 ## Make targets

@@ -20,7 +20,8 @@ because the state it leaves is not settled. Each figure below names its run:
   stacks in the area study were built with `patlo build part --part P` in the same tree.
 - **[E]** `signoff run signoff/ldo.toml --only spec -v` on the LDO's layout (patlo/ldo/floorplan.py),
   2026-12-25, same design point: every row on the netlist that signoff extracts with Magic
-  (wiring capacitance, `parasitics = "c"`), solved with KLU.
+  (wiring capacitance, `parasitics = "c"`), solved with KLU. The CI run of 85f09a1 printed the
+  same figures.
 - **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
   items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
   2026-12-24 held only the rows of op, lstb and psrr.

@@ -2,35 +2,34 @@
 
 `.ci/run` must finish within 60 min on 2 cores. The figures below are from one run of `.ci/run`
 on a clean clone with an empty HOME and a copy of the shared lock beside it, 2026-12-25, on an
-8-core machine of this kind (the run of commit 693f864, which printed `ci: make test took 390 s`;
-`time` gave 6 min 30 s real and 30 min 17 s of user CPU). signoff's per-check seconds are from
-its output in that run. The rows for `make gds`, the sweep's tiling and `make check-rings` were
-timed alone in the same clone afterwards; `make analyse-tt` and `make venv` are from earlier
-runs, named in the table, and were not timed again.
+8-core machine of this kind: the run of commit 85f09a1, the first with the LDO's layout, which
+printed `ci: make test took 491 s`; `time` gave 8 min 12 s real and 34 min 5 s of user CPU.
+signoff's per-check seconds are from its output in that run. Rows marked with another run were
+not timed again.
 
 | check | runs in one CI run | measured |
 |---|---|---|
 | `make venv` (pip: klayout, numpy, pyyaml, psutil, pytest) | 1 | 21 s (run of 69cb5e2) |
-| `make gds` (tile pair, array, mirror_p, mirror_n; `build part` on the ten MOS parts of the LDO) | 14 tilings | 9.3 s |
-| `make sweep`, tiling (`python -m patlo.sweep`, in one process) | 55 cases: 40 tiled, 15 refused | 2.4 s |
-| `make sweep`, signoff `drc` and `lvs` on signoff/sweep.toml | 40 KLayout DRC cells; 40 Magic extractions and netgen matches | 18 s and 14 s |
-| `make check-rings` | 14 ring checks | 4.2 s |
-| `make unit` (pytest) | 559 tests, the bench tests on stand-in cells (run of 58129af: `558 passed, 1 xfailed in 17.32s`) | 17.3 s |
-| `make analyse-tt` (`patlo analyse ldo --corner tt`) | 34 ngspice runs: 9 .op (3 loads, 6 at the line regulation supplies), 6 lstb, 6 psrr, 1 psrr_tran, 1 loadreg, 2 linereg, 2 noise, 2 drain-noise decks, 3 fault and rival copies, 2 on ldo_nofollower | 112 s alone (2 threads, 146 s of CPU; run of 9570208) |
-| signoff `drc` | 14 KLayout DRC cells | 9 s |
-| signoff `lvs` | 14 Magic extractions, 14 netgen matches (28 items) | 3 s |
-| signoff `pex` | 14 extractions (pass_array and follower with wire resistance) | 3 s |
-| signoff `spec` | 269 ngspice runs on the LDO schematic: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56 | 184 s |
-| signoff `faults` | 5 copies: ring_spacing (DRC on the cells of make gds), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make views-ldo`, load_regulation at 7 corners) | 38 s |
-| `make check-rules` (`python -m patlo.rules`, in one process) | 54 cells measured: the 14 of `make gds` and the 40 tiled by the sweep (run of 58129af, timed alone in its clone) | 2.6 s |
-| `make passives` | 3 ngspice runs at tt on the extracted vg_filter, miller_cap and divider (timed alone in the work tree at commit 2719e4c) | 33 s |
-| whole `.ci/run` | | 390 s for `make test`; 400 s in the run of 58129af, with `make check-rules`; 477 s in the run of c2b97ef (7 min 57 s real, 34 min 43 s of user CPU), with 17 cells, 85 sweep cases and `make passives` |
+| `make gds` | 11 cells (pair, array, mirror_p, mirror_n, and the LDO's seven), then the LDO's floorplan | in the 491 s |
+| `make sweep`, signoff `drc` and `lvs` on signoff/sweep.toml | 85 cases: 62 tiled, 23 refused; 62 KLayout DRC cells, 62 Magic extractions and netgen matches | 14 s and 10 s |
+| `make check-rings`, `make check-mim` | 12 cells' rings (the LDO's 13 rings among them); MIM of the LDO as drawn, as its cells and of 74 cells alone | in the 491 s |
+| `make unit` (pytest) | `1026 passed, 1 xfailed` | 30.3 s |
+| `make analyse-tt` (`patlo analyse ldo --corner tt`) | 34 ngspice runs on the schematic | 112 s alone (2 threads, 146 s of CPU; run of 9570208) |
+| signoff `drc` | 12 KLayout DRC cells, the LDO among them | 10 s |
+| signoff `lvs` | 12 Magic extractions and netgen matches (24 items; the LDO's 814 devices) | 3 s |
+| signoff `pex` | 12 extractions | 3 s |
+| signoff `spec` | 269 ngspice runs on the extracted LDO, with KLU: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56 | 212 s |
+| signoff `faults` | 5 copies: ring_spacing (`make gds`, DRC), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make gds views-ldo`, load_regulation at 7 corners on its extracted layout) | 112 s |
+| `make check-rules` (`python -m patlo.rules`, in one process) | 74 cells: the 12 of `make gds` and the 62 tiled by the sweep | in the 491 s |
+| `make passives` | 2 ngspice runs at tt on the extracted vg_filter and miller_divider | in the 491 s |
+| whole `.ci/run` | | 491 s for `make test` (8 min 12 s real, 34 min 5 s of user CPU) |
 
-The 56 start-up transients (20 ms each, about 20 s of CPU apiece) are the largest share of the
-spec check. The whole run used 30 min of CPU, so on 2 cores it would take about 15 min or more,
-within the budget. The faults check reuses the spec check's clean figures. Run with
-`--only faults` alone, signoff first runs every row on a clean copy with two workers, which took
-1,039 s on this machine (2026-12-25), so that form is for a designer's bench, not for CI.
+The spec check on the extracted LDO took 212 s against 184 s on the schematic (run of 693f864),
+because signoff solves it with KLU: with Sparse 1.3 one .op of the extracted netlist took 24 s.
+The whole run used 34 min of CPU, so on 2 cores it would take about 17 min or more, within the
+budget. The faults check reuses the spec check's clean figures. Run with `--only faults`
+alone, signoff first runs every row on a clean copy with two workers, which took 1,039 s on this
+machine (2026-12-25, on the schematic), so that form is for a designer's bench, not for CI.
 
 ## Tiler benchmark (not a test)
 
