@@ -123,8 +123,20 @@ probe-tiles: venv
 	$(PY) tests/probe_tiles.py --seed 1 --count 150 > doc/runs/probe-tiles.txt.new; \
 	rc=$$?; mv doc/runs/probe-tiles.txt.new doc/runs/probe-tiles.txt; cat doc/runs/probe-tiles.txt; exit $$rc
 
+# one part of the sign-off on the LDO and its cells, each from a fresh make gds
+drc lvs pex: gds
+	$(SIGNOFF) run $(CONFIG) --only $@
+
+# every bench once at tt on the extracted LDO, all that it prints; every row at the seven corners
+BENCHES := op lstb psrr psrr_tran linereg loadreg step startup noise
+sim: gds
+	for b in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+corners: gds
+	$(SIGNOFF) run $(CONFIG) --only spec
+
 # Not built yet: each stands in signoff/pending as patlo:make:TARGET.
-drc lvs pex sim corners mc ldo release:
+mc ldo release:
 	@echo "make $@: not built yet; see signoff/pending (patlo:make:$@)" >&2; exit 1
 
 clean:

@@ -63,7 +63,7 @@ Review of the plan
      - The analysis prints the full and half array currents at the least VSD; the array is not
        shrunk to catch the fault.
      - ``patlo analyse ldo`` (ss_cold, ss_hot, sf); the ``half_pass_array`` fault in
-       signoff/ldo.toml and its schematic run in doc/analysis.md. Pending
+       signoff/ldo.toml, rebuilt in layout and netlist and judged on its extraction. Pending
        ``ldo:faults:half_pass_array``.
    * - DR-8
      - ``psrr_tran`` with a 10 mV ripple measures solver noise.
@@ -83,8 +83,10 @@ Review of the plan
      - Nothing builds the GDS on a clean clone, and faults never rebuild.
      - high
      - ``make test`` depends on ``make gds``; every fault has a ``build`` with relative paths.
-     - ``.ci/run`` on a clean clone with an empty HOME; signoff's faults check. The LDO's layout
-       faults come with its layout.
+     - ``.ci/run`` on a clean clone with an empty HOME; signoff's faults check, which rebuilds
+       the LDO's layout (``make gds``) for ``filter_short``, ``miller_open``,
+       ``swapped_input_pair`` and ``half_pass_array``; tests/test_fault_patches.py reads each
+       patched floorplan back.
    * - DR-11
      - Extracted netlists' port order follows the layout's labels.
      - medium

@@ -1,5 +1,8 @@
+import json
+import os
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -68,3 +71,69 @@ def test_garbled_patch_fails_to_apply(tmp_path):
     p = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(bad)], cwd=tmp_path,
                        capture_output=True, text=True)
     assert p.returncode != 0
+
+
+# the floorplan of a patched copy, read back in a process of its own: the bars of the channel
+# by net, and the cuts and pin labels on them
+READ_BACK = """
+import json, sys
+import patlo
+from patlo.ldo import design, floorplan
+assert patlo.__file__.startswith(sys.argv[1])
+placed = floorplan.place(design.load(sys.argv[2]))
+low, high = placed.channel
+bars = {n: [b.y0, b.y1] for layer, n, b in placed.canvas.metal
+        if layer == "Metal4" and low <= b.y0 and b.y1 <= high}
+cuts = [[layer, n, b.cx, b.cy] for layer, n, b in placed.canvas.metal if layer in ("Via3", "Via4")
+        and low <= b.cy <= high]
+kit = placed.canvas.kit
+pins = {}
+for s in placed.cell.shapes(placed.layout.layer(*kit.layer("Metal3", "text"))).each():
+    pins[s.text.string] = [s.text.x * placed.layout.dbu, s.text.y * placed.layout.dbu]
+print(json.dumps({"bars": bars, "cuts": cuts, "pins": pins}))
+"""
+
+
+def read_back(tmp_path, name=None):
+    copy = tmp_path / (name or "clean")
+    shutil.copytree(ROOT / "patlo", copy / "patlo")
+    if name:
+        p = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / (name + ".patch"))],
+                           cwd=copy, capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+    run = subprocess.run([sys.executable, "-c", READ_BACK, str(copy), str(ROOT / "specs" / "ldo_ssr.yaml")],
+                         cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return json.loads(run.stdout)
+
+
+def on_bar(facts, net, owner=None):
+    y0, y1 = facts["bars"][net]
+    return [c for c in facts["cuts"] if y0 <= c[3] <= y1 and (owner is None or c[1] == owner)]
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return read_back(tmp_path_factory.mktemp("clean"))
+
+
+def test_filter_short_drops_vg_f_onto_the_vin_bar(tmp_path, clean):
+    fault = read_back(tmp_path, "filter_short")
+    assert on_bar(clean, "VIN", "VG_F") == []
+    assert len(on_bar(fault, "VIN", "VG_F")) == 5
+
+
+def test_miller_open_leaves_the_plates_off_the_vout_bar(tmp_path, clean):
+    fault = read_back(tmp_path, "miller_open")
+    assert len([c for c in on_bar(clean, "VOUT") if c[0] == "Via4"]) == 5
+    assert [c for c in on_bar(fault, "VOUT") if c[0] == "Via4"] == []
+    assert len(on_bar(fault, "VOUT")) == len(on_bar(clean, "VOUT")) - 5
+
+
+def test_swapped_input_pair_crosses_the_ea_inputs(tmp_path, clean):
+    fault = read_back(tmp_path, "swapped_input_pair")
+    ea_vfb = [c for c in on_bar(clean, "VFB") if abs(c[2] - clean["pins"]["VREF"][0]) > 0.05]
+    moved = [c for c in on_bar(fault, "VFB") if c[1] == "VREF"]
+    assert len(moved) == 1 and abs(moved[0][2] - clean["pins"]["VREF"][0]) < 0.05
+    assert fault["pins"]["VREF"] != clean["pins"]["VREF"]
+    assert any(abs(c[2] - fault["pins"]["VREF"][0]) < 0.05 for c in ea_vfb)

@@ -156,6 +156,16 @@ VREF, VOUT and VSENSE are labelled on a Metal3 trunk each, and no other label is
 cells' own rings are the only substrate and well ties; `make check-rings` holds every ring of
 the LDO to its units, and a ring on a net that is no pin (VMID, TAIL) to reaching no label.
 
+Four faults live in the layout, each a patch under tests/cases/faults that signoff applies to its
+copy before `make gds` (`signoff run signoff/ldo.toml --only faults`):
+
+| fault | what the patch plants | must fail | outcome |
+|---|---|---|---|
+| filter_short | the filter's VG_F trunk dropped onto the VIN bar too, a strap across the rhigh string | psrr_1k | caught: 31.8 to 35.3 dB at 2 mA, 100 pF |
+| miller_open | no drop from the Miller plates' VOUT trunk, so their bottom plate floats | phase_margin | caught: the margin falls below zero at most corners and loads |
+| swapped_input_pair | the VFB bar on the EA's VREF trunk and the VREF pin on its VFB trunk | lvs | caught |
+| half_pass_array | 20 pass units in place of 40, in the layout and the netlist | load_regulation | survives: +3.37 mV at ss_hot (`ldo:faults:half_pass_array`) |
+
 The outline is 390.36 x 263.34 um, 102,797 um2, 1.68 times the sum of the cells, because the
 lower shelf is as tall as the filter. signoff's drc, lvs (814 devices) and pex pass on it, and
 every row of the specification passes on its extracted netlist at the seven corners (CI run of
@@ -279,7 +289,10 @@ of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 | `make bench-rules` | time per unit of `patlo check rules` on the same arrays (doc/ci-time.md) |
 | `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
 | `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (doc/runs/crossings.txt) |
-| `make drc lvs pex sim corners mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
+| `make drc`, `make lvs`, `make pex` | `make gds`, then `signoff run signoff/ldo.toml --only` that check, on the LDO and its cells |
+| `make sim` | `make gds`, then `signoff sim` of every bench at tt on the extracted LDO, with all that each prints |
+| `make corners` | `make gds`, then every row at the seven corners (`signoff run --only spec`) |
+| `make mc ldo release` | not built yet: each prints so and exits 1 (signoff/pending) |
 
 ## Layout
 

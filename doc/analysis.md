@@ -269,12 +269,13 @@ are both low: f_f = 196 Hz gives 15.1 to 15.4 dB of follower attenuation at 1 kH
 20.2 dB at tt; with the loop's 32.0 dB, 47.3 dB (model) and 47.6 dB (.ac) at ss_hot, 7.6 dB
 above the 40 dB limit.
 
-**Planted faults, predicted before the layout** [A]
+**Planted faults, predicted before the layout** [A], and caught on it (signoff's faults check,
+2026-12-25)
 
 | fault | predicted | at tt, second simulation on a copy of the netlist | outcome |
 |---|---|---|---|
-| filter resistor shorted | psrr_1k_db 32.0 to 35.3 dB at 2 mA, 100 pF, all seven corners | 34.1 dB (model 34.0) | caught: below 40 dB at every corner |
-| Miller capacitor open | pm_deg -12.3 to -8.5 deg at 0 A, 100 pF, all seven corners | -17.7 deg (model -11.1) | caught: below 45 deg at every corner |
+| filter resistor shorted | psrr_1k_db 32.0 to 35.3 dB at 2 mA, 100 pF, all seven corners | 34.1 dB (model 34.0) | caught on the extracted layout (`filter_short`): 31.8 to 35.3 dB, all 42 points below 40 dB |
+| Miller capacitor open | pm_deg -12.3 to -8.5 deg at 0 A, 100 pF, all seven corners | -17.7 deg (model -11.1) | caught on the extracted layout (`miller_open`): -20.8 to -15.6 deg at 0 A, 100 pF where a crossing is found; at tt (every load) and at sf, 0 A, the loop gain stays far under 0 dB and no margin is printed |
 | half the pass array (DR-7) | see below | | predicted miss |
 
 **Pass array at the 2.7 V corners (DR-7)** [A]: current of the full (40 units) and half
