@@ -486,7 +486,15 @@ outline cannot shrink to the plates' (113.50 x 96.33 um) without fewer dummies.
 | the filter's RC split so that strips and plates take equal areas | the strings take 26,579 um2 and the plates 22,808 um2 for RC = 60 MOhm x 25 pF; at the same product the least outline of the two is the geometric mean, 24,622 um2 | about 4,100 um2; a longer string of higher noise, or more plates |
 | MOS gate capacitance under MIM plates | sg13_hv gate oxide is 7.43 nm (the kit's `toxo`), 4.65 fF/um2, 3.1 times MIM's 1.5 fF/um2; the Miller plates hide 10,933 um2 of lower layers | a 25 pF filter capacitor as nmos gate in inversion takes 5,400 um2 of gate, which would need room under plates that the divider now fills; below threshold, while VG_F rises at start-up, the gate holds far less |
 
-Each would change the schematic, so each needs its own run of the spec rows; none has been made.
+Each would change the schematic, so each needs its own run of the spec rows. The first was made
+in a copy of the project (2026-12-25): 216 rhigh strips in three rows in place of 368 in four,
+RC 0.59 times the design's, so the corner at the hot bcs corners rises from 196 to about 330 Hz.
+PSRR at 1 kHz on the copy's schematic (`signoff sim signoff/ldo.toml psrr --schematic`) is
+43.2 dB at its worst (ss_hot, 2 mA, 100 pF), as the loop's share predicted, 3.2 dB above the
+row. The filter cell shrinks to its plates' outline, 135.30 x 168.57 um (22,808 um2), and with
+it the lower shelf of the floorplan: the LDO's layout becomes 390.36 x 219.30 um, 85,606 um2
+against 102,797 um2. It is not kept yet, because it moves the design point under the analysis
+[A] and the committed views.
 
 ## Matching of the EA pair and the divider [G] [S]
 
