@@ -1,8 +1,8 @@
 from .. import kit as kitmod
 from .. import metal
 from ..placement import DescriptionError
-from ..tiler import Placed, Tiler, db_instance
-from ..tiler.draw import Box, Canvas, even_grid, near_grid, on_grid
+from ..tiler import Placed, Tiler, channel, db_instance
+from ..tiler.draw import Box, Canvas, near_grid, on_grid
 from ..tiler.routing import RoutingError, check_space
 from . import design
 
@@ -11,10 +11,6 @@ from . import design
 # the EA's pair at the far left, away from the pass array's heat and current.
 SHELVES = (("miller_divider", "vg_filter", "bias_r", "follower", "pass_array"), ("ea", "bias"))
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-# cut layers down from each trunk layer to the channel's Metal4
-DROPS = {"Metal3": ("Via3",), "Metal5": ("Via4",), "TopMetal2": ("TopVia2", "TopVia1", "Via4")}
-CUT_RULES = {"Via3": ("Vn_a", "Vn_b", "Vn_c1"), "Via4": ("Vn_a", "Vn_b", "Vn_c1"),
-             "TopVia1": ("TV1_a", "TV1_b", "TV1_c"), "TopVia2": ("TV2_a", "TV2_b", "TV2_c")}
 
 
 def currents(ldo):
@@ -60,7 +56,7 @@ def place(spec, kit=None):
     widths, cuts = {}, {}
     for n in nets:
         cuts[n] = metal.via_count(kit, "Via3", amps.get(n, 0.0))
-        widths[n] = max(_cut_span(kit, "Via3", cuts[n], [ends[(name, n)][1] for name in shared[n]]),
+        widths[n] = max(channel.bar_width(kit, "Via3", cuts[n], [ends[(name, n)][1] for name in shared[n]]),
                         metal.width_um(kit, "Metal4", amps.get(n, 0.0)))
     bar_y, y, last = {}, 0.0, 0.0
     for n in nets:
@@ -70,8 +66,8 @@ def place(spec, kit=None):
         y += widths[n] / 2
         last = widths[n]
     # the TopMetal1 and Metal5 pads of a drop from TopMetal2 stand out of the bars they serve
-    height = on_grid(kit, y + _pad(kit) + kit.rule("TM1_b"))
-    low_pad = on_grid(kit, _pad(kit) + kit.rule("TM1_b"))
+    height = on_grid(kit, y + channel.pad(kit) + kit.rule("TM1_b"))
+    low_pad = on_grid(kit, channel.pad(kit) + kit.rule("TM1_b"))
     bar_y = {n: v + low_pad for n, v in bar_y.items()}
     height += low_pad
 
@@ -106,7 +102,7 @@ def place(spec, kit=None):
         for name in shared[n]:
             layer, box = ends[(name, n)]
             box = box.moved(*offsets[name])
-            _drop(canvas, n, layer, box, y, widths[n], cuts[n])
+            channel.drop(canvas, n, layer, box, y, widths[n], cuts[n])
             xs += [box.x0, box.x1]
         canvas.box("Metal4", Box(min(xs), y - widths[n] / 2, max(xs), y + widths[n] / 2), n)
 
@@ -134,66 +130,7 @@ def place(spec, kit=None):
     return placed
 
 
-def _pad(kit):
-    """Side of the TopMetal1 pad that lifts a TopMetal2 trunk down to Metal5."""
-    a1, enc1 = kit.rule("TV1_a"), kit.rule("TV1_d")
-    return even_grid(kit, max(kit.rule("TM1_a"), a1 + 2 * enc1, kit.rule("TV2_a") + 2 * kit.rule("TV2_c")))
-
-
-def _columns(kit, via, span):
-    size, space, enc = (kit.rule(r) for r in CUT_RULES[via])
-    return max(1, int((span - 2 * enc + space) / (size + space) + 1e-6))
-
-
-def _cut_span(kit, via, cuts, trunks):
-    """Least bar width that holds CUTS in rows under the narrowest of the net's trunks."""
-    size, space, enc = (kit.rule(r) for r in CUT_RULES[via])
-    columns = min(_columns(kit, via, box.w) for box in trunks)
-    rows = -(-cuts // columns)
-    return even_grid(kit, rows * (size + space) - space + 2 * enc)
-
-
-def _cuts(canvas, via, net, x, y, span_x, span_y, count):
-    """COUNT cuts of VIA centred on (x, y) in rows and columns within the spans."""
-    k = canvas.kit
-    size, space, _ = (k.rule(r) for r in CUT_RULES[via])
-    columns = _columns(k, via, span_x)
-    rows = -(-count // columns)
-    if rows > _columns(k, via, span_y):
-        raise RoutingError("floorplan: %s needs %d %s cuts, more than a %.3f x %.3f um crossing holds"
-                           % (net, count, via, span_x, span_y))
-    pitch = size + space
-    used = min(columns, count)
-    x0 = near_grid(k, x - (used * pitch - space) / 2)
-    y0 = near_grid(k, y - (rows * pitch - space) / 2)
-    for i in range(count):
-        cx, cy = x0 + (i % columns) * pitch, y0 + (i // columns) * pitch
-        canvas.box(via, Box(cx, cy, cx + size, cy + size), net)
-
-
-def _drop(canvas, net, layer, box, y, width, count):
-    """A trunk drawn on to the bar at height y and joined to it through the cuts its layer
-    needs; a TopMetal2 trunk goes down through TopMetal1 and Metal5 pads."""
-    k = canvas.kit
-    if layer not in DROPS:
-        raise RoutingError("floorplan: no drop from %s" % layer)
-    half = width / 2
-    canvas.box(layer, Box(box.x0, min(box.y0, y - half), box.x1, max(box.y1, y + half)), net)
-    if layer != "TopMetal2":
-        _cuts(canvas, DROPS[layer][0], net, box.cx, y, box.w, width, count)
-        return
-    pad = _pad(k)
-    pad5 = even_grid(k, k.rule("TV1_a") + 2 * k.rule("TV1_c"))
-    cx = near_grid(k, box.cx)
-    _cuts(canvas, "TopVia2", net, cx, y, box.w, width, 1)
-    canvas.box("TopMetal1", Box(cx - pad / 2, y - pad / 2, cx + pad / 2, y + pad / 2), net)
-    _cuts(canvas, "TopVia1", net, cx, y, pad, pad, 1)
-    side = max(pad5, width)
-    canvas.box("Metal5", Box(cx - side / 2, y - side / 2, cx + side / 2, y + side / 2), net)
-    _cuts(canvas, "Via4", net, cx, y, side, width, count)
-
-
-def splits(outlines, gap, channel):
+def splits(outlines, gap, height):
     """Every split of the cells into a lower and an upper shelf, least outline first: (area, lower,
     upper), from the cells' (width, height) in OUTLINES and the channel's height. The EA and the
     pass array are kept in different shelves."""
@@ -205,6 +142,6 @@ def splits(outlines, gap, channel):
         if ("ea" in lower) == ("pass_array" in lower):
             continue
         width = max(sum(outlines[n][0] for n in s) + gap * (len(s) - 1) for s in (lower, upper))
-        height = max(outlines[n][1] for n in lower) + channel + max(outlines[n][1] for n in upper)
-        out.append((width * height, lower, upper))
+        tall = max(outlines[n][1] for n in lower) + height + max(outlines[n][1] for n in upper)
+        out.append((width * tall, lower, upper))
     return sorted(out, key=lambda s: (s[0], s[1]))

@@ -2,7 +2,7 @@ from .. import kit as kitmod
 from .. import metal
 from .. import patterns
 from ..placement import validate, DescriptionError, MAX_SLOTS
-from . import mim, rings, units as unitmod
+from . import channel, mim, rings, units as unitmod
 from .draw import Box, Canvas, on_grid, near_grid, even_grid
 from .routing import Router, RoutingError, check_space
 
@@ -291,16 +291,15 @@ class Tiler:
                 current[net] = max(current.get(net, 0.0), own.current_ma if own else 0.0)
         shared = [n for n in trunks if len(trunks[n]) > 1]
         y = max(p.bbox.h for p in placed)
-        size, space, enc = k.rule("Vn_a"), k.rule("Vn_b"), k.rule("Vn_c1")
         for net in shared:
             # wide enough for its current, and for the rows of cuts the narrowest trunk needs
             cuts = metal.via_count(k, "Via3", current[net])
-            columns = min(_cut_count(k, b.w) for b in trunks[net])
-            rows = -(-cuts // columns)
-            w4 = max(even_grid(k, rows * (size + space) - space + 2 * enc),
-                     metal.width_um(k, "Metal4", current[net]))
+            w4 = max(channel.bar_width(k, "Via3", cuts, trunks[net]), metal.width_um(k, "Metal4", current[net]))
             y = near_grid(k, y + metal.space_um(k, "Metal4", w4) + w4 / 2)
-            _bar(canvas, net, trunks[net], y, w4, cuts)
+            for box in trunks[net]:
+                channel.drop(canvas, net, "Metal3", box, y, w4, cuts)
+            canvas.box("Metal4", Box(min(b.x0 for b in trunks[net]), y - w4 / 2,
+                                     max(b.x1 for b in trunks[net]), y + w4 / 2), net)
             y += w4 / 2
 
         # the row's ports, each on its first trunk
@@ -360,37 +359,3 @@ def _join(canvas, net, rbox, layer, mbox, y):
     elif layer != "Metal5":
         raise RoutingError("routing: no join from Metal3 to %s" % layer)
 
-
-def _bar(canvas, net, trunks, y, width, cuts):
-    """A Metal4 bar at height y across the Metal3 trunks of one net, each trunk drawn on to the
-    bar and joined to it by a column of Via3 cuts."""
-    k = canvas.kit
-    size, space = k.rule("Vn_a"), k.rule("Vn_b")
-    rows = _cut_count(k, width)
-    for box in trunks:
-        cols = _cut_count(k, box.w)
-        if rows * cols < cuts:
-            raise RoutingError("routing: %s needs %d Via3 cuts, and a %.3f um trunk under a %.3f um bar "
-                               "holds %d" % (net, cuts, box.w, width, rows * cols))
-        reach = Box(box.x0, min(box.y0, y - width / 2), box.x1, max(box.y1, y + width / 2))
-        canvas.box("Metal3", reach, net)
-        placed = 0
-        pitch = size + space
-        x0 = near_grid(k, box.cx - (min(cols, cuts) * pitch - space) / 2)
-        y0 = near_grid(k, y - (min(rows, -(-cuts // cols)) * pitch - space) / 2)
-        for i in range(rows):
-            for j in range(cols):
-                if placed == cuts:
-                    break
-                cx, cy = x0 + j * pitch, y0 + i * pitch
-                canvas.box("Via3", Box(cx, cy, cx + size, cy + size), net)
-                placed += 1
-    x0 = min(b.x0 for b in trunks)
-    x1 = max(b.x1 for b in trunks)
-    canvas.box("Metal4", Box(x0, y - width / 2, x1, y + width / 2), net)
-
-
-def _cut_count(kit, span):
-    """Via3 cuts side by side in a span of Metal3 or Metal4, each enclosed by Vn_c1."""
-    size, space, enc = kit.rule("Vn_a"), kit.rule("Vn_b"), kit.rule("Vn_c1")
-    return max(1, int((span - 2 * enc + space) / (size + space) + 1e-6))

@@ -297,7 +297,7 @@ of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 ## Layout
 
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
-    patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) mim.py (MIM arrays) rings.py draw.py
+    patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) channel.py (trunks dropped onto Metal4 bars) mim.py (MIM arrays) rings.py draw.py
     patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) floorplan.py analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py
     specs/      ldo_ssr.yaml, the LDO's design point
     cells/      generated SPICE views, each headed with the command that made it
