@@ -157,12 +157,13 @@ cells' own rings are the only substrate and well ties; `make check-rings` holds 
 the LDO to its units, and a ring on a net that is no pin (VMID, TAIL) to reaching no label.
 
 Four faults live in the layout, each a patch under tests/cases/faults that signoff applies to its
-copy before `make gds` (`signoff run signoff/ldo.toml --only faults`):
+copy before `make gds` (`signoff run signoff/ldo.toml --only faults`); the outcomes are those of
+signoff's faults check in CI:
 
 | fault | what the patch plants | must fail | outcome |
 |---|---|---|---|
 | filter_short | the filter's VG_F trunk dropped onto the VIN bar too, a strap across the rhigh string | psrr_1k | caught: 31.8 to 35.3 dB at 2 mA, 100 pF |
-| miller_open | no drop from the Miller plates' VOUT trunk, so their bottom plate floats | phase_margin | caught: the margin falls below zero at most corners and loads |
+| miller_open | the plates' VOUT side on a net of its own in the description, so netlist and layout agree and lvs passes | phase_margin | see below |
 | swapped_input_pair | the VFB bar on the EA's VREF trunk and the VREF pin on its VFB trunk | lvs | caught |
 | half_pass_array | 20 pass units in place of 40, in the layout and the netlist | load_regulation | survives: +3.37 mV at ss_hot (`ldo:faults:half_pass_array`) |
 
