@@ -163,7 +163,7 @@ signoff's faults check in CI:
 | fault | what the patch plants | must fail | outcome |
 |---|---|---|---|
 | filter_short | the filter's VG_F trunk dropped onto the VIN bar too, a strap across the rhigh string | psrr_1k | caught: 31.8 to 35.3 dB at 2 mA, 100 pF |
-| miller_open | the plates' VOUT side on a net of its own in the description, so netlist and layout agree and lvs passes | phase_margin | see below |
+| miller_open | the plates' VOUT side on a net of its own in the description, so netlist and layout agree and lvs passes | phase_margin | caught: -20.8 to -15.6 deg at 0 A, 100 pF; no 0 dB crossing at tt and at sf, 0 A |
 | swapped_input_pair | the VFB bar on the EA's VREF trunk and the VREF pin on its VFB trunk | lvs | caught |
 | half_pass_array | 20 pass units in place of 40, in the layout and the netlist | load_regulation | survives: +3.37 mV at ss_hot (`ldo:faults:half_pass_array`) |
 

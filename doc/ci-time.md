@@ -19,15 +19,15 @@ not timed again.
 | signoff `lvs` | 12 Magic extractions and netgen matches (24 items; the LDO's 814 devices) | 3 s |
 | signoff `pex` | 12 extractions | 3 s |
 | signoff `spec` | 269 ngspice runs on the extracted LDO, with KLU: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56 | 212 s |
-| signoff `faults` | 5 copies: ring_spacing (`make gds`, DRC), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make gds views-ldo`, load_regulation at 7 corners on its extracted layout) | 112 s; 301 s with the three layout faults of a4f1e32 (filter_short and miller_open each rebuild the layout and run 42 psrr or lstb points, swapped_input_pair its lvs) |
+| signoff `faults` | 5 copies: ring_spacing (`make gds`, DRC), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make gds views-ldo`, load_regulation at 7 corners on its extracted layout) | 112 s; 301 s with the three layout faults of a4f1e32 (filter_short and miller_open each rebuild the layout and run 42 psrr or lstb points, swapped_input_pair its lvs); 398 s in the run of 32218e1, where miller_open also rebuilds the netlist |
 | `make check-rules` (`python -m patlo.rules`, in one process) | 74 cells: the 12 of `make gds` and the 62 tiled by the sweep | in the 491 s |
 | `make passives` | 2 ngspice runs at tt on the extracted vg_filter and miller_divider | in the 491 s |
-| whole `.ci/run` | | 491 s for `make test` (8 min 12 s real, 34 min 5 s of user CPU); 671 s in the run of a4f1e32, with eight faults (11 min 10 s real, 37 min 44 s of user CPU) |
+| whole `.ci/run` | | 491 s for `make test` (8 min 12 s real, 34 min 5 s of user CPU); 671 s in the run of a4f1e32, with eight faults (11 min 10 s real, 37 min 44 s of user CPU); 823 s in the run of 32218e1 (13 min 43 s real, 44 min 26 s of user CPU) |
 
 The spec check on the extracted LDO took 212 s against 184 s on the schematic (run of 693f864),
 because signoff solves it with KLU: with Sparse 1.3 one .op of the extracted netlist took 24 s.
-The whole run used 34 min of CPU (38 min with the eight faults of a4f1e32), so on 2 cores it
-would take about 19 min or more, within the budget. The faults check reuses the spec check's clean figures. Run with `--only faults`
+The whole run used 34 min of CPU (44 min with the eight faults, in the run of 32218e1), so on
+2 cores it would take about 22 min or more, within the budget. The faults check reuses the spec check's clean figures. Run with `--only faults`
 alone, signoff first runs every row on a clean copy with two workers, which took 1,039 s on this
 machine (2026-12-25, on the schematic), so that form is for a designer's bench, not for CI.
 
