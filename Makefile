@@ -14,13 +14,15 @@ MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --rat
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
 # the LDO's cells, tiled from its design point: ea and bias are groups of arrays side by side,
 # vg_filter and miller_divider stacks of MIM plates over resistor strips (patlo/ldo/design.py)
-PARTS := pass_array follower vg_filter miller_divider bias_r bias ea
+PARTS := pass_array follower vg_discharge vg_filter miller_divider bias_r bias ea
 CELLS := pair array mirror_p mirror_n $(PARTS) ldo
 RING_CELLS := $(CELLS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
+# the undershoot attempt that make attempt measures and the analysis prints the dip of
+ATTEMPT ?= specs/ldo_ssr_cascode.yaml
 
-.PHONY: all test venv gds sweep views views-ldo check-rings check-mim check-rules passives unit analyse analyse-tt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
+.PHONY: all test venv gds sweep views views-ldo check-rings check-mim check-rules passives unit analyse analyse-tt attempt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 
 all: venv gds signoff
 
@@ -92,10 +94,10 @@ passives: venv
 
 # Hand analysis beside ngspice (doc/analysis.md): every corner, or tt alone in make test.
 analyse: venv
-	$(PATLO) analyse ldo --spec $(LDO_SPEC)
+	$(PATLO) analyse ldo --spec $(LDO_SPEC) --attempt $(ATTEMPT)
 
 analyse-tt: venv
-	$(PATLO) analyse ldo --spec $(LDO_SPEC) --corner tt
+	$(PATLO) analyse ldo --spec $(LDO_SPEC) --corner tt --attempt $(ATTEMPT)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -103,6 +105,14 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# an undershoot attempt on the schematic beside the design point: every bench at the seven
+# corners with the 40 mismatch samples, and the two schematic faults at each corner; not in CI
+attempt: venv
+	rm -rf build/attempt
+	$(PY) -m patlo.ldo.attempt --spec $(ATTEMPT) --base $(LDO_SPEC) --out build/attempt \
+	  > doc/runs/attempt-$(notdir $(basename $(ATTEMPT))).txt.new; \
+	rc=$$?; mv doc/runs/attempt-$(notdir $(basename $(ATTEMPT))).txt.new doc/runs/attempt-$(notdir $(basename $(ATTEMPT))).txt; exit $$rc
 
 # op and startup at the corner crossings outside the seven corners; a study, not in CI
 # the table is kept whatever the verdict, and a miss or a failed run still fails the target

@@ -93,6 +93,55 @@ Review of the plan
      - ``make pex`` wraps each extracted netlist by pin name.
      - Not built: ``patlo:pex:kpex``.
 
+Review of the transients
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 28 29
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - A linear path from VOUT into VGP is more compensation: the loop sees C_M + C_d, and
+       T(1 kHz), which carries most of every corner's PSRR at 1 kHz, falls by
+       20 log((C_M + C_d) / C_M). ``lstb`` cannot flag it, because the margin rises.
+     - high
+     - No linear path is added until the analysis carries it: attempt 1 moves C_M, it adds no
+       C_d. A linear path is held to C_d <= C_M (10^(m/20) - 1).
+     - ``make attempt`` (PSRR at 1 kHz of the attempt at the seven corners,
+       doc/runs/attempt-ldo_ssr_cascode.txt). The detector and its term in the nodal model
+       come with attempt 2 (the next transients issue).
+   * - DR-13
+     - Two opposing quiescent paths of N x 0.1 uA into VGP mismatch by about 140 nA: 24 mV of
+       input offset, 4 % of ratio error.
+     - high
+     - The class-B detector subtracts a threshold before its mirror, so no DC current enters
+       VGP; the Iq room of every attempt is one table at the hot bcs corners.
+     - Attempt 1 has no such path. The Iq table is in doc/analysis.md (Undershoot attempts);
+       the detector's threshold test comes with attempt 2.
+   * - DR-14
+     - A larger tail with a smaller C_M adds loop gain, so the shorted filter can survive the
+       40 dB row; a detector can be compensation by itself, so the open C_M can survive.
+     - high
+     - An attempt is kept only where both schematic faults still fail their rows at every
+       corner, beside every binding row; the design is never weakened to catch a fault.
+     - ``make attempt`` runs both faults at each corner and prints ``kept``;
+       tests/test_attempt.py (a fault surviving at one corner drops the attempt). Attempt 1:
+       the shorted filter survives, so it is not kept.
+   * - DR-15
+     - A 10/0.45 um discharge diode conducts 20 nS at zero bias at ff, 125 C, which moves the
+       filter corner from 196 to 336 Hz and rectifies a supply ripple.
+     - medium
+     - ``vg_discharge`` is 0.3/5 um, its n-well on VIN; its zero-bias conductance is printed
+       beside the filter resistor's in the analysis.
+     - ``patlo analyse ldo``: ``g_discharge_ps`` 47.6 pS against ``g_filter_ps`` 28,157 pS at
+       ff_hot (doc/runs/analyse-ldo.txt); ``psrr_1k`` at the seven corners in ``signoff run``;
+       the ``restart_peak`` row.
+
 Second review
 -------------
 

@@ -55,6 +55,8 @@ def _parser():
     a.add_argument("--spec", required=True)
     a.add_argument("--corner", action="append", help="one corner (repeatable; default all seven)")
     a.add_argument("--workdir", help="run folder (default: a new temporary folder)")
+    a.add_argument("--attempt", action="append", default=[],
+                   help="a variant's design point whose load-step dip is printed beside its step bench at tt (repeatable)")
     return p
 
 
@@ -322,7 +324,7 @@ def _ldo_layout(spec, gds_dir, files):
 
 def analyse_ldo(args):
     from .ldo import analysis
-    return analysis.main(args.spec, corners=args.corner, workdir=args.workdir)
+    return analysis.main(args.spec, corners=args.corner, workdir=args.workdir, attempts=args.attempt)
 
 
 def check(args):

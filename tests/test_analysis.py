@@ -332,3 +332,169 @@ def test_nofollower_benches_at_tt(tmp_path):
     assert 20 < psrr["psrr_1k_db"] < 60
     op = r.nofollower_bench("op_nofollower", "tt", "2m", "20p", ["vsd_pass_v"])
     assert op["vsd_pass_v"] == pytest.approx(3.3 - 1.2, abs=0.03)
+
+
+# --- the load step by charge balance at VGP
+
+def dip_inputs(**kw):
+    s = {"dvsg_v": 0.4, "dvmid_v": 0.2, "c_source": 0.5e-12, "c_ground": 0.1e-12, "c_out": 12e-12,
+         "c_buffered": 0.0, "i_tail_a": 0.7e-6, "gm_ea_s": 10e-6, "beta": 0.5}
+    s.update(kw)
+    return s
+
+
+def test_charge_dip_slewing_against_hand_sum():
+    # Q0 = 0.5 pF x 0.4 V + (0.1 + 12) pF x 0.6 V = 7.46 pC; slewing (7.46 - 0.7) pC / 12 pF
+    # = 563.3 mV against the linear 7.46 pC / (12 + 10 uS x 0.5 x 0.5 us) pF = 514.5 mV
+    assert A.charge_dip(dip_inputs(), 1e-6) == pytest.approx(6.76 / 12, rel=1e-12)
+
+
+def test_charge_dip_linear_against_hand_sum():
+    # the capacitor on the cascode: Q0 = 0.8 pF x 0.4 V + 0.25 pF x 0.6 V = 0.47 pC; slewing
+    # would give less than zero, the linear answer 0.47 pC / (4.2 + 2.5) pF = 70.1 mV
+    s = dip_inputs(c_source=0.8e-12, c_ground=0.05e-12, c_out=0.2e-12, c_buffered=4e-12)
+    assert A.charge_dip(s, 1e-6) == pytest.approx(0.47 / 6.7, rel=1e-12)
+
+
+def test_step_dip_just_past_the_undershoot_row():
+    # 1.01 pC / (7.5 + 2.5) pF = 101 mV, past the row's 100 mV (slewing gives 41 mV)
+    s = dip_inputs(dvsg_v=1.0, dvmid_v=0.0, c_source=1.01e-12, c_ground=0.0, c_out=0.0, c_buffered=7.5e-12)
+    dip_mv = A.charge_dip(s, 1e-6) * 1e3
+    assert dip_mv == pytest.approx(101.0, rel=1e-9)
+    assert dip_mv > 100
+
+
+def test_charge_dip_keeps_the_capacitances_apart():
+    # c_source and c_ground swapped: 0.1 x 0.4 + 12.5 x 0.6 = 7.54 pC, (7.54 - 0.7) / 12 = 570 mV
+    assert A.charge_dip(dip_inputs(c_source=0.1e-12, c_ground=0.5e-12), 1e-6) == pytest.approx(6.84 / 12, rel=1e-12)
+    # the Miller capacitor buffered rather than on VGP: Q0 = 0.2 + 0.06 = 0.26 pC, 0.26 / 14.5
+    s = dip_inputs(c_out=0.0, c_buffered=12e-12)
+    assert A.charge_dip(s, 1e-6) == pytest.approx(0.26 / 14.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [{"dvsg_v": float("nan")}, {"c_source": None}, {"c_out": -1e-15},
+                                    {"c_out": 0.0}, {"i_tail_a": 0.0}, {"beta": "0.5"}, {"gm_ea_s": True}])
+def test_bad_step_input_fails(change):
+    with pytest.raises(A.AnalysisError, match="load step") as e:
+        A.charge_dip(dip_inputs(**change), 1e-6)
+    assert "\n" not in str(e.value)
+
+
+def test_fast_dip_against_the_linear_oscillator():
+    # small swings against nVt = 1 V and a C_M too large to charge: C_L dv/dt = S t - gm_p x,
+    # C_gate dx/dt = gm_c v, so v = v_ss (1 - cos w0 t) with v_ss = S C_gate / (gm_p gm_c) = 1 mV
+    # and w0 = (gm_p gm_c / (C_gate C_L))^0.5 = 7.07e6 rad/s: the peak 2 mV at 444 ns
+    s = dip_inputs(c_source=1e-12, c_ground=0.0, c_out=0.0, c_buffered=1.0, i_pass_a=1e-3, gm_pass_s=1e-3,
+                   i_cascode_a=1e-6, gm_cascode_s=1e-6)
+    assert A.fast_dip(s, 1e-6, 1.0, 20e-12) == pytest.approx(2e-3, rel=0.01)
+    # the same loop with both gm doubled: v_ss a quarter
+    s.update(gm_pass_s=2e-3, i_pass_a=2e-3, gm_cascode_s=2e-6, i_cascode_a=2e-6)
+    assert A.fast_dip(s, 1e-6, 1.0, 20e-12) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_step_dip_takes_the_fast_path_where_it_is_larger():
+    s = dip_inputs(c_source=0.5e-12, c_ground=0.0, c_out=0.05e-12, c_buffered=12e-12, i_pass_a=12e-6,
+                   gm_pass_s=290e-6, i_cascode_a=0.7e-6, gm_cascode_s=14e-6)
+    fast = A.fast_dip(s, 1e-6, A.STEP_SLEW_A_PER_S, 20e-12)
+    assert A.step_dip(s, 1e-6) == fast > 0.02
+
+
+@pytest.mark.parametrize("name", ["i_pass_a", "gm_cascode_s"])
+def test_fast_path_without_its_figures_fails(name):
+    s = dip_inputs(c_out=0.05e-12, c_buffered=12e-12, i_pass_a=12e-6, gm_pass_s=290e-6, i_cascode_a=0.7e-6,
+                   gm_cascode_s=14e-6)
+    s[name] = 0.0
+    with pytest.raises(A.AnalysisError, match="load step: %s" % name):
+        A.step_dip(s, 1e-6)
+
+
+def test_missing_step_input_fails():
+    s = dip_inputs()
+    del s["c_ground"]
+    with pytest.raises(A.AnalysisError, match="load step: c_ground"):
+        A.charge_dip(s, 1e-6)
+
+
+@pytest.mark.parametrize("order", ["hand_high", "hand_low"])
+def test_dip_tolerance(order):
+    pairs = [(149.9, 100.0), (150.1, 100.0)]
+    if order == "hand_low":
+        pairs = [(b, a) for a, b in pairs]
+    assert A.verdict("dip", *pairs[0]) == "within 1.5x"
+    assert A.verdict("dip", *pairs[1]) == "MISS (over 1.5x)"
+
+
+def test_floored_dip_misses_and_bad_dip_comparison_fails():
+    assert not A.compare(0.0, 100.0, "dip")
+    for args in [(100.0, 0.0), (-1.0, 100.0), (100.0, float("nan"))]:
+        with pytest.raises(A.AnalysisError):
+            A.compare(*args, "dip")
+
+
+STEP_COUNTS = {"pass": 2, "cm": 2, "lda": 1, "cas": 3, "topo": 1, "bpc": 4, "pair": 8, "rtop": 24,
+               "rbot": 24, "dis": 1}
+
+
+def step_op(vmid, vgp, pass_cgs):
+    op = {"v_vmid": vmid, "v_vgp": vgp, "cm_c": 5e-12, "bpc_ids": -0.2e-6, "pair_gm": 1.5e-6,
+          "pass_ids": -5e-6, "pass_gm": 1e-4, "cas_ids": 0.3e-6, "cas_gm": 8e-6,
+          "rtop_r": 3e4, "rbot_r": 1e4,
+          "pass_cgs": pass_cgs, "pass_cgb": 2e-15, "pass_cgsol": 0.5e-15, "pass_cgd": -0.1e-15,
+          "pass_cgdol": 0.5e-15}
+    for key in ("lda", "cas", "topo"):
+        op.update({key + "_cjd": 1e-15, key + "_cgd": 0.0, key + "_cgdol": 0.2e-15})
+    return op
+
+
+def test_step_inputs_against_hand_sum():
+    # VSG 0.5 V then 0.8 V; VMID falls 0.2 V. c_out = 2 x 5 pF + 2 x 0.5 fF (cgd below zero is
+    # taken as zero) = 10.001 pF; c_source = 2 x (cgs + 2 + 0.5 fF) + 1.2 fF of the PMOS drain:
+    # 8.2 fF at cgs 1 fF, 12.2 fF at 3 fF, mean 10.2 fF; c_ground 1.2 fF; tail 4 x 0.2 uA;
+    # gm 8 x 1.5 uS; beta 10 / (30 + 10)
+    s = A.step_inputs(step_op(2.4, 1.9, 1e-15), step_op(2.2, 1.4, 3e-15), STEP_COUNTS)
+    assert s["dvsg_v"] == pytest.approx(0.3, rel=1e-9)
+    assert s["dvmid_v"] == pytest.approx(0.2, rel=1e-9)
+    assert s["c_out"] == pytest.approx(10.001e-12, rel=1e-9)
+    assert s["c_source"] == pytest.approx(10.2e-15, rel=1e-9)
+    assert s["c_ground"] == pytest.approx(1.2e-15, rel=1e-9)
+    assert s["c_buffered"] == 0.0
+    assert s["i_tail_a"] == pytest.approx(0.8e-6, rel=1e-9)
+    assert s["gm_ea_s"] == pytest.approx(12e-6, rel=1e-9)
+    assert s["beta"] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_step_inputs_of_the_cascode():
+    # the plates move to c_buffered; c_ground is the cascode's three drains, 3.6 fF
+    s = A.step_inputs(step_op(2.4, 1.9, 1e-15), step_op(2.2, 1.4, 3e-15), STEP_COUNTS, cascode=True)
+    assert s["c_buffered"] == pytest.approx(10e-12, rel=1e-9)
+    assert s["c_out"] == pytest.approx(1e-15, rel=1e-9)
+    assert s["c_ground"] == pytest.approx(3.6e-15, rel=1e-9)
+    assert s["i_pass_a"] == pytest.approx(10e-6, rel=1e-9)
+    assert s["i_cascode_a"] == pytest.approx(0.9e-6, rel=1e-9)
+    assert s["gm_cascode_s"] == pytest.approx(24e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("name,value", [("pass_cgdol", None), ("v_vgp", "1.2.3"), ("bpc_ids", float("nan"))])
+def test_missing_or_garbled_step_figure_fails(name, value):
+    low = step_op(2.4, 1.9, 1e-15)
+    if value is None:
+        del low[name]
+    else:
+        low[name] = value
+    with pytest.raises(A.AnalysisError, match="op table: %s is missing or not a number" % name) as e:
+        A.step_inputs(low, step_op(2.2, 1.4, 3e-15), STEP_COUNTS)
+    assert "\n" not in str(e.value)
+
+
+def test_discharge_conductance_against_hand_sum():
+    # gm 0.1 fS + gds 50 fS + gmb 0.1 fS = 50.2 fS = 0.0502 pS
+    op = {"dis_gm": 1e-16, "dis_gds": 5e-14, "dis_gmb": 1e-16}
+    assert A.discharge_conductance(op, STEP_COUNTS) * 1e12 == pytest.approx(0.0502, rel=1e-9)
+
+
+@pytest.mark.parametrize("op", [{"dis_gm": 1e-16, "dis_gds": 5e-14},
+                                {"dis_gm": 1e-16, "dis_gds": float("inf"), "dis_gmb": 1e-16},
+                                {"dis_gm": 0.0, "dis_gds": 0.0, "dis_gmb": 0.0}])
+def test_bad_discharge_figure_fails(op):
+    with pytest.raises(A.AnalysisError):
+        A.discharge_conductance(op, STEP_COUNTS)

@@ -7,6 +7,7 @@ from patlo import cli, metal
 from patlo.kit import Kit
 from patlo.ldo import design, floorplan
 from patlo.tiler import Tiler
+from patlo.tiler.routing import RoutingError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "ldo_ssr.yaml"
@@ -70,6 +71,22 @@ def test_a_missing_cell_in_the_shelves_fails(monkeypatch):
     monkeypatch.setattr(floorplan, "SHELVES", (("pass_array",), ("ea",)))
     with pytest.raises(design.DescriptionError, match="the shelves hold pass_array, ea"):
         floorplan.place(design.load(str(SPEC)))
+
+
+def test_discharge_diode_beside_the_filter_fails_on_its_drop(monkeypatch):
+    # its VG_F drop would run up through the bias cell's VIN drop on Metal3
+    lower = ("miller_divider", "vg_filter", "vg_discharge", "bias_r", "follower", "pass_array")
+    monkeypatch.setattr(floorplan, "SHELVES", (lower, ("ea", "bias")))
+    with pytest.raises(RoutingError, match="Metal3 of VIN and VG_F touch"):
+        floorplan.place(design.load(str(SPEC)))
+
+
+def test_discharge_diode_hangs_between_the_bias_resistor_and_the_follower(placed):
+    low, _ = placed.channel
+    [(x, y)] = placed.parts["vg_discharge"]["A"]
+    resistor = [px for px, _ in placed.parts["bias_r"]["A"]]
+    follower = [px for px, _ in placed.parts["follower"]["A"]]
+    assert max(resistor) < x < min(follower) and y < low
 
 
 def test_unplaceable_part_fails_with_one_line(tmp_path, capsys):

@@ -41,6 +41,9 @@ def test_ldo_top_cell_ports_and_parts():
     assert xs["Xpass_array"] == ["VOUT", "VGP", "VMID", "ldo_pass_array"]
     assert xs["Xfollower"] == ["VIN", "VG_F", "VMID", "VSS", "ldo_follower"]
     assert xs["Xea_pair"][:4] == ["D1", "D2", "VFB", "VREF"]
+    # the filter's discharge diode: source VG_F, gate, drain and n-well VIN
+    assert xs["Xvg_discharge"] == ["VG_F", "VIN", "ldo_vg_discharge"]
+    assert top_lines(text, "ldo_vg_discharge")[1:-1] == ["XMA_1 VIN VIN VG_F VIN sg13_hv_pmos w=0.3u l=5u ng=1"]
 
 
 def test_nofollower_has_no_follower_and_pass_source_on_vin():
@@ -48,6 +51,7 @@ def test_nofollower_has_no_follower_and_pass_source_on_vin():
     top = top_lines(text, "ldo_nofollower")
     xs = {l.split()[0]: l.split()[1:] for l in top[1:-1]}
     assert "Xfollower" not in xs and "Xvg_filter_r" not in xs and "Xvg_filter_c" not in xs
+    assert "Xvg_discharge" not in xs and "VG_F" not in text
     assert xs["Xpass_array"] == ["VOUT", "VGP", "VIN", "ldo_nofollower_pass_array"]
     assert "VMID" not in text
 

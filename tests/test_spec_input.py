@@ -44,6 +44,8 @@ REFUSED = {
     "vg_filter_c_w_under_wmin": r"spec\.vg_filter_c\b.*\bw\b.*Wmin",
     "divider_l_off_grid": r"spec\.divider\b.*\bl\b.*grid",
     "pass_dev_nmos": r"spec\.pass_array\.dev\b",
+    "vg_discharge_dev_nmos": r"spec\.vg_discharge\.dev\b.*sg13_hv_pmos",
+    "no_vg_discharge": r"spec: needs vg_discharge\b",
     "miller_dev_rppd": r"spec\.miller_cap\.dev\b",
     "divider_dev_cmim": r"spec\.divider\.dev\b",
     "divider_dev_unknown": r"spec\.divider\.dev\b",
@@ -61,6 +63,12 @@ REFUSED = {
     "unknown_top_key": r"spec\b.*\bmiller_res\b",
     "pass_array_twice": r"spec: key 'pass_array' is given twice",
     "divider_w_twice": r"spec: key 'w' is given twice",
+    "cascode_no_ea_cascode": r"spec: compensation cascode needs ea_cascode\b",
+    "cascode_bias_without_cascode": r"spec: cascode_bias only with compensation: cascode",
+    "compensation_misspelt": r"spec\.compensation\b.*cascod",
+    "cascode_bias_p_no_d": r"spec\.bias_p\.pattern\b.*lacks D\b",
+    "cascode_bias_dev_pmos": r"spec\.cascode_bias\.dev\b",
+    "bias_p_d_without_cascode": r"spec\.bias_p\.pattern\b.*has D\b",
 }
 # cases at a size limit, on its legal side
 ACCEPTED = ["pass_w_1000", "pass_w_999p995", "pass_l_lmin", "startup_n_w_wmin", "miller_w_mim_g"]
@@ -124,6 +132,17 @@ def test_binary_spec_is_refused(what, tmp_path, capsys):
         args += ["--part", "pass_array", "--gds-dir", str(out)]
     rc = cli.main(args)
     refused(rc, capsys.readouterr().err, r"spec\b.*spec\.yaml", out)
+
+
+@pytest.mark.parametrize("name", ["cascode_no_ea_cascode", "compensation_misspelt"])
+def test_analyse_refuses_a_bad_attempt_before_simulating(name, tmp_path, capsys, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+    monkeypatch.setattr(sim, "run", no_run)
+    monkeypatch.setattr(sim, "run_bench", no_run)
+    rc = cli.main(["analyse", "ldo", "--spec", str(SPEC), "--corner", "tt", "--attempt", case(name),
+                   "--workdir", str(tmp_path / "w")])
+    refused(rc, capsys.readouterr().err, REFUSED[name], tmp_path)
 
 
 @pytest.mark.parametrize("name", ANALYSED)

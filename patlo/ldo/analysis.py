@@ -18,6 +18,8 @@ TOL_RATIO = 2.0
 TOL_DEG = 10.0
 # psrr_tran against psrr (DR-8).
 TOL_TRAN_DB = 2.0
+# the hand model of the load-step dip against step, a ratio (catches a factor of 2)
+TOL_DIP = 1.5
 # The sign of a regulation figure is compared only above this, the benches' resolution.
 SIGN_FLOOR_MV = 0.05
 
@@ -32,6 +34,14 @@ NOISE_HZ = 1e3
 BOLTZMANN = 1.380649e-23
 LOW_VDD_CORNERS = ("ss_cold", "ss_hot", "sf")
 FOLLOWER_CORNERS = ("tt", "ss_hot")
+# step.sp: 10 uA to 1 mA in 1 us
+STEP_LOADS = ("10u", "1m")
+STEP_EDGE_S = 1e-6
+STEP_SLEW_A_PER_S = (1e-3 - 10e-6) / STEP_EDGE_S
+STEP_CLOAD_F = 20e-12
+# the cascode's fast path, integrated in fixed steps over two edges
+FAST_DT_S = 0.05e-9
+FAST_STEPS = 40000
 
 # MOS units read from the .op: (key, child instance, unit instance, kit device).
 MOS = (("pass", "pass_array", "ma_1", "sg13_hv_pmos"),
@@ -48,7 +58,10 @@ MOS = (("pass", "pass_array", "ma_1", "sg13_hv_pmos"),
        ("bpb", "bias_p", "mb_1", "sg13_hv_pmos"),
        ("bpc", "bias_p", "mc_1", "sg13_hv_pmos"),
        ("sup", "startup_p", "ma_1", "sg13_hv_pmos"),
-       ("sun", "startup_n", "ma_1", "sg13_hv_nmos"))
+       ("sun", "startup_n", "ma_1", "sg13_hv_nmos"),
+       ("dis", "vg_discharge", "ma_1", "sg13_hv_pmos"))
+# the cascode of the EA's sink, read where the design point has one
+CASCODE_MOS = (("cas", "ea_cascode", "ma_1", "sg13_hv_nmos"),)
 MOS_PARAMS = ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 RES = (("rf", "vg_filter_r", "ra_1"), ("rtop", "divider", "ra_1"), ("rbot", "divider", "rb_1"),
        ("rbias", "bias_r", "ra_1"))
@@ -73,10 +86,13 @@ class AnalysisError(RuntimeError):
 
 # the .op table
 
-def unit_counts(desc):
+def unit_counts(desc, mos=MOS):
     child = {c.instance(): c.description for c in desc.children}
+    for _, inst, *_ in mos + NOISE_UNITS + RES + CAP:
+        if inst not in child:
+            raise AnalysisError("netlist: no part %s" % inst)
     out = {}
-    for key, inst, unit, _ in MOS:
+    for key, inst, unit, _ in mos:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     for key, inst, unit, *_ in NOISE_UNITS:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
@@ -85,7 +101,7 @@ def unit_counts(desc):
     return out
 
 
-def op_deck():
+def op_deck(mos=MOS):
     # a bench in form: the runner adds the models and the cells
     lines = ["patlo analyse: operating point and small-signal values of the LDO",
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
@@ -97,7 +113,7 @@ def op_deck():
     for n in NODES:
         lines.append("let v_%s = v(%s)" % (n, n.upper() if n in TOP_NETS else "xdut." + n))
         names.append("v_" + n)
-    for key, inst, unit, dev in MOS:
+    for key, inst, unit, dev in mos:
         for p in MOS_PARAMS:
             lines.append("let %s_%s = @n.xdut.x%s.x%s.n%s[%s]" % (key, p, inst, unit, dev, p))
             names.append("%s_%s" % (key, p))
@@ -500,11 +516,145 @@ def low_freq_psrr_db(m):
     return 20 * math.log10(1 + 10 ** (cf["t0_db"] / 20)) - 20 * math.log10(h * abs(g_ol))
 
 
+# the load step and the filter's discharge device
+
+def op_figure(op, name):
+    x = op.get(name)
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise AnalysisError("op table: %s is missing or not a number" % name)
+    return float(x)
+
+
+def gate_capacitance(op, counts, cascode=False):
+    """Capacitance on the pass gate VGP from one .op, split by where its other end goes when VOUT
+    falls: c_source to VMID (pass cgs, cgb and overlap, and the EA's PMOS output drain, whose
+    well and gate sit on VMID and M6D), c_ground to a fixed node (the EA's NMOS output drain), c_out
+    to VOUT (the pass cgd, and the Miller capacitor where it sits on VGP), and c_buffered, the
+    Miller capacitor on the cascode's source, whose charge reaches VGP through the cascode."""
+    def pos(x):
+        return max(x, 0.0)
+
+    def f(key, p):
+        return op_figure(op, "%s_%s" % (key, p))
+
+    def drain(key):
+        return counts[key] * (f(key, "cjd") + pos(f(key, "cgd")) + f(key, "cgdol"))
+
+    c_m = counts["cm"] * op_figure(op, "cm_c")
+    c = {"c_source": counts["pass"] * (pos(f("pass", "cgs")) + pos(f("pass", "cgb")) + f("pass", "cgsol"))
+         + drain("topo"),
+         "c_ground": drain("cas" if cascode else "lda"),
+         "c_out": counts["pass"] * (pos(f("pass", "cgd")) + f("pass", "cgdol")),
+         "c_buffered": 0.0}
+    c["c_buffered" if cascode else "c_out"] += c_m
+    return c
+
+
+def step_inputs(low, high, counts, cascode=False):
+    """Inputs of step_dip from the .op at the step's two loads. The capacitances are the mean of
+    the two points, because the pass device's cgs and cgb move with its current between them."""
+    def vsg(op):
+        return op_figure(op, "v_vmid") - op_figure(op, "v_vgp")
+    c_low, c_high = gate_capacitance(low, counts, cascode), gate_capacitance(high, counts, cascode)
+    r_top = counts["rtop"] * op_figure(low, "rtop_r")
+    r_bot = counts["rbot"] * op_figure(low, "rbot_r")
+    out = {k: (c_low[k] + c_high[k]) / 2 for k in c_low}
+    out.update({"dvsg_v": vsg(high) - vsg(low),
+                "dvmid_v": op_figure(low, "v_vmid") - op_figure(high, "v_vmid"),
+                "i_tail_a": counts["bpc"] * abs(op_figure(low, "bpc_ids")),
+                "gm_ea_s": counts["pair"] * op_figure(low, "pair_gm"),
+                "i_pass_a": counts["pass"] * abs(op_figure(low, "pass_ids")),
+                "gm_pass_s": counts["pass"] * op_figure(low, "pass_gm"),
+                "i_cascode_a": counts["cas"] * abs(op_figure(low, "cas_ids")) if cascode else 0.0,
+                "gm_cascode_s": counts["cas"] * op_figure(low, "cas_gm") if cascode else 0.0,
+                "beta": r_bot / (r_top + r_bot)})
+    return out
+
+
+def step_dip(s, t_edge, slew=STEP_SLEW_A_PER_S, c_load=STEP_CLOAD_F):
+    """VOUT's dip (V) for a load step: the charge balance, and with the Miller capacitor on the
+    cascode's source the greater of that and fast_dip, since VGP then does not move with VOUT at
+    once and the first tens of ns set the dip."""
+    dip = charge_dip(s, t_edge)
+    if s["c_buffered"] > 0:
+        dip = max(dip, fast_dip(s, t_edge, slew, c_load))
+    return dip
+
+
+def charge_dip(s, t_edge):
+    """VOUT's dip (V) for a load step, by charge balance at VGP. Quasi-static: the pass current
+    follows the load, since C_L dVOUT/dt is tens of uA against 1 mA. The gate must fall by the
+    rise of VSG plus VMID's own fall (the follower's VGS grows with the current), and the charge
+    this takes comes from VOUT's fall through c_out and c_buffered and from the EA:
+      dip (c_out + c_buffered) = c_source dVSG + (c_ground + c_out)(dVSG + dVMID) - Q_ea
+    The EA gives the lesser of its slew, I_tail t_edge, and its linear answer to an error that
+    ramps up over the edge, gm beta dip t_edge / 2, so the dip is the greater of
+      (Q0 - I_tail t_edge) / C  and  Q0 / (C + gm beta t_edge / 2)."""
+    names = ("dvsg_v", "dvmid_v", "c_source", "c_ground", "c_out", "c_buffered", "i_tail_a", "gm_ea_s",
+             "beta")
+    for name in names + ("t_edge",):
+        x = t_edge if name == "t_edge" else s.get(name)
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise AnalysisError("load step: %s = %r is not a number" % (name, x))
+    for name in ("dvsg_v", "i_tail_a", "gm_ea_s", "beta"):
+        if not s[name] > 0:
+            raise AnalysisError("load step: %s = %g is not positive" % (name, s[name]))
+    if not t_edge > 0:
+        raise AnalysisError("load step: t_edge = %g is not positive" % t_edge)
+    for name in ("c_source", "c_ground", "c_out", "c_buffered"):
+        if s[name] < 0:
+            raise AnalysisError("load step: %s = %g is negative" % (name, s[name]))
+    c = s["c_out"] + s["c_buffered"]
+    if not c > 0:
+        raise AnalysisError("load step: nothing couples VOUT to the pass gate")
+    q0 = s["c_source"] * s["dvsg_v"] + (s["c_ground"] + s["c_out"]) * (s["dvsg_v"] + s["dvmid_v"])
+    slewing = (q0 - s["i_tail_a"] * t_edge) / c
+    linear = q0 / (c + s["gm_ea_s"] * s["beta"] * t_edge / 2)
+    return max(slewing, linear)
+
+
+def fast_dip(s, t_edge, slew, c_load):
+    """The dip of the first tens of ns with the Miller capacitor on the cascode's source. A fall
+    v of VOUT takes VC down with it until the cascode's extra current i_c has charged C_M, and
+    i_c pulls the gate down, with the pass device and the cascode each exponential in its gate
+    drive (n Vt = I / gm from the .op at the low load):
+      C_L dv/dt = S t - (I_pass - I_pass0),  C_gate dx/dt = i_c + c_out dv/dt,
+      i_c = I_c0 (exp((v - q/C_M) / nVt_c) - 1),  dq/dt = i_c,  I_pass = I_pass0 exp(x / nVt_p)
+    integrated in FAST_STEPS fixed steps; the dip is the largest v."""
+    for name in ("i_pass_a", "gm_pass_s", "i_cascode_a", "gm_cascode_s"):
+        x = s.get(name)
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
+            raise AnalysisError("load step: %s = %r is not a positive number" % (name, x))
+    nvt_p = s["i_pass_a"] / s["gm_pass_s"]
+    nvt_c = s["i_cascode_a"] / s["gm_cascode_s"]
+    c_gate = s["c_source"] + s["c_ground"] + s["c_out"]
+    v = x = q = t = worst = 0.0
+    for _ in range(FAST_STEPS):
+        drive = (v - q / s["c_buffered"]) / nvt_c, x / nvt_p
+        if max(drive) > 40:
+            raise AnalysisError("load step: the fast path left the model's range at %.3g s" % t)
+        i_c = s["i_cascode_a"] * math.expm1(drive[0])
+        dv = (slew * min(t, t_edge) - s["i_pass_a"] * math.expm1(drive[1])) / c_load
+        dx = (i_c + s["c_out"] * dv) / c_gate
+        v, x, q, t = v + dv * FAST_DT_S, x + dx * FAST_DT_S, q + i_c * FAST_DT_S, t + FAST_DT_S
+        worst = max(worst, v)
+    return worst
+
+
+def discharge_conductance(op, counts):
+    # source on VG_F, gate and drain on VIN: a move of VG_F moves VGS, VDS and VBS together
+    g = counts["dis"] * sum(op_figure(op, "dis_" + p) for p in ("gm", "gds", "gmb"))
+    if not g > 0:
+        raise AnalysisError("vg_discharge conductance %g S is not positive" % g)
+    return g
+
+
 # comparisons
 
 def compare(hand, ngspice, kind):
     # kinds: db, tran_db, deg (apart by at most), hz and x2 (positive, within a factor),
-    # mv (magnitude within a factor, and the sign where the bench reads above its resolution)
+    # mv (magnitude within a factor, and the sign where the bench reads above its resolution),
+    # dip (within 1.5x of a positive bench figure; a hand figure floored at zero misses)
     if not (math.isfinite(hand) and math.isfinite(ngspice)):
         raise AnalysisError("comparison of a non-number")
     if kind == "db":
@@ -517,6 +667,10 @@ def compare(hand, ngspice, kind):
         if hand <= 0 or ngspice <= 0:
             raise AnalysisError("ratio comparison of a non-positive value")
         return max(hand / ngspice, ngspice / hand) <= TOL_RATIO
+    if kind == "dip":
+        if hand < 0 or ngspice <= 0:
+            raise AnalysisError("dip comparison of a negative hand or non-positive bench value")
+        return hand > 0 and max(hand / ngspice, ngspice / hand) <= TOL_DIP
     if kind == "mv":
         if hand == 0 or ngspice == 0:
             raise AnalysisError("ratio comparison of a zero")
@@ -541,7 +695,9 @@ class Runner:
             raise AnalysisError("the small-signal model holds the EA's top mirror on the pass source "
                                 "only (ea_top_supply: pass_source)")
         self.desc = design.build(self.spec, follower=True)
-        self.counts = unit_counts(self.desc)
+        self.cascode = design.cascode(self.spec)
+        self.mos = MOS + (CASCODE_MOS if self.cascode else ())
+        self.counts = unit_counts(self.desc, self.mos)
         text = netlist(self.desc, ["generated by: patlo analyse ldo --spec %s" % spec_path])
         self.root = workdir or tempfile.mkdtemp(prefix="patlo-analyse-")
         try:
@@ -565,7 +721,7 @@ class Runner:
 
     def op(self, corner, iload, vin=None):
         """The .op table at the corner's vdd, or at VIN = vin."""
-        deck, names = op_deck()
+        deck, names = op_deck(self.mos)
         params = {"iload": iload}
         where = self.folder("op", corner, iload)
         if vin is not None:
@@ -769,6 +925,8 @@ def analyse_corner(r, corner, tran=False):
     _, tag, m = worst_psrr
     sp = psrr_split(m)
     rows.append(("filter_corner_hz", closed_forms(m)["f_filter_hz"], None, None))
+    rows.append(("g_discharge_ps", discharge_conductance(ops[tag.split("_")[0]], r.counts) * 1e12, None, None))
+    rows.append(("g_filter_ps", 1e12 / m["r_f"], None, None))
     for k in ("loop_db", "follower_db", "coupling_db", "psrr_db"):
         rows.append(("psrr_1k_split_%s@%s" % (k, tag), sp[k], None, None))
     # planted faults, predicted before the layout
@@ -826,6 +984,31 @@ def analyse_corner(r, corner, tran=False):
         t = r.bench("psrr_tran", corner, "2m", "100p", ["psrr_1k_db"])
         a = res[("2m", "100p")][1]
         rows.append(("psrr_tran_1k_db@2m_100p", t["psrr_1k_db"], a["psrr_1k_db"], "tran_db"))
+        # load step by charge balance at VGP (the dip does not depend on C_L while C_L dVOUT/dt
+        # stays small against the step)
+        rows += step_rows(r, corner)
+    return rows
+
+
+def step_rows(r, corner):
+    """The dip model beside the step bench at 20 pF, with its inputs."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        # step.sp sets its own load; iload is unused there
+        step = ex.submit(r.bench, "step", corner, "0", "20p", ["undershoot_mv"])
+        ops = [ex.submit(r.op, corner, il) for il in STEP_LOADS]
+        step, ops = step.result(), [o.result() for o in ops]
+    s = step_inputs(ops[0], ops[1], r.counts, r.cascode)
+    rows = [("dvsg_mv", s["dvsg_v"] * 1e3, None, None), ("dvmid_mv", s["dvmid_v"] * 1e3, None, None)]
+    for k in ("c_source", "c_ground", "c_out", "c_buffered"):
+        rows.append((k + "_pf", s[k] * 1e12, None, None))
+    rows.append(("i_tail_ua", s["i_tail_a"] * 1e6, None, None))
+    rows.append(("gm_ea_us", s["gm_ea_s"] * 1e6, None, None))
+    rows.append(("gm_pass_us", s["gm_pass_s"] * 1e6, None, None))
+    if r.cascode:
+        rows.append(("gm_cascode_us", s["gm_cascode_s"] * 1e6, None, None))
+        rows.append(("fast_dip_mv@20p", fast_dip(s, STEP_EDGE_S, STEP_SLEW_A_PER_S, STEP_CLOAD_F) * 1e3,
+                     None, None))
+    rows.append(("dip_mv@20p", step_dip(s, STEP_EDGE_S) * 1e3, step["undershoot_mv"], "dip"))
     return rows
 
 
@@ -838,32 +1021,51 @@ def verdict(kind, hand, ngs):
     ok = compare(hand, ngs, kind)
     if not ok and kind == "mv" and abs(ngs) > SIGN_FLOOR_MV and (hand > 0) != (ngs > 0):
         return "MISS (sign)"
-    tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x", "x2": "2x", "mv": "2x"}[kind]
+    tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x", "x2": "2x", "mv": "2x",
+           "dip": "1.5x"}[kind]
     return ("within " + tol) if ok else ("MISS (over %s)" % tol)
 
 
-def main(spec_path, corners=None, workdir=None, out=sys.stdout):
+def main(spec_path, corners=None, workdir=None, out=sys.stdout, attempts=()):
     corners = corners or list(sim.CORNERS)
     for c in corners:
         if c not in sim.CORNERS:
             raise AnalysisError("unknown corner '%s'" % c)
+    names = [os.path.splitext(os.path.basename(a))[0] for a in attempts]
+    if len(set(names)) != len(names):
+        raise AnalysisError("two attempts of one name: %s" % ", ".join(names))
+    for a in attempts:
+        design.load(a)
     r = Runner(spec_path, workdir)
     try:
         misses = 0
+
+        def show(prefix, rows):
+            nonlocal misses
+            for name, hand, ngs, kind in rows:
+                v = verdict(kind, hand, ngs)
+                if v.startswith("MISS"):
+                    misses += 1
+                if ngs is None:
+                    print("%s.%s = %.6g" % (prefix, name, hand), file=out)
+                else:
+                    print("%s.%s = %.6g  (ngspice %.6g, %s)" % (prefix, name, hand, ngs, v), file=out)
+
         for c in corners:
             try:
                 rows = analyse_corner(r, c, tran=(c == "tt"))
             except sim.SimError as e:
                 raise AnalysisError("ngspice at %s: %s" % (c, e))
             print("# corner %s" % c, file=out)
-            for name, hand, ngs, kind in rows:
-                v = verdict(kind, hand, ngs)
-                if v.startswith("MISS"):
-                    misses += 1
-                if ngs is None:
-                    print("%s.%s = %.6g" % (c, name, hand), file=out)
-                else:
-                    print("%s.%s = %.6g  (ngspice %.6g, %s)" % (c, name, hand, ngs, v), file=out)
+            show(c, rows)
+        for name, path in zip(names, attempts):
+            ra = Runner(path, os.path.join(r.root, "attempt_" + name))
+            try:
+                rows = step_rows(ra, "tt")
+            except sim.SimError as e:
+                raise AnalysisError("ngspice on attempt %s: %s" % (name, e))
+            print("# attempt %s, corner tt" % name, file=out)
+            show("tt.%s" % name, rows)
         print("analysis_misses = %d" % misses, file=out)
     finally:
         if workdir is None:

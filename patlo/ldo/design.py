@@ -15,7 +15,7 @@ PORTS = ["VIN", "VSS", "VREF", "VOUT", "VSENSE"]
 # Current in the supply path at the specification's largest load, for metal sizing (mA).
 I_LOAD_MAX_MA = 2.0
 
-PARTS = ("pass_array", "follower", "vg_filter_r", "vg_filter_c", "miller_cap", "divider",
+PARTS = ("pass_array", "follower", "vg_discharge", "vg_filter_r", "vg_filter_c", "miller_cap", "divider",
          "bias_r", "bias_p", "bias_n", "startup_p", "startup_n", "ea_pair", "ea_load_a",
          "ea_load_b", "ea_top")
 # cells of more than one part: the filter's resistor string under its MIM plates, and the Miller
@@ -28,13 +28,19 @@ STUDY_STACKS = {"miller_pass": ("pass_array", "miller_cap")}
 # 50 um strips would set the height of the whole row.
 GROUPS = {"ea": ("ea_pair", "ea_load_a", "ea_load_b", "ea_top"),
           "bias": ("bias_p", "bias_n", "startup_p", "startup_n")}
+# Parts of the cascode compensation (compensation: cascode): a common-gate NMOS between the EA's
+# output sink and VGP, and its gate bias. The Miller capacitor then ends on the cascode's source.
+CASCODE_PARTS = ("ea_cascode", "cascode_bias")
+COMPENSATIONS = ("miller", "cascode")
+# parts a group holds only where the design point has them
+GROUP_EXTRAS = {"ea": CASCODE_PARTS}
 # the keys `patlo build part` takes
-CELLS = PARTS + tuple(STACKS) + tuple(STUDY_STACKS) + tuple(GROUPS)
-FOLLOWER_PARTS = ("follower", "vg_filter_r", "vg_filter_c")
+CELLS = PARTS + CASCODE_PARTS + tuple(STACKS) + tuple(STUDY_STACKS) + tuple(GROUPS)
+FOLLOWER_PARTS = ("follower", "vg_discharge", "vg_filter_r", "vg_filter_c")
 MIRRORS = ("ea_load_a", "ea_load_b", "ea_top")
 
 # keys of the file
-TOP_KEYS = ("name", "ports", "ea_top_supply") + PARTS
+TOP_KEYS = ("name", "ports", "ea_top_supply", "compensation") + PARTS + CASCODE_PARTS
 ARRAY_KEYS = ("dev", "w", "l", "units", "pattern", "dummies")
 MIRROR_KEYS = ("dev", "w", "l", "ratio", "dummies")
 ARRAY_NEEDS = ("dev", "w", "l", "pattern")
@@ -44,10 +50,11 @@ MIRROR_NEEDS = ("dev", "w", "l", "ratio")
 # The device kinds each part may take. A MOS part's nets, bulk and ring are those of its polarity.
 PMOS = ("sg13_hv_pmos",)
 NMOS = ("sg13_hv_nmos",)
-KINDS = {"pass_array": PMOS, "follower": NMOS, "vg_filter_r": kitmod.RESISTORS,
+KINDS = {"pass_array": PMOS, "follower": NMOS, "vg_discharge": PMOS, "vg_filter_r": kitmod.RESISTORS,
          "vg_filter_c": kitmod.CAPACITORS, "miller_cap": kitmod.CAPACITORS, "divider": kitmod.RESISTORS,
          "bias_r": kitmod.RESISTORS, "bias_p": PMOS, "bias_n": NMOS, "startup_p": PMOS,
-         "startup_n": NMOS, "ea_pair": PMOS, "ea_load_a": NMOS, "ea_load_b": NMOS, "ea_top": PMOS}
+         "startup_n": NMOS, "ea_pair": PMOS, "ea_load_a": NMOS, "ea_load_b": NMOS, "ea_top": PMOS,
+         "ea_cascode": NMOS, "cascode_bias": NMOS}
 EA_TOP_SUPPLIES = ("VIN", "pass_source")
 
 
@@ -126,9 +133,25 @@ def check(spec):
     if spec.get("ea_top_supply") not in EA_TOP_SUPPLIES:
         raise DescriptionError("spec.ea_top_supply: VIN or pass_source, not %s"
                                % _shown(spec.get("ea_top_supply")))
-    for key in PARTS:
-        _check_part(key, spec[key])
+    compensation = spec.get("compensation", "miller")
+    if compensation not in COMPENSATIONS:
+        raise DescriptionError("spec.compensation: miller or cascode, not %s" % _shown(compensation))
+    if compensation == "cascode":
+        missing = [p for p in CASCODE_PARTS if p not in spec]
+        if missing:
+            raise DescriptionError("spec: compensation cascode needs %s" % ", ".join(missing))
+    else:
+        extra = [p for p in CASCODE_PARTS if p in spec]
+        if extra:
+            raise DescriptionError("spec: %s only with compensation: cascode" % ", ".join(extra))
+    for key in PARTS + CASCODE_PARTS:
+        if key in spec:
+            _check_part(key, spec[key])
     return spec
+
+
+def cascode(spec):
+    return spec.get("compensation", "miller") == "cascode"
 
 
 def _check_part(key, p):
@@ -242,18 +265,23 @@ def build(spec, follower=True):
         add("follower", _array(spec, "follower", top, {"A": {"d": "VIN", "g": "VG_F", "s": "VMID"}},
                                bulk="VSS", ring="ptap",
                                currents={"VIN": I_LOAD_MAX_MA, "VMID": I_LOAD_MAX_MA}))
+        add("vg_discharge", _array(spec, "vg_discharge", top, {"A": {"d": "VIN", "g": "VIN", "s": "VG_F"}},
+                                   bulk="VIN", ring="ntap"))
         add("vg_filter_r", _array(spec, "vg_filter_r", top, {"A": {"1": "VIN", "2": "VG_F"}}, bulk="VSS",
                                   ring="ptap"))
         add("vg_filter_c", _array(spec, "vg_filter_c", top, {"A": {"plus": "VG_F", "minus": "VSS"}},
                                   bulk="VSS"))
-    add("miller_cap", _array(spec, "miller_cap", top, {"A": {"plus": "VGP", "minus": "VOUT"}}, bulk="VSS"))
+    # the EA's sink drives VGP directly, or through the cascode from its source VC
+    sink = "VC" if cascode(spec) else "VGP"
+    add("miller_cap", _array(spec, "miller_cap", top, {"A": {"plus": sink, "minus": "VOUT"}}, bulk="VSS"))
     add("divider", _array(spec, "divider", top, {"A": {"1": "VSENSE", "2": "VFB"},
                                                  "B": {"1": "VFB", "2": "VSS"}}, bulk="VSS", ring="ptap"))
     add("bias_r", _array(spec, "bias_r", top, {"A": {"1": "RS", "2": "VSS"}}, bulk="VSS", ring="ptap"))
-    add("bias_p", _array(spec, "bias_p", top, {"A": {"d": "PB", "g": "PB", "s": "VIN"},
-                                               "B": {"d": "NB", "g": "PB", "s": "VIN"},
-                                               "C": {"d": "TAIL", "g": "PB", "s": "VIN"}},
-                         bulk="VIN", ring="ntap"))
+    bias_p = {"A": {"d": "PB", "g": "PB", "s": "VIN"}, "B": {"d": "NB", "g": "PB", "s": "VIN"},
+              "C": {"d": "TAIL", "g": "PB", "s": "VIN"}}
+    if cascode(spec):
+        bias_p["D"] = {"d": "VCN", "g": "PB", "s": "VIN"}
+    add("bias_p", _array(spec, "bias_p", top, bias_p, bulk="VIN", ring="ntap"))
     add("bias_n", _array(spec, "bias_n", top, {"A": {"d": "NB", "g": "NB", "s": "VSS"},
                                                "B": {"d": "PB", "g": "NB", "s": "RS"},
                                                "C": {"d": "VOUT", "g": "NB", "s": "VSS"}},
@@ -271,7 +299,7 @@ def build(spec, follower=True):
     add("ea_pair", pair, {"DA": "D1", "DB": "D2", "GA": "VFB", "GB": "VREF", "S": "TAIL"})
     # the EA's output stage: its top mirror on VIN (the output tracks VIN) or on the pass source
     ea_src = "VIN" if spec["ea_top_supply"] == "VIN" else src
-    for key, da, db, s, bulk, ring in (("ea_load_a", "D1", "VGP", "VSS", "VSS", "ptap"),
+    for key, da, db, s, bulk, ring in (("ea_load_a", "D1", sink, "VSS", "VSS", "ptap"),
                                        ("ea_load_b", "D2", "M6D", "VSS", "VSS", "ptap"),
                                        ("ea_top", "M6D", "VGP", ea_src, ea_src, "ntap")):
         p = spec[key]
@@ -279,12 +307,20 @@ def build(spec, follower=True):
             m = Mirror(p["dev"], p["w"], p["l"], ratio=tuple(p["ratio"]), dummies=p.get("dummies", 0),
                        ring=ring, name="%s_%s" % (top, key), bulk=bulk)
         add(key, m, {"DA": da, "DB": db, "S": s, bulk: bulk})
+    if cascode(spec):
+        add("ea_cascode", _array(spec, "ea_cascode", top, {"A": {"d": "VGP", "g": "VCN", "s": "VC"}},
+                                 bulk="VSS", ring="ptap"))
+        # B holds VCN still: without it the cascode's gate follows VC through its cgs, and at
+        # zero load a second 0 dB crossing near 1.3 MHz left -47 deg of margin (ss_cold, 20 pF)
+        add("cascode_bias", _array(spec, "cascode_bias", top, {"A": {"d": "VCN", "g": "VCN", "s": "VSS"},
+                                                               "B": {"d": "VSS", "g": "VCN", "s": "VSS"}},
+                                   bulk="VSS", ring="ptap"))
     return validate(Description(name=top, children=ch, ports=list(PORTS)))
 
 
 def cell_of(key):
     """The cell that draws the part KEY: its stack, its group or its own."""
-    for cell, parts in list(STACKS.items()) + list(GROUPS.items()):
+    for cell, parts in list(STACKS.items()) + list(GROUPS.items()) + list(GROUP_EXTRAS.items()):
         if key in parts:
             return cell
     return key
@@ -307,8 +343,8 @@ def part(spec, key):
         ports = list(dict.fromkeys(n for c in children for n in c.description.ports))
         return validate(Description(name=key, children=children, ports=ports))
     if key in GROUPS:
-        inside = GROUPS[key]
         nets = {c.name: c.nets for c in ldo.children}
+        inside = GROUPS[key] + tuple(p for p in GROUP_EXTRAS.get(key, ()) if p in nets)
         children = [Child(description=_own(ldo, p), nets=dict(nets[p]), name=p) for p in inside]
         outside = {c.net_of(port) for c in ldo.children if c.name not in inside
                    for port in c.description.ports}

@@ -8,8 +8,11 @@ from . import design
 
 # The cells in two shelves about one routing channel. Below it, hanging from it, the passives
 # and the power devices, with the pass array at the far right; above it the EA and the bias,
-# the EA's pair at the far left, away from the pass array's heat and current.
-SHELVES = (("miller_divider", "vg_filter", "bias_r", "follower", "pass_array"), ("ea", "bias"))
+# the EA's pair at the far left, away from the pass array's heat and current. The filter's
+# discharge diode sits beside the follower, since beside the filter its VG_F drop meets the
+# bias cell's VIN drop on Metal3.
+SHELVES = (("miller_divider", "vg_filter", "bias_r", "vg_discharge", "follower", "pass_array"),
+           ("ea", "bias"))
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 

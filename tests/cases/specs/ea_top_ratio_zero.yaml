@@ -14,6 +14,10 @@ pass_array: {dev: sg13_hv_pmos, w: 10, l: 0.45, units: 40, pattern: A, dummies: 
 # Follower: 200/0.45 um gives VMID = 1.49 V at 2 mA, ss, VIN 2.7 V (architecture section 3).
 follower: {dev: sg13_hv_nmos, w: 10, l: 0.45, units: 20, pattern: A, dummies: 0}
 
+# Filter discharge: a diode-connected PMOS from VG_F to VIN empties the filter plates when VIN falls
+# below VG_F, so a restart starts cold. Its 0.3/5 um keeps its leakage far below the filter string's.
+vg_discharge: {dev: sg13_hv_pmos, w: 0.3, l: 5, pattern: A}
+
 # Follower gate filter (DR-1): 368 rhigh strips of 100 squares (162 kOhm each with its heads, 60 MOhm)
 # under 42 MIM plates of 20 x 20 um (0.60 pF each, 25 pF): corner 105 Hz at tt, 196 Hz at the hot bcs
 # corners, the fastest (doc/analysis.md, run [A]).

@@ -34,6 +34,7 @@ pytest into `.venv`) and calls `make test`.
     patlo build ldo --spec specs/ldo_ssr.yaml --layout --spice-dir build/cells   # and build/gds/ldo.gds
     patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
+    patlo analyse ldo --spec specs/ldo_ssr.yaml --corner tt --attempt specs/ldo_ssr_cascode.yaml   # and the attempt's load-step dip
     signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
     signoff sim signoff/ldo.toml noise --schematic --at iload=0,2m --at cload=20p   # a bench no row reads
     signoff run signoff/ldo.toml --only spec       # every row on the schematic at the seven corners
@@ -57,12 +58,12 @@ their Metal5 (0.6 um for 20 um plates).
 
 `build part` tiles one part of the LDO, such as `pass_array` or `follower`, from its design point
 with its nets' currents, into `build/gds/PART.gds` and `cells/PART.spice`, and prints the same
-figures. `make gds` draws the LDO's fifteen parts as seven cells, then prints each cell's area
+figures. `make gds` draws the LDO's sixteen parts as eight cells, then prints each cell's area
 and their sum beside the specification's area row (`python -m patlo.ldo.area`):
 
 | cell | parts | kind |
 |---|---|---|
-| pass_array, follower, bias_r | one each | array |
+| pass_array, follower, vg_discharge, bias_r | one each | array |
 | vg_filter | 368 rhigh strips of `vg_filter_r` under the 42 MIM plates of `vg_filter_c` | stack |
 | miller_divider | the 48 rppd strips of `divider` under the 20 plates of `miller_cap` | stack |
 | bias | bias_p, bias_n, startup_p, startup_n | row |
@@ -116,6 +117,13 @@ and a fault is refused with one line naming the field (`spec.ea_pair: needs w`):
 | a device that does not fit the part | `dev: sg13_hv_nmos` for the pass array |
 | a size the tiler would refuse | `w: 10.0001` (off the grid), `w: 1000.005`, under the PCell's Wmin or Lmin |
 | pattern letters the part does not join | `pattern: AB` for the pass array, whose one device is A |
+| a compensation other than `miller` (the default) or `cascode`, or the cascode's parts without it | `compensation: cascod`; `ea_cascode` with no `compensation: cascode`; bias_p without its D unit under it |
+
+With `compensation: cascode` the Miller capacitor ends on the source VC of a cascode in the EA's
+output sink, in place of the pass gate: the parts `ea_cascode` (the cascode) and `cascode_bias`
+(A, a diode making its gate VCN; B, gate capacitance on VCN) join the EA's row, and bias_p's D
+units feed VCN. specs/ldo_ssr_cascode.yaml is such a design point, attempt 1 on the undershoot
+row, measured and not kept (doc/analysis.md, Undershoot attempts).
 
 From Python:
 
@@ -137,13 +145,14 @@ any pattern is expanded, so `Pair(..., 10**9, "ABBA/BAAB")` is refused at once.
 
 ## The LDO's layout
 
-`patlo build ldo --layout` places the seven cells of `make gds` (patlo/ldo/floorplan.py) and
+`patlo build ldo --layout` places the eight cells of `make gds` (patlo/ldo/floorplan.py) and
 wires them into `build/gds/ldo.gds`, whose netlist is the one `patlo build ldo` writes. The
 cells stand in two shelves about one routing channel. Below it, their tops level with its lower
-edge, are the Miller plates over the divider, the filter, the bias resistor, the follower and
-the pass array at the far right; above it the EA, its pair at the far left, and the bias core.
-This split has the least outline of the 126 that keep the EA and the pass array apart (tests
-compare it with every split). Cells stand 3.6 um (twice NW.b1) apart.
+edge, are the Miller plates over the divider, the filter, the bias resistor, the filter's
+discharge diode, the follower and the pass array at the far right; above it the EA, its pair at
+the far left, and the bias core. This split has the least outline of the 128 that keep the EA
+and the pass array apart (tests compare it with every split). Beside the filter, the diode's
+VG_F drop would meet the bias cell's VIN drop on Metal3, so it stands by the follower. Cells stand 3.6 um (twice NW.b1) apart.
 
 Each net that two cells share runs on its own Metal4 bar in the channel, the widest current
 lowest. Every cell's trunk of that net is drawn on to the bar, Metal3 where the cell has one,
@@ -167,11 +176,12 @@ signoff's faults check in CI:
 | swapped_input_pair | the VFB bar on the EA's VREF trunk and the VREF pin on its VFB trunk | lvs | caught |
 | half_pass_array | 20 pass units in place of 40, in the layout and the netlist | load_regulation | survives: +3.37 mV at ss_hot (`ldo:faults:half_pass_array`) |
 
-The outline is 390.36 x 263.34 um, 102,797 um2, 1.68 times the sum of the cells, because the
-lower shelf is as tall as the filter. signoff's drc, lvs (814 devices) and pex pass on it, and
-every row of the specification passes on its extracted netlist at the seven corners (CI run of
-85f09a1; the figures beside the schematic's are in doc/analysis.md, [E]). The stretch rows
-undershoot (610 mV) and area miss.
+The outline is 400.70 x 263.34 um, 105,520 um2, 1.73 times the sum of the cells, because the
+lower shelf is as tall as the filter. signoff's drc, lvs (815 devices) and pex pass on it, and
+every row of the specification passes on its extracted netlist at the seven corners
+(doc/analysis.md, [E], beside the schematic's figures). The stretch rows undershoot (610.5 mV)
+and area miss, and so does the project's own row release_peak (1.794 V against 1.32 V), which
+is listed in `signoff/pending`.
 signoff simulates the extracted netlist with KLU (`[spice] options` in signoff/ldo.toml): its
 coupling capacitors fill the matrix, and Sparse 1.3 took 24 s for one .op that KLU solves in
 1.5 s.
@@ -264,7 +274,7 @@ cell of one run into one layout, so its MIM.gR sums cells that never share a chi
 (`patlo:check:mim_total_area` in `signoff/pending`). `patlo check mim` stands in: it measures
 the merged MIM of each cell given and sets their sum, as one block, against the value in the
 kit's rule file, or with `--each` every cell alone. `make check-mim` judges the LDO's layout, the sum
-of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
+of its eight cells, and every tile cell of `make gds` and `make sweep` alone.
 
 | block | MIM (CI run of 85f09a1) |
 |---|---|
@@ -275,7 +285,7 @@ of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 
 | target | does |
 |---|---|
-| `make gds` | tiles the cells into `build/gds`, the LDO's seven from `specs/ldo_ssr.yaml`, and prints their areas and sum beside the area row (GDS is never committed) |
+| `make gds` | tiles the cells into `build/gds`, the LDO's eight from `specs/ldo_ssr.yaml`, and prints their areas and sum beside the area row (GDS is never committed) |
 | `make sweep` | tiles the cases of `tests/cases/sweep.txt` into `build/sweep`, then `signoff run signoff/sweep.toml --only drc,lvs`, and prints the table of cases |
 | `make views` | rewrites the committed `cells/*.spice`, the LDO's with `patlo build ldo` |
 | `make views-ldo` | `patlo build ldo` alone (`cells/ldo.spice`, `cells/ldo_nofollower.spice`) |
@@ -289,6 +299,7 @@ of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 | `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (doc/ci-time.md) |
 | `make bench-rules` | time per unit of `patlo check rules` on the same arrays (doc/ci-time.md) |
 | `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
+| `make attempt` | the undershoot attempt `ATTEMPT` (default `specs/ldo_ssr_cascode.yaml`) beside the design point on the schematic: every bench at the seven corners with the 40 mismatch samples, the shorted filter resistor and the open Miller capacitor at each corner, and whether the attempt is kept; not in CI (doc/runs/attempt-NAME.txt) |
 | `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (doc/runs/crossings.txt) |
 | `make drc`, `make lvs`, `make pex` | `make gds`, then `signoff run signoff/ldo.toml --only` that check, on the LDO and its cells |
 | `make sim` | `make gds`, then `signoff sim` of every bench at tt on the extracted LDO, with all that each prints |
@@ -299,8 +310,8 @@ of its seven cells, and every tile cell of `make gds` and `make sweep` alone.
 
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) channel.py (trunks dropped onto Metal4 bars) mim.py (MIM arrays) rings.py draw.py
-    patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) floorplan.py analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py
-    specs/      ldo_ssr.yaml, the LDO's design point
+    patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) floorplan.py analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py attempt.py (an attempt beside the design point)
+    specs/      ldo_ssr.yaml, the LDO's design point; ldo_ssr_cascode.yaml, undershoot attempt 1 (not kept)
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
     tests/      unit tests, misses.txt, bench_tiler.py, bench_rules.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs)

@@ -3,7 +3,8 @@
 Plain ngspice decks, each with a title line, instantiating `ldo` by name, fed from `{vdd}` and
 printing `name = value`. signoff supplies the models, the temperature, the parameters and the
 cell. Every deck is registered in `signoff/ldo.toml` and tested on ideal stand-in cells of known
-answer in tests/test_benches.py and tests/test_benches_regulation.py.
+answer in tests/test_benches.py and tests/test_benches_regulation.py, the VOUT peaks also in
+tests/test_benches_peaks.py.
 
 | bench | reads | prints | analysis | rows |
 |---|---|---|---|---|
@@ -13,8 +14,8 @@ answer in tests/test_benches.py and tests/test_benches_regulation.py.
 | `psrr_tran` | vdd, iload, cload | `psrr_1k_db`, `vout_ripple_uv`, `vin_ripple_mv` | .tran, 100 mV at 1 kHz, six cycles after 6 ms | none (within 2 dB of `psrr` in `patlo analyse ldo`) |
 | `linereg` | vdd, iload, cload | `dvout_mv`, `dvout_end_mv` | .dc of VIN from `{vdd}` down to 2.7 V and up to 3.6 V | line_regulation |
 | `loadreg` | vdd, cload | `dvout_mv`, `dvout_end_mv`, `rout_ohm` | .dc of its own sink, 0 to 2 mA | load_regulation |
-| `step` | vdd, cload | `undershoot_mv`, `overshoot_mv`, `settle_us`, `settle_up_us`, `settle_down_us`, `dc_step_mv` | .tran, own PWL sink 10 uA to 1 mA and back, 1 us edges | undershoot (stretch) |
-| `startup` | vdd, iload, cload, tramp, restart | `vout_end_err_pct`, `t_start_us`, `vout_peak_v`, `vg_f_end_v` | .tran of 20 ms, VIN ramped from 0 | startup |
+| `step` | vdd, cload | `undershoot_mv`, `overshoot_mv`, `release_peak_v`, `settle_us`, `settle_up_us`, `settle_down_us`, `dc_step_mv` | .tran, own PWL sink 10 uA to 1 mA and back, 1 us edges | undershoot (stretch), release_peak |
+| `startup` | vdd, iload, cload, tramp, restart | `vout_end_err_pct`, `t_start_us`, `vout_peak_v`, `vg_f_end_v` | .tran of 20 ms, VIN ramped from 0 | startup, restart_peak |
 | `noise` | vdd, iload, cload | `vn_uvrms` (10 Hz to 100 kHz), `vn_1k_nv`, `vn_10_nv` | .noise at VOUT, input VREF | none (against the EA's noise in `patlo analyse ldo`) |
 
 `dvout_mv` of both regulation benches is the deviation of largest magnitude over the sweep,
@@ -46,9 +47,20 @@ stays within 2 % of 1.2 V. The follower's gate charges through about 60 MOhm int
 start from a discharged filter takes milliseconds; 20 ms covers the slowest corner with margin
 (worst `t_start_us` in doc/analysis.md).
 
+`vout_peak_v` is the highest VOUT from the start of the ramp at 21 us to the end, so the settled
+VOUT before a restart is not counted. The `restart_peak` row of `signoff/ldo.toml` holds it to at
+most 1.32 V (VOUT plus 10 %) for the 10 us restart (`restart` = 1) at 0 and 2 mA, 20 pF. Its
+parameters are among those of the `startup` row, so signoff reads both rows from the same runs.
+
 ## Step
 
 The sink rises at 10 us and falls at 210 us; each level is held 200 us. `undershoot_mv` is the
 dip below VOUT at 10 uA, `overshoot_mv` the rise above it after the release, and `settle_us` the
 longer of the two times from an edge's start until VOUT stays within 1 % of the level it ends
-at.
+at. `release_peak_v` is the highest VOUT from the release edge at 210 us to the end, and the
+`release_peak` row of `signoff/ldo.toml` holds it to at most 1.32 V at 20 and 100 pF.
+
+The deck sets `reltol=1e-5`. A design whose gate drive turns on within the edge (the cascode of
+undershoot attempt 1) dips for some 60 ns, and at the default tolerance the deck read 39.7 mV
+where a 0.01 us step ceiling read 78.9 mV; at `reltol=1e-5` it reads 78.7 mV in a twentieth of
+that run's time (doc/analysis.md, Load step). The design point's figures move by 1 mV.

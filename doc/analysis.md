@@ -7,9 +7,10 @@ carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice compl
 transient fallback (after gmin and source stepping have failed) stops the analysis with an error,
 because the state it leaves is not settled. Each figure below names its run:
 
-- **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
-  seven corners, 2026-12-25, on the design point of this commit (Miller capacitor of 20 plates,
-  EA pair 4/2 um x 4 a side, loads and top mirror 4/8 um x 2 a side). Its whole output is
+- **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C --attempt
+  specs/ldo_ssr_cascode.yaml`, one process a corner, the seven corners, 2026-12-25, on the design
+  point of this commit (Miller capacitor of 20 plates, EA pair 4/2 um x 4 a side, loads and top
+  mirror 4/8 um x 2 a side, the filter's discharge diode). Its whole output is
   doc/runs/analyse-ldo.txt.
 - **[L]** `Runner.op` of patlo/ldo/analysis.py at VIN = 2.7 to 3.6 V in steps of 50 mV, 0 A and
   2 mA, the seven corners, 2026-12-25, same design point, with the model's supply transfer read
@@ -18,13 +19,23 @@ because the state it leaves is not settled. Each figure below names its run:
   bias groups, the Miller plates over the divider): each cell's outline, from
   `python -m patlo.ldo.area`, and the centroid errors that `patlo build part` prints. The other
   stacks in the area study were built with `patlo build part --part P` in the same tree.
-- **[E]** `signoff run signoff/ldo.toml --only spec -v` on the LDO's layout (patlo/ldo/floorplan.py),
-  2026-12-25, same design point: every row on the netlist that signoff extracts with Magic
-  (wiring capacitance, `parasitics = "c"`), solved with KLU. The CI run of 85f09a1 printed the
-  same figures.
+- **[E]** `signoff run signoff/ldo.toml --only spec` on the LDO's layout (patlo/ldo/floorplan.py),
+  2026-12-25, on the design point of [A]: every row on the netlist that signoff extracts with
+  Magic (wiring capacitance, `parasitics = "c"`), solved with KLU. The locked rows' figures
+  differ from those of the CI run of 85f09a1, before the discharge diode, at most in the last
+  digit shown, except the mismatch row, whose draws fall on other devices once the netlist's
+  order changes.
 - **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
   items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
   2026-12-24 held only the rows of op, lstb and psrr.
+- **[U]** `make attempt` (`python -m patlo.ldo.attempt --spec specs/ldo_ssr_cascode.yaml --base
+  specs/ldo_ssr.yaml`), 2026-12-25: `signoff sim` of every bench on the schematic of both design
+  points at the seven corners with the 40 mismatch samples, and the two schematic faults of the
+  attempt at each corner. Its report is doc/runs/attempt-ldo_ssr_cascode.txt.
+- **[P]** single runs of benches/step.sp through `patlo.ldo.sim.run_bench` on the schematic of
+  attempt 1 and of an earlier form of it with the design point's tail, at tt, 20 pF, 2026-12-25, with the step ceiling at 0.5, 0.2, 0.1, 0.05,
+  0.02 and 0.01 us and with `reltol` at 1e-4 and 1e-5, and copies of the deck that print VOUT,
+  VGP, VC and VMID at fixed times. Their output was not kept.
 
 ## Circuit (specs/ldo_ssr.yaml)
 
@@ -208,6 +219,64 @@ at every corner but ss_cold, so VOUT first falls and then rises. The bench's `dv
 largest deviation from VOUT(2.7 V), which can then lie inside the step, while the prediction is
 VOUT(3.6 V) - VOUT(2.7 V). In [L] the two differ by up to 18 % (ss_hot, 0 A).
 
+## Load step
+
+benches/step.sp raises the load from 10 uA to 1 mA in 1 us. The model is quasi-static: the pass
+current is taken to follow the load, which holds while C_L dVOUT/dt is small against the step
+(10 uA at 20 pF and 50 uA at 100 pF for a 0.5 V fall in 1 us, against 1 mA). By the end of the
+edge the pass gate VGP must have fallen by the rise of the pass device's VSG, dVSG, and by VMID's
+own fall, dVMID, since the follower's VGS grows with the current while the filter holds VG_F. The
+gate's capacitance is split by where its other end goes as VOUT falls: c_source to VMID (the
+pass device's cgs, cgb and overlap, and the drain of the EA's PMOS output, whose well sits on
+VMID), c_ground to a fixed node (the EA's NMOS output drain), c_out to VOUT (the pass device's
+cgd, and the Miller capacitor where it sits on VGP) and c_buffered (the Miller capacitor on the
+cascode's source, whose charge reaches VGP through the cascode). Charge balance at VGP gives
+
+    dip (c_out + c_buffered) = c_source dVSG + (c_ground + c_out)(dVSG + dVMID) - Q_ea = Q0 - Q_ea
+
+The EA gives the lesser of its slew, I_tail t_edge, and its linear answer to an error that ramps
+up over the edge, gm_ea beta dip t_edge / 2, so the dip is the greater of
+(Q0 - I_tail t_edge) / C and Q0 / (C + gm_ea beta t_edge / 2), with C = c_out + c_buffered.
+dVSG and dVMID come from the .op at 10 uA and 1 mA, the capacitances are the mean of the two
+points, and I_tail and gm_ea (one input side) come from the .op at 10 uA.
+
+With the Miller capacitor on the cascode's source (attempt 1 below), VGP no longer moves with
+VOUT at once, and the first tens of ns set the dip. A fall v of VOUT takes VC down with it until
+the cascode's extra current i_c has charged C_M, and i_c pulls the gate down:
+
+    C_L dv/dt = S t - (I_pass - I_pass0)        C_gate dx/dt = i_c + c_out dv/dt
+    i_c = I_c0 (exp((v - q / C_M) / nVt_c) - 1)  dq/dt = i_c        I_pass = I_pass0 exp(x / nVt_p)
+
+with S the load's slope, x the gate's fall, C_gate = c_source + c_ground + c_out and each nVt
+the device's current over its gm at 10 uA. It is integrated in 40,000 steps of 0.05 ns, and the
+dip is the greater of its largest v and the charge balance. Both devices are held exponential
+(weak inversion at 10 uA), VC's fall does not reduce the EA's sink current, and VMID is held
+still on this time scale. A first model of the cascode's lag, the linear S C_gate / (gm_pass
+gm_cascode), printed 134 mV against the bench's 61 mV, because both currents grow several times
+within the first 60 ns; the integrated model reads 64.9 mV, with VOUT lowest at 63 ns against the
+bench's 64 ns (VOUT's minimum at 10.064 us in [P]).
+
+| figure at tt [A] | ldo_ssr | ldo_ssr_cascode |
+|---|---|---|
+| dVSG, 10 uA to 1 mA | 324.5 mV | 324.9 mV |
+| dVMID | 204.4 mV | 203.2 mV |
+| c_source / c_ground / c_out / c_buffered | 0.480 / 0.005 / 12.13 / 0 pF | 0.480 / 0.005 / 0.068 / 12.06 pF |
+| I_tail / gm_ea | 0.711 uA / 6.91 uS | 1.421 uA / 11.95 uS |
+| dip, model | 483.4 mV (slewing) | 64.9 mV (fast path) |
+| `undershoot_mv`, step at 20 pF | 500.7 mV | 61.1 mV |
+
+Both are printed at tt as `dip_mv@20p` and must be within 1.5x of the bench. The design point's
+dip is set by the EA's slew (Q0 is 6.57 pC against 0.71 pC of tail charge), so a larger tail alone
+buys little: doubling it took the schematic's worst undershoot from 605 to 550 mV (attempt 1/3's
+first step in signoff/pending).
+
+The step bench sets `reltol=1e-5`. With the default tolerance an earlier form of the attempt
+(the cascode with the design point's tail) read a dip of 39.7 mV,
+57.5 mV with a 0.2 us step ceiling, 68.2 mV at 0.1 us, 72.0 mV at 0.05 us, 75.4 mV at 0.02 us and
+78.9 mV at 0.01 us [P], because the dip lasts some 60 ns. `reltol=1e-5` with the 0.5 us ceiling
+reads 78.7 mV in a twentieth of the 0.01 us run's time; the design point reads 500.6 mV either
+way, against 501.6 mV before.
+
 ## Output noise
 
 The error amplifier is a symmetrical OTA with 1:1 mirrors, so the drain noise current of each of
@@ -268,6 +337,11 @@ most of it, if Iq is ever short.
 are both low: f_f = 196 Hz gives 15.1 to 15.4 dB of follower attenuation at 1 kHz, against
 20.2 dB at tt; with the loop's 32.0 dB, 47.3 dB (model) and 47.6 dB (.ac) at ss_hot, 7.6 dB
 above the 40 dB limit.
+
+The filter's discharge device sits at zero bias in normal operation, with VG_F within a few mV of
+VIN. Its conductance between VG_F and VIN (gm + gds + gmb from the .op, printed as
+`g_discharge_ps` beside the filter resistor's `g_filter_ps`) is 0.048 pS against 16,784 pS at tt
+and 47.6 pS against 28,157 pS at ff_hot [A], so it moves the filter's corner by less than 0.2 %.
 
 **Planted faults, predicted before the layout** [A], and caught on it (signoff's faults check,
 2026-12-25)
@@ -334,23 +408,25 @@ before the LDO was drawn. Worst figure of each row in [S]:
 | undershoot (stretch) | at most 100 mV | 605 mV, missed | ss_hot, 100 pF |
 
 The undershoot misses at every corner and load, from 433 mV (ff_cold) to 605 mV, and hardly
-moves between 20 and 100 pF. The likely cause, not yet traced in a waveform, is the pass gate's
-tie to VOUT through the Miller capacitor: at 10 uA the pass device sits in weak inversion with a
-VSG near 0.47 V (tt, [S] op), 2 mA needs 0.98 V, and while the error amplifier's microamp tail
-cannot slew the gate, VOUT has to fall by about the missing VSG. No attempt on the row has been
-made yet.
+moves between 20 and 100 pF. The cause is the pass gate's tie to VOUT through the Miller
+capacitor: at 10 uA the pass device sits in weak inversion with a VSG near 0.47 V (tt, [S] op),
+2 mA needs 0.98 V, and while the error amplifier's microamp tail cannot slew the gate, VOUT has to
+fall with it, and with VMID's fall (Load step). The attempts on the row are under Undershoot
+attempts.
 
 Start-up takes milliseconds from a discharged filter, up to 6.45 ms (ss_cold, 2 mA, 1 ms ramp),
-because the follower's gate charges through 60 MOhm. A fast restart with the filter still
-charged starts within 11 to 28 us, but at 0 A it lifts VOUT to 1.90 V at tt and up to 2.23 V at
-ff_hot before VOUT settles. No row limits that peak, and it is listed in `signoff/pending`
-(`patlo:study:restart_overshoot`). A 100 us run of the same case at tt, with VOUT, VGP, VMID and
-NB printed every microsecond (the startup deck with a 1 us step ceiling, 2026-12-25, not kept),
-shows the mechanism. VMID follows VIN at once, because VG_F is still charged. The bias is up
-(NB at 0.68 V) 5 us into the ramp, but VGP stays about 0.5 V below VMID until the ramp ends, so
-the pass device conducts and VOUT rises with VMID to 1.90 V. Afterwards only the bleed and the
-divider, about 1 uA into 20 pF, pull VOUT back, and it is within 2 % 22.5 us after the ramp
-began.
+because the follower's gate charges through 60 MOhm. Before the filter had its discharge diode, a
+fast restart with the filter still charged started within 11 to 28 us, but at 0 A it lifted VOUT
+to 1.90 V at tt and up to 2.23 V at ff_hot. A 100 us run of the same case at tt, with VOUT, VGP,
+VMID and NB printed every microsecond (the startup deck with a 1 us step ceiling, 2026-12-25, not
+kept), showed the mechanism. VMID followed VIN at once, because VG_F was still charged. The bias
+was up (NB at 0.68 V) 5 us into the ramp, but VGP stayed about 0.5 V below VMID until the ramp
+ended, so the pass device conducted and VOUT rose with VMID. The diode-connected sg13_hv_pmos
+`vg_discharge` (0.3/5 um, source on VG_F, gate, drain and n-well on VIN) now empties the filter
+while VIN is off, so a restart begins as a cold start. The project's own row `restart_peak`
+(signoff/ldo.toml, at most 1.32 V) reads 1.270 V at worst on the schematic (ff_hot, 0 A), against
+2.214 V without the diode, and `release_peak` (the same limit after the 1 mA to 10 uA release)
+reads 1.786 V at ss_hot, 20 pF, and is listed in `signoff/pending` ([U], base column).
 
 The half-pass-array fault (20 units in place of 40) was run on the schematic by `signoff sim
 signoff/ldo.toml loadreg --schematic` in a copy with the fault's patch applied, 2026-12-25: the
@@ -358,34 +434,99 @@ worst `dvout_mv` is +3.37 mV (ss_hot), twice the full array's +1.67 mV but insid
 so the fault survives, as DR-7 predicted from the pass current. The same copy's `op` meets
 ratio_error (worst -0.21 % at ss_hot, 2 mA).
 
+## Undershoot attempts [U]
+
+The undershoot row is a stretch row. Each attempt is a variant of specs/ldo_ssr.yaml measured
+on the schematic at the seven corners with every row and the 40 mismatch samples, beside the
+design point, and with the filter resistor shorted and the Miller capacitor opened at each
+corner (`make attempt`). It is kept only where every row the design point meets still holds and
+both faults still fail their rows at every corner, because a larger loop gain can make the
+filter redundant and hide its short.
+
+Attempt 1 (specs/ldo_ssr_cascode.yaml, `compensation: cascode`) moves the Miller capacitor from
+the pass gate to the source VC of an NMOS cascode (2 units of 4/2 um) in the EA's output sink,
+and doubles the tail (8 bias_p units). The cascode's gate VCN comes from one more bias_p unit
+into a 1/20 um diode, which sets VC at 0.20 to 0.32 V over the corners, and ten 1/20 um gates
+hold VCN still. Without them the cascode's gate followed VC through its cgs, and at zero load a
+second 0 dB crossing near 1.3 MHz left -47 deg of margin (ss_cold, 20 pF). A fall of VOUT now
+draws C_M dVOUT/dt through the cascode out of the pass gate, so the gate no longer follows VOUT
+down. With the design point's tail the release peak read 1.328 V (tt, 20 pF), hence the larger
+tail.
+
+| row [U] | design point | attempt 1 |
+|---|---|---|
+| undershoot (stretch) | 605.3 mV, missed (ss_hot, 100 pF) | 73.2 mV (ss_hot, 20 pF) |
+| release_peak | 1.786 V, missed (ss_hot, 20 pF) | 1.270 V (ss_hot, 20 pF) |
+| restart_peak | 1.270 V (ff_hot, 0 A) | not measured: 1 of 14 runs stopped (sf, 0 A) |
+| iq_zero_load | 6.82 uA (ff_hot) | 9.11 uA (ff_hot) |
+| psrr_1k | 47.6 dB (ss_hot, 2 mA, 100 pF) | 66.2 dB (ff_cold, 2 mA, 20 pF) |
+| phase_margin | 50.4 deg (ff_hot, 0 A, 100 pF) | 90.9 deg (ff_hot, 0 A, 100 pF) |
+| ratio_error_mismatch | +0.942 % (tt, 0 A, sample 24) | -380.6 %, missed (tt, 2 mA, sample 16) |
+| startup | +0.101 % (ff_hot, 0 A) | not measured: 2 of 56 runs stopped (ss_cold, 0 A, 10 us) |
+| filter resistor shorted, psrr_1k | caught (31.8 to 35.3 dB on the extracted LDO) | survives at every corner, 52.2 to 58.9 dB |
+| Miller capacitor open, phase_margin | caught | caught at every corner, -90.7 to -82.8 deg |
+
+The Iq room of the attempts is held at the hot bcs corners, where the bias runs fastest (Iq
+from `op` at 0 A on the schematic; the corners from [U], the crossings from `python -m
+patlo.ldo.crossings --spec S --crossing C` for the five hot bcs crossings, 2026-12-25, whose
+start-up runs all passed too):
+
+| hot bcs corner | design point | attempt 1 | limit |
+|---|---|---|---|
+| ss_hot (2.7 V) | 6.52 uA | 8.82 uA | 12 uA |
+| ff_hot (3.6 V) | 6.82 uA | 9.11 uA | 12 uA |
+| ff_hot_bcs_2v7 | 6.42 uA | 8.65 uA | 12 uA |
+| sf_hot_bcs_2v7 | 6.53 uA | 8.81 uA | 12 uA |
+| sf_hot_bcs_3v6 | 6.92 uA | 9.26 uA | 12 uA |
+| fs_hot_bcs_2v7 | 6.41 uA | 8.66 uA | 12 uA |
+| fs_hot_bcs_3v6 | 6.79 uA | 9.08 uA | 12 uA |
+
+Attempt 1 spends 2.3 uA of the 5.1 uA of room at the worst crossing (sf_hot_bcs_3v6): the
+doubled tail, which the EA's two branches carry, and the cascode's bias unit.
+
+Attempt 1 is not kept. It meets the undershoot row at every corner and load, but the shorted
+filter no longer fails `psrr_1k`, since the cascode's loop gain alone holds 52 dB at 1 kHz. It
+also loses three rows that the design point meets. At mismatch sample 16 (tt, 2 mA) the .op fails
+gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V, and at
+ss_cold two start-up runs and at sf one restart run stop with "timestep too small" on the bias
+resistor's node RS. The attempt's parts lay out clean: in a copy of the project with its design
+point, `make gds` and `signoff run --only drc,lvs` passed drc on all 13 cells and matched every
+cell's devices, and only three port-order items failed, since signoff/ldo.toml lists the design
+point's ports (the EA cell gains VC and VCN, the bias cell VCN). Its layout is 177,422 um2,
+because the EA row grows to 455 um with the cascode bias's eleven 20 um gates in one row.
+
 ## Every row on the extracted LDO [E]
 
-The layout is the seven cells of the area section in two shelves about a Metal4 channel,
-390.36 x 263.34 um. signoff extracts 4,929 fF of wiring capacitance from it and holds every row
-at the seven corners, with 40 mismatch samples at each load for `ratio_error_mismatch`:
+The layout is the eight cells of the area section (with the filter's discharge diode) in two
+shelves about a Metal4 channel, 400.70 x 263.34 um. signoff extracts 4,979 fF of wiring
+capacitance from it and holds every row at the seven corners, with 40 mismatch samples at each
+load for `ratio_error_mismatch`:
 
-| row | limit | extracted [E] | schematic [S] | where (extracted) |
+| row | limit | extracted [E] | schematic [U] | where (extracted) |
 |---|---|---|---|---|
 | iq_zero_load | at most 12 uA | 6.82 uA | 6.82 uA | ff_hot |
-| ratio_error | -2 to +2 % | +0.100 % | +0.100 % | ff_hot, 0 A |
-| ratio_error_mismatch | -2 to +2 % | +0.855 % | +0.695 % | tt, 0 A, sample 15 of 40 |
+| ratio_error | -2 to +2 % | +0.100 % | +0.101 % | ff_hot, 0 A |
+| ratio_error_mismatch | -2 to +2 % | -0.826 % | +0.942 % | tt, 2 mA, sample 25 of 40 |
 | psrr_1k | at least 40 dB | 47.7 dB | 47.6 dB | ss_hot, 2 mA, 100 pF |
-| phase_margin | at least 45 deg | 49.8 deg | 50.5 deg | ff_hot, 0 A, 100 pF |
+| phase_margin | at least 45 deg | 49.8 deg | 50.4 deg | ff_hot, 0 A, 100 pF |
 | load_regulation | -10 to +10 mV | +1.67 mV | +1.67 mV | ss_hot |
 | line_regulation | -10 to +10 mV | +0.384 mV | +0.384 mV | ss_hot, 2 mA |
 | startup | -2 to +2 % | +0.101 % | +0.101 % | ff_hot, 0 A, 10 us ramp from a discharged filter |
+| release_peak (signoff/ldo.toml) | at most 1.32 V | 1.794 V, missed | 1.786 V, missed | ff_hot, 20 pF |
+| restart_peak (signoff/ldo.toml) | at most 1.32 V | 1.274 V | 1.270 V | ff_hot, 0 A |
 | psrr_1m (stretch) | at least 20 dB | 27.5 dB | 28.6 dB | ff_hot, 2 mA, 20 pF |
-| undershoot (stretch) | at most 100 mV | 610 mV, missed | 605 mV, missed | ss_hot, 100 pF |
-| area (stretch) | at most 20,000 um2 | 102,797 um2, missed | | the layout's outline |
+| undershoot (stretch) | at most 100 mV | 610.5 mV, missed | 605.3 mV, missed | ss_hot, 100 pF |
+| area (stretch) | at most 20,000 um2 | 105,520 um2, missed | | the layout's outline |
 
-Every row of the specification passes on the extracted netlist. The wiring costs 0.7 deg of
+Every row of the specification passes on the extracted netlist; of the project's own rows,
+`release_peak` misses (in `signoff/pending`). The wiring costs 0.7 deg of
 phase margin at the worst corner and 1.1 dB of PSRR at 1 MHz, where the capacitance at VGP and
 VOUT counts; the DC rows do not move. The mismatch row draws its 40 samples over a flat
 netlist whose devices come in another order than the schematic's, so its samples are not the
-same draws, and the two worst figures (+0.855 % and +0.695 %) are two estimates of one spread,
+same draws, and the two worst figures (-0.826 % and +0.942 %) are two estimates of one spread,
 both well inside the 2 % the row allows. The floorplan's split of the cells into its two
-shelves is the least outline of the 126 splits that keep the EA apart from the pass array; the
-next best, with the follower beside the EA, is 112,345 um2 by the cells' outlines.
+shelves is the least outline of the 128 splits that keep the EA apart from the pass array
+(`make gds`, 2026-12-25).
 
 ## Crossings outside the seven corners [X]
 
@@ -519,5 +660,6 @@ row's 2 %. A gradient's second-order term and the strips' end effects are not mo
   An earlier sizing (EA pair 2/2 um x 2 a side, loads 2/4 um) missed the row
   at -2.08 % (sample 36, tt, 2 mA) in a `signoff run` of the same date; the EA was enlarged, and
   the Miller capacitor raised from 16 to 20 plates to keep 45 deg at ff_hot with the larger pair.
-- Start-up and load steps: no hand prediction is compared with their benches.
+- Start-up and the release: no hand prediction is compared with their benches. The load step's
+  dip is compared at tt and 20 pF only (Load step).
 - The reference path (1) is not modelled: VREF is ideal in every bench.
