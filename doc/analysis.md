@@ -457,7 +457,8 @@ tail.
 |---|---|---|
 | undershoot (stretch) | 605.3 mV, missed (ss_hot, 100 pF) | 73.2 mV (ss_hot, 20 pF) |
 | release_peak | 1.786 V, missed (ss_hot, 20 pF) | 1.270 V (ss_hot, 20 pF) |
-| restart_peak | 1.270 V (ff_hot, 0 A) | not measured: 1 of 14 runs stopped (sf, 0 A) |
+| restart_peak | 1.270 V (ff_hot, 0 A) | not measured: 1 of 14 runs stopped (sf, 0 A); 1.224 V over the rest |
+| overshoot after the release (step) | 585.1 mV (ss_hot, 20 pF) | 71.9 mV (ss_hot, 20 pF) |
 | iq_zero_load | 6.82 uA (ff_hot) | 9.11 uA (ff_hot) |
 | psrr_1k | 47.6 dB (ss_hot, 2 mA, 100 pF) | 66.2 dB (ff_cold, 2 mA, 20 pF) |
 | phase_margin | 50.4 deg (ff_hot, 0 A, 100 pF) | 90.9 deg (ff_hot, 0 A, 100 pF) |
@@ -487,9 +488,10 @@ doubled tail, which the EA's two branches carry, and the cascode's bias unit.
 Attempt 1 is not kept. It meets the undershoot row at every corner and load, but the shorted
 filter no longer fails `psrr_1k`, since the cascode's loop gain alone holds 52 dB at 1 kHz. It
 also loses three rows that the design point meets. At mismatch sample 16 (tt, 2 mA) the .op fails
-gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V, and at
-ss_cold two start-up runs and at sf one restart run stop with "timestep too small" on the bias
-resistor's node RS. The attempt's parts lay out clean: in a copy of the project with its design
+gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V. Two
+start-up runs stop with "timestep too small" at ss_cold (0 A, 10 us ramp, on the bias resistor's
+node RS), and one restart run at sf (0 A, on VOUT); the other 13 restarts peak at 1.224 V at
+most (ff_hot, 0 A). The attempt's parts lay out clean: in a copy of the project with its design
 point, `make gds` and `signoff run --only drc,lvs` passed drc on all 13 cells and matched every
 cell's devices, and only three port-order items failed, since signoff/ldo.toml lists the design
 point's ports (the EA cell gains VC and VCN, the bias cell VCN). Its layout is 177,422 um2,
