@@ -498,3 +498,12 @@ def test_discharge_conductance_against_hand_sum():
 def test_bad_discharge_figure_fails(op):
     with pytest.raises(A.AnalysisError):
         A.discharge_conductance(op, STEP_COUNTS)
+
+
+def test_fast_path_out_of_its_range_fails():
+    # a load that the gate cannot follow: VOUT falls past 40 nVt and the model stops
+    s = dip_inputs(c_out=0.05e-12, c_buffered=12e-12, i_pass_a=12e-6, gm_pass_s=290e-6, i_cascode_a=0.7e-6,
+                   gm_cascode_s=14e-6)
+    with pytest.raises(A.AnalysisError, match="left the model's range") as e:
+        A.fast_dip(s, 1e-6, 1e6, 1e-12)
+    assert "\n" not in str(e.value)

@@ -107,3 +107,10 @@ def test_reread_of_a_folder_without_outputs_fails(tmp_path, capsys):
     assert rc == 1
     err = capsys.readouterr().err.strip()
     assert err.startswith("attempt: cannot read ") and "\n" not in err
+
+
+@pytest.mark.parametrize("name,kept", [("psrr_1m", True), ("psrr_1k", False)])
+def test_only_a_binding_row_lost_drops_the_attempt(name, kept):
+    attempt = rows()
+    attempt[name] = (False, 19.9, "ff_hot")
+    assert T.judge(rows(), attempt, faults())[0] is kept

@@ -17,6 +17,8 @@ BENCHES = ("op", "lstb", "psrr", "linereg", "loadreg", "step", "startup")
 ROWS = ("iq_zero_load", "ratio_error", "ratio_error_mismatch", "psrr_1k", "phase_margin",
         "load_regulation", "line_regulation", "psrr_1m", "undershoot", "startup", "release_peak",
         "restart_peak")
+# printed, but no reason to drop an attempt
+STRETCH = ("psrr_1m", "undershoot")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
 # the schematic faults an attempt must still fail, each at every corner: (bench, row)
 FAULTS = {"filter_short": ("psrr", "psrr_1k"), "miller_open": ("lstb", "phase_margin")}
@@ -72,14 +74,14 @@ def fault_netlist(text, fault):
 
 
 def judge(base, attempt, faults):
-    """(kept, reasons): every row met on the base is met on the attempt, and each fault fails
-    its row at every corner."""
+    """(kept, reasons): every binding row met on the base is met on the attempt, and each fault
+    fails its row at every corner."""
     reasons = []
     for name in ROWS:
         for label, rows in (("base", base), ("attempt", attempt)):
             if name not in rows:
                 raise AttemptError("%s: no figure for row %s" % (label, name))
-        if base[name][0] and not attempt[name][0]:
+        if name not in STRETCH and base[name][0] and not attempt[name][0]:
             if math.isnan(attempt[name][1]):
                 reasons.append("%s not measured (%s)" % (name, attempt[name][2]))
             else:

@@ -28,8 +28,8 @@ STUDY_STACKS = {"miller_pass": ("pass_array", "miller_cap")}
 # 50 um strips would set the height of the whole row.
 GROUPS = {"ea": ("ea_pair", "ea_load_a", "ea_load_b", "ea_top"),
           "bias": ("bias_p", "bias_n", "startup_p", "startup_n")}
-# Parts of the cascode compensation (compensation: cascode): a common-gate NMOS between the EA's
-# output sink and VGP, and its gate bias. The Miller capacitor then ends on the cascode's source.
+# parts of the cascode compensation (compensation: cascode), a common-gate NMOS between the EA's
+# output sink and VGP and its gate bias; the Miller capacitor then ends on the cascode's source
 CASCODE_PARTS = ("ea_cascode", "cascode_bias")
 COMPENSATIONS = ("miller", "cascode")
 # parts a group holds only where the design point has them
