@@ -463,7 +463,7 @@ tail.
 | psrr_1k | 47.6 dB (ss_hot, 2 mA, 100 pF) | 66.2 dB (ff_cold, 2 mA, 20 pF) |
 | phase_margin | 50.4 deg (ff_hot, 0 A, 100 pF) | 90.9 deg (ff_hot, 0 A, 100 pF) |
 | ratio_error_mismatch | +0.942 % (tt, 0 A, sample 24) | -380.6 %, missed (tt, 2 mA, sample 16) |
-| startup | +0.101 % (ff_hot, 0 A) | not measured: 2 of 56 runs stopped (ss_cold, 0 A, 10 us) |
+| startup | +0.101 % (ff_hot, 0 A) | not measured: 2 of 56 runs stopped (ss_cold, 0 A, 10 us ramp; sf, 0 A, restart) |
 | filter resistor shorted, psrr_1k | caught (31.8 to 35.3 dB on the extracted LDO) | survives at every corner, 52.2 to 58.9 dB |
 | Miller capacitor open, phase_margin | caught | caught at every corner, -90.7 to -82.8 deg |
 
@@ -488,10 +488,10 @@ doubled tail, which the EA's two branches carry, and the cascode's bias unit.
 Attempt 1 is not kept. It meets the undershoot row at every corner and load, but the shorted
 filter no longer fails `psrr_1k`, since the cascode's loop gain alone holds 52 dB at 1 kHz. It
 also loses three rows that the design point meets. At mismatch sample 16 (tt, 2 mA) the .op fails
-gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V. Two
-start-up runs stop with "timestep too small" at ss_cold (0 A, 10 us ramp, on the bias resistor's
-node RS), and one restart run at sf (0 A, on VOUT); the other 13 restarts peak at 1.224 V at
-most (ff_hot, 0 A). The attempt's parts lay out clean: in a copy of the project with its design
+gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V. Two of the
+56 start-up runs stop with "timestep too small": a cold start at ss_cold (0 A, 10 us ramp, on the
+bias resistor's node RS) and a restart at sf (0 A, on VOUT). The other 13 restarts peak at
+1.224 V at most (ff_hot, 0 A). The attempt's parts lay out clean: in a copy of the project with its design
 point, `make gds` and `signoff run --only drc,lvs` passed drc on all 13 cells and matched every
 cell's devices, and only three port-order items failed, since signoff/ldo.toml lists the design
 point's ports (the EA cell gains VC and VCN, the bias cell VCN). Its layout is 177,422 um2,
