@@ -1,6 +1,11 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from patlo.ldo import sim
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def undefined_parameter_error(tmp_path, deck, cell, params, param):
@@ -15,3 +20,13 @@ def undefined_parameter_error(tmp_path, deck, cell, params, param):
     with pytest.raises(sim.SimError) as err:
         sim.run(text, workdir=str(tmp_path / "run"))
     return str(err.value)
+
+
+def spec_row(name):
+    """The one [[spec]] row of that name in signoff/ldo.toml and the locked limits it includes."""
+    rows = []
+    for path in ("ldo.toml", "ldo.limits.toml"):
+        with open(ROOT / "signoff" / path, "rb") as f:
+            rows += [r for r in tomllib.load(f)["spec"] if r["name"] == name]
+    assert len(rows) == 1
+    return rows[0]

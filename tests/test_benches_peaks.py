@@ -1,8 +1,8 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from benchlib import spec_row
 from patlo.ldo import sim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,15 +27,6 @@ def peak(tmp_path, name, cell_text):
     figures = sim.run_bench(str(ROOT / "benches" / (name + ".sp")), "tt", params, [str(cell)],
                             want=(figure,), workdir=str(tmp_path / ("run_" + name)))[0]
     return figures[figure], figures
-
-
-def row(name):
-    rows = []
-    for path in ("ldo.toml", "ldo.limits.toml"):
-        with open(ROOT / "signoff" / path, "rb") as f:
-            rows += [r for r in tomllib.load(f)["spec"] if r["name"] == name]
-    assert len(rows) == 1
-    return rows[0]
 
 
 # two bumps in the window, in either order: a first bump higher than the second sits on the
@@ -76,7 +67,7 @@ def test_overshoot_follows_the_release_peak(tmp_path):
 @pytest.mark.parametrize("name", sorted(BENCHES))
 @pytest.mark.parametrize("level,inside", [(1.3213, False), (1.3187, True)])
 def test_row_just_past_its_limit(tmp_path, name, level, inside):
-    limit = row(BENCHES[name][1])
+    limit = spec_row(BENCHES[name][1])
     got, _ = peak(tmp_path, name, waveform_cell(two_bumps(name, level, 1.25)))
     assert limit["max"] == 1.32 and "min" not in limit
     assert (got <= limit["max"]) is inside
@@ -85,7 +76,7 @@ def test_row_just_past_its_limit(tmp_path, name, level, inside):
 @pytest.mark.parametrize("name", sorted(BENCHES))
 def test_row_reads_a_printed_figure(name):
     figure, row_name = BENCHES[name][:2]
-    spec = row(row_name)
+    spec = spec_row(row_name)
     assert spec["figure"] == name + "." + figure
     assert spec["cell"] == "ldo"
     text = (ROOT / "benches" / (name + ".sp")).read_text()

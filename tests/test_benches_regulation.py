@@ -1,11 +1,10 @@
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from benchlib import undefined_parameter_error
+from benchlib import spec_row, undefined_parameter_error
 from patlo.ldo import sim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,12 +42,8 @@ def bench(tmp_path, name, text, params=None, tag="", corner="tt"):
 
 
 def row_limits(name):
-    rows = []
-    for path in ("ldo.toml", "ldo.limits.toml"):
-        with open(ROOT / "signoff" / path, "rb") as f:
-            rows += [r for r in tomllib.load(f)["spec"] if r["name"] == name]
-    assert len(rows) == 1
-    return rows[0]["min"], rows[0]["max"]
+    row = spec_row(name)
+    return row["min"], row["max"]
 
 
 # load regulation

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from . import design, sim
+from . import attempt, design, sim
 from ..netlist import netlist
 
 # Tolerances of the hand-vs-ngspice comparison: each catches a factor of 2 (6 dB, 2x in a
@@ -753,19 +753,19 @@ class Runner:
         whose output tracks VIN would be, with the pass source still on VMID."""
         with open(self.cells) as f:
             text = f.read()
-        edits = {"filter_short": ("Xvg_filter_r VIN VG_F VSS ldo_vg_filter_r\n",
-                                  "Rfilter_short VIN VG_F 1\n"),
-                 "miller_open": ("Xmiller_cap VGP VOUT ldo_miller_cap\n",
-                                 "Xmiller_cap VGP MILLER_OPEN ldo_miller_cap\n"
-                                 "Rmiller_open MILLER_OPEN VSS 1e12\n"),
-                 "ea_top_on_vin": ("Xea_top M6D VGP VMID VMID ldo_ea_top\n",
-                                   "Xea_top M6D VGP VIN VIN ldo_ea_top\n")}
-        old, new = edits[fault]
-        if text.count(old) != 1:
-            raise AnalysisError("fault %s: the netlist has no single line '%s'" % (fault, old.strip()))
+        if fault == "ea_top_on_vin":
+            old = "Xea_top M6D VGP VMID VMID ldo_ea_top\n"
+            if text.count(old) != 1:
+                raise AnalysisError("fault %s: the netlist has no single line '%s'" % (fault, old.strip()))
+            text = text.replace(old, "Xea_top M6D VGP VIN VIN ldo_ea_top\n")
+        else:
+            try:
+                text = attempt.fault_netlist(text, fault)
+            except attempt.AttemptError as e:
+                raise AnalysisError(str(e))
         path = os.path.join(self.root, "ldo_%s.spice" % fault)
         with open(path, "w") as f:
-            f.write(text.replace(old, new))
+            f.write(text)
         f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
                              {"iload": iload, "cload": cload}, [path], want,
                              workdir=self.folder("fault", fault, name, corner, iload, cload))
