@@ -19,8 +19,10 @@ CELLS := pair array mirror_p mirror_n $(PARTS) ldo
 RING_CELLS := $(CELLS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
-# the undershoot attempt that make attempt measures and the analysis prints the dip of
+# the undershoot attempt that make attempt measures
 ATTEMPT ?= specs/ldo_ssr_cascode.yaml
+# the three undershoot attempts, each with its dip model beside the step bench in make analyse
+ATTEMPTS := specs/ldo_ssr_cascode.yaml specs/ldo_ssr_detector.yaml specs/ldo_ssr_adaptive.yaml
 
 .PHONY: all test venv gds sweep views views-ldo check-rings check-mim check-rules passives unit analyse analyse-tt attempt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 
@@ -94,10 +96,10 @@ passives: venv
 
 # Hand analysis beside ngspice (doc/analysis.md): every corner, or tt alone in make test.
 analyse: venv
-	$(PATLO) analyse ldo --spec $(LDO_SPEC) --attempt $(ATTEMPT)
+	$(PATLO) analyse ldo --spec $(LDO_SPEC) $(ATTEMPTS:%=--attempt %)
 
 analyse-tt: venv
-	$(PATLO) analyse ldo --spec $(LDO_SPEC) --corner tt --attempt $(ATTEMPT)
+	$(PATLO) analyse ldo --spec $(LDO_SPEC) --corner tt $(ATTEMPTS:%=--attempt %)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

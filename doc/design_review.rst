@@ -110,19 +110,25 @@ Review of the transients
        T(1 kHz), which carries most of every corner's PSRR at 1 kHz, falls by
        20 log((C_M + C_d) / C_M). ``lstb`` cannot flag it, because the margin rises.
      - high
-     - No linear path is added until the analysis carries it: attempt 1 moves C_M, it adds no
-       C_d. A linear path is held to C_d <= C_M (10^(m/20) - 1).
-     - ``make attempt`` (PSRR at 1 kHz of the attempt at the seven corners,
-       doc/runs/attempt-ldo_ssr_cascode.txt). The detector and its term in the nodal model
-       come with attempt 2 (the next transients issue).
+     - No linear path is added: attempt 1 moves C_M, attempt 2's detector is class B (its
+       outputs are off at the operating point, so C_d is zero in the nodal model), attempt 3
+       adds current to the tail, not to VGP. A linear path is held to C_d <= C_M (10^(m/20) - 1).
+     - ``make attempt``, PSRR at 1 kHz of each attempt at the seven corners
+       (doc/runs/attempt-ldo_ssr_cascode.txt, attempt-ldo_ssr_detector.txt,
+       attempt-ldo_ssr_adaptive.txt): the detector keeps the design point's 47.6 dB, the
+       adaptive bias falls to 43.2 dB through its larger tail at 2 mA.
    * - DR-13
      - Two opposing quiescent paths of N x 0.1 uA into VGP mismatch by about 140 nA: 24 mV of
        input offset, 4 % of ratio error.
      - high
      - The class-B detector subtracts a threshold before its mirror, so no DC current enters
-       VGP; the Iq room of every attempt is one table at the hot bcs corners.
-     - Attempt 1 has no such path. The Iq table is in doc/analysis.md (Undershoot attempts);
-       the detector's threshold test comes with attempt 2.
+       VGP; a design point whose threshold does not exceed the bias through PD is refused; the
+       Iq room of every attempt is one table at the hot bcs corners.
+     - tests/test_detector.py (the stand-in: under 1 nA into VGP at rest, no output below the
+       threshold, the stated current above it, both edges; the fall above the threshold is a
+       listed miss); tests/test_spec_input.py (``detector_threshold_equal``); ``make attempt``
+       on attempt 2, ``ratio_error_mismatch`` +0.80 % over the 40 samples; the Iq table in
+       doc/analysis.md (Undershoot attempts).
    * - DR-14
      - A larger tail with a smaller C_M adds loop gain, so the shorted filter can survive the
        40 dB row; a detector can be compensation by itself, so the open C_M can survive.
@@ -131,7 +137,8 @@ Review of the transients
        corner, beside every binding row; the design is never weakened to catch a fault.
      - ``make attempt`` runs both faults at each corner and prints ``kept``;
        tests/test_attempt.py (a fault surviving at one corner drops the attempt). Attempt 1:
-       the shorted filter survives, so it is not kept.
+       the shorted filter survives, so it is not kept. Attempts 2 and 3: both faults are caught
+       at every corner; neither is kept, for a lost start-up run and a lost mismatch sample.
    * - DR-15
      - A 10/0.45 um discharge diode conducts 20 nS at zero bias at ff, 125 C, which moves the
        filter corner from 196 to 336 Hz and rectifies a supply ripple.

@@ -507,3 +507,64 @@ def test_fast_path_out_of_its_range_fails():
     with pytest.raises(A.AnalysisError, match="left the model's range") as e:
         A.fast_dip(s, 1e-6, 1e6, 1e-12)
     assert "\n" not in str(e.value)
+
+
+# --- the class-B detector and the adaptive tail
+
+def detector_inputs(**kw):
+    # k = (1.5 + 0.5) / ln(e^2) = 1 V, nVt of the common gate 1 V, plates too large to charge
+    s = dip_inputs(c_source=1e-12, c_ground=0.0, c_out=0.0, dvsg_v=1.5, dvmid_v=0.5, i_tail_a=1.0,
+                   gm_ea_s=1e-30, i_pass_a=1e-3, i_pass_high_a=1e-3 * math.e ** 2, c_detector=1.0,
+                   i_detector_a=1e-6, gm_detector_s=1e-6, i_threshold_a=1e-6 * (1 + 1e-12), n_detector=1.0)
+    s.update(kw)
+    return s
+
+
+def test_detector_dip_against_the_linear_oscillator():
+    # as the cascode's: C_L dv/dt = S t - g_p x, C_gate dx/dt = N g_d v, v_ss = S C_gate /
+    # (g_p N g_d) = 1 mV, the peak 2 mV at 444 ns; N doubled halves it
+    dip, onset = A.detector_dip(detector_inputs(), 1e-6, 1.0, 20e-12)
+    assert dip == pytest.approx(2e-3, rel=0.01)
+    assert onset < 1e-6
+    dip, _ = A.detector_dip(detector_inputs(n_detector=2.0), 1e-6, 1.0, 20e-12)
+    assert dip == pytest.approx(1e-3, rel=0.01)
+
+
+def test_detector_onset_grows_with_its_threshold():
+    low = A.detector_dip(detector_inputs(i_threshold_a=1.0002e-6), 1e-6, 1.0, 20e-12)[1]
+    high = A.detector_dip(detector_inputs(i_threshold_a=1.0004e-6), 1e-6, 1.0, 20e-12)[1]
+    # i_d = g_d v over the gap: v = gap / g_d, 0.2 and 0.4 mV
+    assert low == pytest.approx(0.2e-3, rel=0.02)
+    assert high == pytest.approx(0.4e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("threshold", [1e-6, 0.9e-6])
+def test_detector_threshold_not_above_its_bias_fails(threshold):
+    with pytest.raises(A.AnalysisError, match="current enters VGP at rest") as e:
+        A.detector_dip(detector_inputs(i_threshold_a=threshold), 1e-6, 1.0, 20e-12)
+    assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("name", ["c_detector", "n_detector", "i_pass_high_a"])
+def test_detector_without_its_figures_fails(name):
+    s = detector_inputs()
+    del s[name]
+    with pytest.raises(A.AnalysisError, match="load step: %s" % name):
+        A.detector_dip(s, 1e-6, 1.0, 20e-12)
+
+
+def test_step_dip_takes_the_detector_where_there_is_one():
+    s = detector_inputs()
+    assert A.step_dip(s, 1e-6, 1.0, 20e-12) == A.detector_dip(s, 1e-6, 1.0, 20e-12)[0]
+
+
+@pytest.mark.parametrize("hand, ok", [(124.9, True), (125.1, False), (75.1, True), (74.9, False)])
+def test_tail_tolerance(hand, ok):
+    assert A.compare(hand, 100.0, "tail") is ok
+    assert A.verdict("tail", hand, 100.0).startswith("within") is ok
+
+
+@pytest.mark.parametrize("pair", [(0.0, 1.0), (1.0, -1.0)])
+def test_tail_of_a_non_positive_value_fails(pair):
+    with pytest.raises(A.AnalysisError, match="tail comparison"):
+        A.compare(pair[0], pair[1], "tail")

@@ -6,6 +6,7 @@ import pytest
 from patlo import cli, metal
 from patlo.kit import Kit
 from patlo.ldo import design, floorplan
+from patlo.placement import DescriptionError
 from patlo.tiler import Tiler
 from patlo.tiler.routing import RoutingError
 
@@ -107,7 +108,7 @@ def test_shelves_are_the_least_split(placed):
         outlines[name] = (b.w, b.h)
     low, high = placed.channel
     best = floorplan.splits(outlines, 2 * kit.rule("NW_b1"), high - low)[0]
-    assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.SHELVES}
+    assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.spec_shelves(spec)}
     b = placed.bbox
     assert b.w * b.h == pytest.approx(best[0], rel=0.01)
 
@@ -123,3 +124,20 @@ def test_splits_by_hand(order):
     assert sorted(best[1] + best[2]) == sorted(outlines) and len(best[2 if "pass_array" in best[2] else 1]) == 1
     assert "pass_array" in best[1] + best[2]
     assert ("ea" in best[1]) != ("pass_array" in best[1])
+
+
+@pytest.mark.parametrize("name, extra", [("ldo_ssr_detector", ["detector_plates"]), ("ldo_ssr_adaptive", [])])
+def test_the_attempts_cells_are_placed(name, extra):
+    spec = design.load(str(ROOT / "specs" / (name + ".yaml")))
+    assert design.ldo_cells(spec) == design.LDO_CELLS + tuple(extra)
+    placed = floorplan.place(spec)
+    assert sorted(placed.parts) == sorted(design.ldo_cells(spec))
+    # the detector's MOS units sit in the bias cell, the adaptive bias's in the EA's
+    inside = {"ldo_ssr_detector": ("bias", "detector_n_C"), "ldo_ssr_adaptive": ("ea", "adaptive_sense_A")}[name]
+    assert inside[1] in placed.parts[inside[0]]
+
+
+def test_a_shelf_without_the_design_points_cell_is_refused(monkeypatch):
+    monkeypatch.setattr(floorplan, "SHELVES", (floorplan.SHELVES[0], ("ea", "bias")))
+    with pytest.raises(DescriptionError, match="floorplan: the shelves hold"):
+        floorplan.place(design.load(str(ROOT / "specs" / "ldo_ssr_detector.yaml")))

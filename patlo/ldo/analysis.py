@@ -20,6 +20,8 @@ TOL_DEG = 10.0
 TOL_TRAN_DB = 2.0
 # the hand model of the load-step dip against step, a ratio (catches a factor of 2)
 TOL_DIP = 1.5
+# the adaptive tail against the sense ratio times the pass current
+TOL_TAIL = 0.25
 # The sign of a regulation figure is compared only above this, the benches' resolution.
 SIGN_FLOOR_MV = 0.05
 
@@ -62,6 +64,18 @@ MOS = (("pass", "pass_array", "ma_1", "sg13_hv_pmos"),
        ("dis", "vg_discharge", "ma_1", "sg13_hv_pmos"))
 # the cascode of the EA's sink, read where the design point has one
 CASCODE_MOS = (("cas", "ea_cascode", "ma_1", "sg13_hv_nmos"),)
+# the detector's down path: common gate, XD's sink, DN's threshold, DN's diode and outputs
+DETECTOR_MOS = (("dcg", "detector_n", "ma_1", "sg13_hv_nmos"),
+                ("dxb", "detector_sink", "ma_1", "sg13_hv_nmos"),
+                ("dth", "detector_sink", "mb_1", "sg13_hv_nmos"),
+                ("ddn", "detector_n", "mb_1", "sg13_hv_nmos"),
+                ("dout", "detector_n", "mc_1", "sg13_hv_nmos"),
+                ("dpd", "detector_p", "ma_1", "sg13_hv_pmos"),
+                ("dpm", "detector_p", "mb_1", "sg13_hv_pmos"))
+DETECTOR_CAP = (("cdet", "detector_cap", "ca_1"),)
+# the adaptive bias's sense unit and its output into the tail
+ADAPTIVE_MOS = (("asn", "adaptive_sense", "ma_1", "sg13_hv_pmos"),
+                ("atl", "adaptive_p", "mb_1", "sg13_hv_pmos"))
 MOS_PARAMS = ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 RES = (("rf", "vg_filter_r", "ra_1"), ("rtop", "divider", "ra_1"), ("rbot", "divider", "rb_1"),
        ("rbias", "bias_r", "ra_1"))
@@ -86,9 +100,9 @@ class AnalysisError(RuntimeError):
 
 # the .op table
 
-def unit_counts(desc, mos=MOS):
+def unit_counts(desc, mos=MOS, caps=CAP):
     child = {c.instance(): c.description for c in desc.children}
-    for _, inst, *_ in mos + NOISE_UNITS + RES + CAP:
+    for _, inst, *_ in mos + NOISE_UNITS + RES + caps:
         if inst not in child:
             raise AnalysisError("netlist: no part %s" % inst)
     out = {}
@@ -96,12 +110,12 @@ def unit_counts(desc, mos=MOS):
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     for key, inst, unit, *_ in NOISE_UNITS:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
-    for key, inst, unit in RES + CAP:
+    for key, inst, unit in RES + caps:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     return out
 
 
-def op_deck(mos=MOS):
+def op_deck(mos=MOS, caps=CAP):
     # a bench in form: the runner adds the models and the cells
     lines = ["patlo analyse: operating point and small-signal values of the LDO",
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
@@ -120,7 +134,7 @@ def op_deck(mos=MOS):
     for key, inst, unit in RES:
         lines.append("let %s_r = @n.xdut.x%s.x%s.nr1[r_ac]" % (key, inst, unit))
         names.append(key + "_r")
-    for key, inst, unit in CAP:
+    for key, inst, unit in caps:
         lines.append("let %s_c = @c.xdut.x%s.x%s.c1[capacitance]" % (key, inst, unit))
         names.append(key + "_c")
     for i in range(0, len(names), 8):
@@ -550,24 +564,40 @@ def gate_capacitance(op, counts, cascode=False):
     return c
 
 
-def step_inputs(low, high, counts, cascode=False):
+def step_inputs(low, high, counts, cascode=False, detector=False, adaptive=False):
     """Inputs of step_dip from the .op at the step's two loads. The capacitances are the mean of
     the two points, because the pass device's cgs and cgb move with its current between them."""
     def vsg(op):
         return op_figure(op, "v_vmid") - op_figure(op, "v_vgp")
+
+    def amps(op, key):
+        return counts[key] * abs(op_figure(op, key + "_ids"))
     c_low, c_high = gate_capacitance(low, counts, cascode), gate_capacitance(high, counts, cascode)
     r_top = counts["rtop"] * op_figure(low, "rtop_r")
     r_bot = counts["rbot"] * op_figure(low, "rbot_r")
     out = {k: (c_low[k] + c_high[k]) / 2 for k in c_low}
     out.update({"dvsg_v": vsg(high) - vsg(low),
                 "dvmid_v": op_figure(low, "v_vmid") - op_figure(high, "v_vmid"),
-                "i_tail_a": counts["bpc"] * abs(op_figure(low, "bpc_ids")),
+                "i_tail_a": amps(low, "bpc"),
                 "gm_ea_s": counts["pair"] * op_figure(low, "pair_gm"),
-                "i_pass_a": counts["pass"] * abs(op_figure(low, "pass_ids")),
+                "i_pass_a": amps(low, "pass"),
+                "i_pass_high_a": amps(high, "pass"),
                 "gm_pass_s": counts["pass"] * op_figure(low, "pass_gm"),
-                "i_cascode_a": counts["cas"] * abs(op_figure(low, "cas_ids")) if cascode else 0.0,
+                "i_cascode_a": amps(low, "cas") if cascode else 0.0,
                 "gm_cascode_s": counts["cas"] * op_figure(low, "cas_gm") if cascode else 0.0,
                 "beta": r_bot / (r_top + r_bot)})
+    if adaptive:
+        # the tail grows with the pass current over the edge: the mean of its two ends
+        out["i_tail_a"] = (amps(low, "bpc") + amps(low, "atl") + amps(high, "bpc") + amps(high, "atl")) / 2
+    if detector:
+        unit = abs(op_figure(low, "dxb_ids"))
+        # the threshold sink sits in triode at rest, so its saturated current is its units
+        # times the XD sink's unit
+        out.update({"c_detector": counts["cdet"] * op_figure(low, "cdet_c"),
+                    "i_detector_a": amps(low, "dcg"),
+                    "gm_detector_s": counts["dcg"] * op_figure(low, "dcg_gm"),
+                    "i_threshold_a": counts["dth"] * unit,
+                    "n_detector": counts["dout"] / counts["ddn"] * counts["dpm"] / counts["dpd"]})
     return out
 
 
@@ -575,6 +605,8 @@ def step_dip(s, t_edge, slew=STEP_SLEW_A_PER_S, c_load=STEP_CLOAD_F):
     """VOUT's dip (V) for a load step: the charge balance, and with the Miller capacitor on the
     cascode's source the greater of that and fast_dip, since VGP then does not move with VOUT at
     once and the first tens of ns set the dip."""
+    if s.get("c_detector"):
+        return detector_dip(s, t_edge, slew, c_load)[0]
     dip = charge_dip(s, t_edge)
     if s["c_buffered"] > 0:
         dip = max(dip, fast_dip(s, t_edge, slew, c_load))
@@ -641,6 +673,82 @@ def fast_dip(s, t_edge, slew, c_load):
     return worst
 
 
+def detector_dip(s, t_edge, slew, c_load):
+    """(dip, onset) in V with the class-B detector: a fall v of VOUT takes XD down with it until
+    the common-gate device, exponential in its drive, has carried the plates' charge; what it
+    carries over the threshold reaches VGP N times, beside C_M's coupling and the EA's answer:
+      C_L dv/dt = S t - I_pass0 (exp(x / k) - 1),  dq/dt = i_d = I_d0 (exp((v - q/C_d) / nVt_d) - 1)
+      C_gate dx/dt = N max(i_d - (I_th - I_d0), 0) + c_out dv/dt + min(I_tail, gm beta v)
+    k is the gate drive of one e-fold of pass current, VMID's fall included, from the two .op:
+    k = (dVSG + dVMID) / ln(I_high / I_low). The onset is v where the output first conducts. The
+    mirrors' own delay is left out."""
+    names = ("c_detector", "i_detector_a", "gm_detector_s", "i_threshold_a", "n_detector", "i_pass_a",
+             "i_pass_high_a", "dvsg_v", "dvmid_v", "i_tail_a", "gm_ea_s", "beta")
+    for name in names:
+        x = s.get(name)
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
+            raise AnalysisError("load step: %s = %r is not a positive number" % (name, x))
+    gap = s["i_threshold_a"] - s["i_detector_a"]
+    if not gap > 0:
+        raise AnalysisError("load step: the detector's threshold %.3g A is not above its bias %.3g A, "
+                            "so current enters VGP at rest" % (s["i_threshold_a"], s["i_detector_a"]))
+    if not s["i_pass_high_a"] > s["i_pass_a"]:
+        raise AnalysisError("load step: the pass current does not rise between the two loads")
+    k = (s["dvsg_v"] + s["dvmid_v"]) / math.log(s["i_pass_high_a"] / s["i_pass_a"])
+    nvt_d = s["i_detector_a"] / s["gm_detector_s"]
+    c_gate = s["c_source"] + s["c_ground"] + s["c_out"]
+    gm_beta = s["gm_ea_s"] * s["beta"]
+    v = x = q = t = worst = 0.0
+    onset = None
+    for _ in range(FAST_STEPS):
+        drive = (v - q / s["c_detector"]) / nvt_d, x / k
+        if max(drive) > 40:
+            raise AnalysisError("load step: the detector's model left its range at %.3g s" % t)
+        i_d = s["i_detector_a"] * math.expm1(drive[0])
+        out = s["n_detector"] * max(i_d - gap, 0.0)
+        if out > 0 and onset is None:
+            onset = v
+        ea = min(s["i_tail_a"], gm_beta * max(v, 0.0))
+        dv = (slew * min(t, t_edge) - s["i_pass_a"] * math.expm1(drive[1])) / c_load
+        dx = (out + ea + s["c_out"] * dv) / c_gate
+        v, x, q, t = v + dv * FAST_DT_S, x + dx * FAST_DT_S, q + i_d * FAST_DT_S, t + FAST_DT_S
+        worst = max(worst, v)
+    return worst, onset
+
+
+def detector_output(spec, rate, c_unit, i_unit):
+    """The detector's stated current into VGP (A, positive into the gate) for VOUT ramping at
+    RATE (V/s), with C_UNIT the capacitance of one coupling plate and I_UNIT the current of one
+    sink or source unit, both units taken equal. A fall drives the down path: what the plates
+    carry over DN's threshold, times PD's and DN's mirrors. A rise drives the up path: what the
+    plates carry over NU's threshold through NU's mirror, less PU's keeper, times PU's mirror."""
+    def units(key, letter):
+        return design.units_of(spec, key, letter)
+
+    def ratio(key, out, diode):
+        return units(key, out) / units(key, diode)
+    if rate < 0:
+        plates = units("detector_cap", "A") * c_unit * -rate
+        gap = (units("detector_sink", "B") - units("detector_sink", "A") * ratio("detector_p", "B", "A")) * i_unit
+        return -ratio("detector_n", "C", "B") * ratio("detector_p", "B", "A") * max(plates - gap, 0.0)
+    plates = units("detector_cap", "B") * c_unit * rate
+    gap = (units("detector_sink", "C") - units("detector_source", "A")) * i_unit
+    into_pu = ratio("detector_n", "E", "D") * max(plates - gap, 0.0) - units("detector_source", "F") * i_unit
+    return ratio("detector_p", "E", "D") * max(into_pu, 0.0)
+
+
+def adaptive_ratio(spec):
+    """The share of the pass current that the adaptive bias adds to the tail, by the units'
+    widths and counts (the sense has the pass unit's length): the sense against the whole pass
+    array, then the two mirrors."""
+    def units(key, letter):
+        return design.units_of(spec, key, letter)
+    p, sense = spec["pass_array"], spec["adaptive_sense"]
+    share = sense["w"] * units("adaptive_sense", "A") / (p["w"] * units("pass_array", "A"))
+    return share * units("adaptive_n", "B") / units("adaptive_n", "A") \
+        * units("adaptive_p", "B") / units("adaptive_p", "A")
+
+
 def discharge_conductance(op, counts):
     # source on VG_F, gate and drain on VIN: a move of VG_F moves VGS, VDS and VBS together
     g = counts["dis"] * sum(op_figure(op, "dis_" + p) for p in ("gm", "gds", "gmb"))
@@ -654,7 +762,8 @@ def discharge_conductance(op, counts):
 def compare(hand, ngspice, kind):
     # kinds: db, tran_db, deg (apart by at most), hz and x2 (positive, within a factor),
     # mv (magnitude within a factor, and the sign where the bench reads above its resolution),
-    # dip (within 1.5x of a positive bench figure; a hand figure floored at zero misses)
+    # dip (within 1.5x of a positive bench figure; a hand figure floored at zero misses),
+    # tail (positive, apart by at most TOL_TAIL of the ngspice figure)
     if not (math.isfinite(hand) and math.isfinite(ngspice)):
         raise AnalysisError("comparison of a non-number")
     if kind == "db":
@@ -671,6 +780,10 @@ def compare(hand, ngspice, kind):
         if hand < 0 or ngspice <= 0:
             raise AnalysisError("dip comparison of a negative hand or non-positive bench value")
         return hand > 0 and max(hand / ngspice, ngspice / hand) <= TOL_DIP
+    if kind == "tail":
+        if hand <= 0 or ngspice <= 0:
+            raise AnalysisError("tail comparison of a non-positive value")
+        return abs(hand - ngspice) <= TOL_TAIL * ngspice
     if kind == "mv":
         if hand == 0 or ngspice == 0:
             raise AnalysisError("ratio comparison of a zero")
@@ -696,8 +809,12 @@ class Runner:
                                 "only (ea_top_supply: pass_source)")
         self.desc = design.build(self.spec, follower=True)
         self.cascode = design.cascode(self.spec)
-        self.mos = MOS + (CASCODE_MOS if self.cascode else ())
-        self.counts = unit_counts(self.desc, self.mos)
+        self.detector = design.detector(self.spec)
+        self.adaptive = design.adaptive(self.spec)
+        self.mos = MOS + (CASCODE_MOS if self.cascode else ()) + (DETECTOR_MOS if self.detector else ()) \
+            + (ADAPTIVE_MOS if self.adaptive else ())
+        self.caps = CAP + (DETECTOR_CAP if self.detector else ())
+        self.counts = unit_counts(self.desc, self.mos, self.caps)
         text = netlist(self.desc, ["generated by: patlo analyse ldo --spec %s" % spec_path])
         self.root = workdir or tempfile.mkdtemp(prefix="patlo-analyse-")
         try:
@@ -721,7 +838,7 @@ class Runner:
 
     def op(self, corner, iload, vin=None):
         """The .op table at the corner's vdd, or at VIN = vin."""
-        deck, names = op_deck(self.mos)
+        deck, names = op_deck(self.mos, self.caps)
         params = {"iload": iload}
         where = self.folder("op", corner, iload)
         if vin is not None:
@@ -997,7 +1114,7 @@ def step_rows(r, corner):
         step = ex.submit(r.bench, "step", corner, "0", "20p", ["undershoot_mv"])
         ops = [ex.submit(r.op, corner, il) for il in STEP_LOADS]
         step, ops = step.result(), [o.result() for o in ops]
-    s = step_inputs(ops[0], ops[1], r.counts, r.cascode)
+    s = step_inputs(ops[0], ops[1], r.counts, r.cascode, r.detector, r.adaptive)
     rows = [("dvsg_mv", s["dvsg_v"] * 1e3, None, None), ("dvmid_mv", s["dvmid_v"] * 1e3, None, None)]
     for k in ("c_source", "c_ground", "c_out", "c_buffered"):
         rows.append((k + "_pf", s[k] * 1e12, None, None))
@@ -1008,7 +1125,25 @@ def step_rows(r, corner):
         rows.append(("gm_cascode_us", s["gm_cascode_s"] * 1e6, None, None))
         rows.append(("fast_dip_mv@20p", fast_dip(s, STEP_EDGE_S, STEP_SLEW_A_PER_S, STEP_CLOAD_F) * 1e3,
                      None, None))
+    if r.detector:
+        rows.append(("c_detector_pf", s["c_detector"] * 1e12, None, None))
+        rows.append(("i_detector_ua", s["i_detector_a"] * 1e6, None, None))
+        rows.append(("i_threshold_ua", s["i_threshold_a"] * 1e6, None, None))
+        rows.append(("n_detector", s["n_detector"], None, None))
+        onset = detector_dip(s, STEP_EDGE_S, STEP_SLEW_A_PER_S, STEP_CLOAD_F)[1]
+        if onset is None:
+            raise AnalysisError("load step: the detector never conducts in the model")
+        rows.append(("onset_dip_mv@20p", onset * 1e3, None, None))
     rows.append(("dip_mv@20p", step_dip(s, STEP_EDGE_S) * 1e3, step["undershoot_mv"], "dip"))
+    if r.adaptive:
+        ratio = adaptive_ratio(r.spec)
+        rows.append(("adaptive_ratio", ratio, None, None))
+        for il in ("0", "2m"):
+            op = r.op(corner, il)
+            fixed = r.counts["bpc"] * abs(op_figure(op, "bpc_ids"))
+            tail = fixed + r.counts["atl"] * abs(op_figure(op, "atl_ids"))
+            hand = fixed + ratio * r.counts["pass"] * abs(op_figure(op, "pass_ids"))
+            rows.append(("tail_ua@%s" % il, hand * 1e6, tail * 1e6, "tail"))
     return rows
 
 
@@ -1022,7 +1157,7 @@ def verdict(kind, hand, ngs):
     if not ok and kind == "mv" and abs(ngs) > SIGN_FLOOR_MV and (hand > 0) != (ngs > 0):
         return "MISS (sign)"
     tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x", "x2": "2x", "mv": "2x",
-           "dip": "1.5x"}[kind]
+           "dip": "1.5x", "tail": "%g %%" % (TOL_TAIL * 100)}[kind]
     return ("within " + tol) if ok else ("MISS (over %s)" % tol)
 
 

@@ -7,8 +7,8 @@ carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice compl
 transient fallback (after gmin and source stepping have failed) stops the analysis with an error,
 because the state it leaves is not settled. Each figure below names its run:
 
-- **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C --attempt
-  specs/ldo_ssr_cascode.yaml`, one process a corner, the seven corners, 2026-12-25, on the design
+- **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
+  seven corners, at tt with `--attempt` for each of the three attempts, 2026-12-25, on the design
   point of this commit (Miller capacitor of 20 plates, EA pair 4/2 um x 4 a side, loads and top
   mirror 4/8 um x 2 a side, the filter's discharge diode). Its whole output is
   doc/runs/analyse-ldo.txt.
@@ -28,14 +28,24 @@ because the state it leaves is not settled. Each figure below names its run:
 - **[S]** `signoff run signoff/ldo.toml --only spec -v`, 2026-12-25, same design point (schematic
   items of the rows; 40 mismatch samples for `ratio_error_mismatch`). An earlier run of
   2026-12-24 held only the rows of op, lstb and psrr.
-- **[U]** `make attempt` (`python -m patlo.ldo.attempt --spec specs/ldo_ssr_cascode.yaml --base
-  specs/ldo_ssr.yaml`), 2026-12-25: `signoff sim` of every bench on the schematic of both design
-  points at the seven corners with the 40 mismatch samples, and the two schematic faults of the
-  attempt at each corner. Its report is doc/runs/attempt-ldo_ssr_cascode.txt.
+- **[U]** `make attempt` (`python -m patlo.ldo.attempt --spec S --base specs/ldo_ssr.yaml`) for
+  each attempt S, 2026-12-25: `signoff sim` of every bench on the schematic of both design points
+  at the seven corners with the 40 mismatch samples, and the two schematic faults of the attempt
+  at each corner. The reports are doc/runs/attempt-ldo_ssr_cascode.txt,
+  doc/runs/attempt-ldo_ssr_detector.txt and doc/runs/attempt-ldo_ssr_adaptive.txt (the last two run
+  with `-j 5` and `-j 3` into their own folders).
+- **[Y]** the layout of attempts 2 and 3, each in a copy of the project with its design point,
+  2026-12-25: `make gds` and `make views` with `LDO_SPEC` and `PARTS` set to the attempt's, the
+  copy's signoff/ldo.toml given the changed cells' ports and the `detector_plates` cell, then
+  `signoff run signoff/ldo.toml --only drc,lvs,pex`. Their output was not kept.
 - **[P]** single runs of benches/step.sp through `patlo.ldo.sim.run_bench` on the schematic of
   attempt 1 and of an earlier form of it with the design point's tail, at tt, 20 pF, 2026-12-25, with the step ceiling at 0.5, 0.2, 0.1, 0.05,
   0.02 and 0.01 us and with `reltol` at 1e-4 and 1e-5, and copies of the deck that print VOUT,
-  VGP, VC and VMID at fixed times. Their output was not kept.
+  VGP, VC and VMID at fixed times; and single step and .op runs of the detector and the adaptive
+  bias at tt, ss_hot, ss_cold and ff_cold, 20 pF, with other plates, outputs, thresholds and
+  sense sizes, and copies of the deck that print the detector's nodes; and copies of attempt 2's
+  stopped start-up run and of attempt 3's mismatch sample 34 from [U], changed as the text below
+  says. Their output was not kept.
 
 ## Circuit (specs/ldo_ssr.yaml)
 
@@ -256,16 +266,35 @@ gm_cascode), printed 134 mV against the bench's 61 mV, because both currents gro
 within the first 60 ns; the integrated model reads 64.9 mV, with VOUT lowest at 63 ns against the
 bench's 64 ns (VOUT's minimum at 10.064 us in [P]).
 
-| figure at tt [A] | ldo_ssr | ldo_ssr_cascode |
-|---|---|---|
-| dVSG, 10 uA to 1 mA | 324.5 mV | 324.9 mV |
-| dVMID | 204.4 mV | 203.2 mV |
-| c_source / c_ground / c_out / c_buffered | 0.480 / 0.005 / 12.13 / 0 pF | 0.480 / 0.005 / 0.068 / 12.06 pF |
-| I_tail / gm_ea | 0.711 uA / 6.91 uS | 1.421 uA / 11.95 uS |
-| dip, model | 483.4 mV (slewing) | 64.9 mV (fast path) |
-| `undershoot_mv`, step at 20 pF | 500.7 mV | 61.1 mV |
+The class-B detector (attempt 2) adds a second current into the gate. A fall v of VOUT takes XD
+down until the common-gate device, exponential in its drive, has carried the plates' charge, and
+what it carries above the threshold's gap (I_th - I_d0) reaches VGP N times:
 
-Both are printed at tt as `dip_mv@20p` and must be within 1.5x of the bench. The design point's
+    C_L dv/dt = S t - I_pass0 (exp(x / k) - 1)    dq/dt = i_d = I_d0 (exp((v - q / C_d) / nVt_d) - 1)
+    C_gate dx/dt = N max(i_d - (I_th - I_d0), 0) + c_out dv/dt + min(I_tail, gm_ea beta v)
+
+Here k = (dVSG + dVMID) / ln(I_high / I_low) is the gate drive of one e-fold of pass current with
+VMID's fall included, from the two .op, and the EA's answer is kept in. It runs in the same
+40,000 steps, the dip is the largest v, and the onset is v where the output first conducts, the
+dip that the threshold lets through. The mirrors' own delay (DN charging from 0 V to its
+threshold) and their drain-voltage gain are left out. With adaptive bias (attempt 3) the tail in
+the charge balance is the mean of the tail's current at 10 uA and at 1 mA.
+
+| figure at tt [A] | ldo_ssr | ldo_ssr_cascode | ldo_ssr_detector | ldo_ssr_adaptive |
+|---|---|---|---|---|
+| dVSG, 10 uA to 1 mA | 324.5 mV | 324.9 mV | 325.1 mV | 324.9 mV |
+| dVMID | 204.4 mV | 203.2 mV | 204.8 mV | 205.0 mV |
+| c_source / c_ground / c_out / c_buffered | 0.480 / 0.005 / 12.13 / 0 pF | 0.480 / 0.005 / 0.068 / 12.06 pF | 0.480 / 0.005 / 12.13 / 0 pF | 0.480 / 0.005 / 12.13 / 0 pF |
+| I_tail / gm_ea | 0.711 uA / 6.91 uS | 1.421 uA / 11.95 uS | 0.711 uA / 6.91 uS | 2.18 uA (mean) / 7.27 uS |
+| C_d, I_d0, I_th, N | | | 6.03 pF, 0.356 uA, 0.713 uA, 24 | |
+| onset of the detector | | | 28.4 mV | |
+| dip, model | 483.4 mV (slewing) | 64.9 mV (fast path) | 120.3 mV (detector) | 472.2 mV (slewing) |
+| `undershoot_mv`, step at 20 pF | 500.7 mV | 61.1 mV | 134.6 mV | 404.6 mV |
+
+Each is printed at tt as `dip_mv@20p` and must be within 1.5x of the bench. The adaptive bias's
+tail is printed beside the sense ratio times the pass current at 0 A and 2 mA (`tail_ua@0`,
+`tail_ua@2m`), within 25 %: 0.717 against 0.720 uA and 5.72 against 6.35 uA at tt. The sense
+unit sits at 1.5 V of VSD against the pass device's 1.2 V, so it reads a little high. The design point's
 dip is set by the EA's slew (Q0 is 6.57 pC against 0.71 pC of tail charge), so a larger tail alone
 buys little: doubling it took the schematic's worst undershoot from 605 to 550 mV (attempt 1/3's
 first step in signoff/pending).
@@ -453,37 +482,62 @@ draws C_M dVOUT/dt through the cascode out of the pass gate, so the gate no long
 down. With the design point's tail the release peak read 1.328 V (tt, 20 pF), hence the larger
 tail.
 
-| row [U] | design point | attempt 1 |
-|---|---|---|
-| undershoot (stretch) | 605.3 mV, missed (ss_hot, 100 pF) | 73.2 mV (ss_hot, 20 pF) |
-| release_peak | 1.786 V, missed (ss_hot, 20 pF) | 1.270 V (ss_hot, 20 pF) |
-| restart_peak | 1.270 V (ff_hot, 0 A) | not measured: 1 of 14 runs stopped (sf, 0 A); 1.224 V over the rest |
-| overshoot after the release (step) | 585.1 mV (ss_hot, 20 pF) | 71.9 mV (ss_hot, 20 pF) |
-| iq_zero_load | 6.82 uA (ff_hot) | 9.11 uA (ff_hot) |
-| psrr_1k | 47.6 dB (ss_hot, 2 mA, 100 pF) | 66.2 dB (ff_cold, 2 mA, 20 pF) |
-| phase_margin | 50.4 deg (ff_hot, 0 A, 100 pF) | 90.9 deg (ff_hot, 0 A, 100 pF) |
-| ratio_error_mismatch | +0.942 % (tt, 0 A, sample 24) | -380.6 %, missed (tt, 2 mA, sample 16) |
-| startup | +0.101 % (ff_hot, 0 A) | not measured: 2 of 56 runs stopped (ss_cold, 0 A, 10 us ramp; sf, 0 A, restart) |
-| filter resistor shorted, psrr_1k | caught (31.8 to 35.3 dB on the extracted LDO) | survives at every corner, 52.2 to 58.9 dB |
-| Miller capacitor open, phase_margin | caught | caught at every corner, -90.7 to -82.8 deg |
+Attempt 2 (specs/ldo_ssr_detector.yaml) adds the class-B detector of the Load step section to
+the design point. Ten 20 x 20 um plates (6.03 pF) from VOUT drive the source XD of a 1/0.45 um
+common-gate NMOS biased by one sink unit on NB (0.356 uA at tt); its drain current passes a 1:1
+PMOS mirror PD into the node DN, where two sink units take the first 0.713 uA, and the rest drives
+the diode DN, mirrored onto VGP by 24 outputs. VOUT must therefore fall faster than 0.06 V/us
+before any current enters VGP, and at rest DN sits near 50 mV. Two plates and a common-gate PMOS
+do the same on a rise of VOUT, through NU, its mirror and the PMOS diode PU on VMID, with eight
+outputs. The gates of the common-gate devices come from two diodes in series (VBD, VBU), so that
+XD (0.72 V at tt) keeps its sink saturated. A first form left PU to leakage while the up path
+was off, and ngspice found no operating point at ss_cold for the step bench (its transient
+fallback settled a dead LDO at VOUT = -0.19 V); one PB unit from VIN now holds PU at VIN at
+rest, a second threshold of the up path.
+
+Attempt 3 (specs/ldo_ssr_adaptive.yaml) adds a 1/0.45 um copy of the pass unit, on VGP and VMID,
+whose current (1/400 of the pass device's) reaches the EA's tail through 1:1 NMOS and PMOS
+mirrors: at tt the tail is 0.720 uA at 0 A and 6.35 uA at 2 mA. A 10/0.45 um sense with an 8:1
+NMOS mirror, the first form, left ngspice without an operating point at zero load at five of the
+seven corners, and 4/2 um PMOS units in place of the 1/4 um ones gave none for the step bench at
+ss_hot.
+
+| row [U] | design point | attempt 1 (cascode) | attempt 2 (detector) | attempt 3 (adaptive bias) |
+|---|---|---|---|---|
+| undershoot (stretch) | 605.3 mV, missed (ss_hot, 100 pF) | 73.2 mV (ss_hot, 20 pF) | 173.2 mV, missed (ss_hot, 20 pF) | 522.0 mV, missed (ss_hot, 100 pF) |
+| release_peak | 1.786 V, missed (ss_hot, 20 pF) | 1.270 V (ss_hot, 20 pF) | 1.781 V, missed (ss_hot, 20 pF) | 1.764 V, missed (ss_hot, 20 pF) |
+| restart_peak | 1.270 V (ff_hot, 0 A) | not measured: 1 of 14 runs stopped (sf, 0 A); 1.224 V over the rest | 1.278 V (ff_hot, 0 A) | 1.308 V (ff_hot, 0 A) |
+| overshoot after the release (step) | 585.1 mV (ss_hot, 20 pF) | 71.9 mV (ss_hot, 20 pF) | 580.6 mV (ss_hot, 20 pF) | 562.8 mV (ss_hot, 20 pF) |
+| iq_zero_load | 6.82 uA (ff_hot) | 9.11 uA (ff_hot) | 9.03 uA (ff_hot) | 6.88 uA (ff_hot) |
+| psrr_1k | 47.6 dB (ss_hot, 2 mA, 100 pF) | 66.2 dB (ff_cold, 2 mA, 20 pF) | 47.6 dB (ss_hot, 2 mA, 100 pF) | 43.2 dB (ss_hot, 2 mA, 20 pF) |
+| phase_margin | 50.4 deg (ff_hot, 0 A, 100 pF) | 90.9 deg (ff_hot, 0 A, 100 pF) | 50.0 deg (ss_hot, 0 A, 100 pF) | 50.2 deg (ff_hot, 0 A, 100 pF) |
+| ratio_error | +0.101 % (ff_hot, 0 A) | -0.323 % (ff_cold, 0 A) | +0.355 % (ff_hot, 0 A) | +0.235 % (ss_hot, 2 mA) |
+| ratio_error_mismatch | +0.942 % (tt, 0 A, sample 24) | -380.6 %, missed (tt, 2 mA, sample 16) | +0.800 % (tt, 0 A, sample 13) | -39.7 %, missed (tt, 0 A, sample 34) |
+| load_regulation / line_regulation | 1.67 / 0.38 mV (ss_hot) | 1.86 (ff_hot) / -1.60 mV (ss_hot) | 2.44 / 1.13 mV (ff_hot) | -1.87 / -2.31 mV (ss_hot) |
+| startup | +0.101 % (ff_hot, 0 A) | not measured: 2 of 56 runs stopped (ss_cold, 0 A, 10 us ramp; sf, 0 A, restart) | not measured: 1 of 56 runs stopped (ss_cold, 2 mA, 10 us ramp) | +0.238 % (ss_hot, 2 mA) |
+| filter resistor shorted, psrr_1k | caught (31.8 to 35.3 dB on the extracted LDO) | survives at every corner, 52.2 to 58.9 dB | caught at every corner, 31.8 to 35.4 dB | caught at every corner, 29.0 to 35.5 dB |
+| Miller capacitor open, phase_margin | caught | caught at every corner, -90.7 to -82.8 deg | caught at every corner, -92.1 to -72.4 deg | caught at every corner, -124.8 to -78.6 deg |
+| layout [Y] | 400.70 x 263.34 um | 177,422 um2 | 590.53 x 308.52 um, 14 cells clean | 448.71 x 264.34 um, 13 cells clean |
 
 The Iq room of the attempts is held at the hot bcs corners, where the bias runs fastest (Iq
 from `op` at 0 A on the schematic; the corners from [U], the crossings from `python -m
 patlo.ldo.crossings --spec S --crossing C` for the five hot bcs crossings, 2026-12-25, whose
 start-up runs all passed too):
 
-| hot bcs corner | design point | attempt 1 | limit |
-|---|---|---|---|
-| ss_hot (2.7 V) | 6.52 uA | 8.82 uA | 12 uA |
-| ff_hot (3.6 V) | 6.82 uA | 9.11 uA | 12 uA |
-| ff_hot_bcs_2v7 | 6.42 uA | 8.65 uA | 12 uA |
-| sf_hot_bcs_2v7 | 6.53 uA | 8.81 uA | 12 uA |
-| sf_hot_bcs_3v6 | 6.92 uA | 9.26 uA | 12 uA |
-| fs_hot_bcs_2v7 | 6.41 uA | 8.66 uA | 12 uA |
-| fs_hot_bcs_3v6 | 6.79 uA | 9.08 uA | 12 uA |
+| hot bcs corner | design point | attempt 1 | attempt 2 | attempt 3 | limit |
+|---|---|---|---|---|---|
+| ss_hot (2.7 V) | 6.52 uA | 8.82 uA | 8.64 uA | 6.56 uA | 12 uA |
+| ff_hot (3.6 V) | 6.82 uA | 9.11 uA | 9.03 uA | 6.88 uA | 12 uA |
+| ff_hot_bcs_2v7 | 6.42 uA | 8.65 uA | 8.52 uA | 6.47 uA | 12 uA |
+| sf_hot_bcs_2v7 | 6.53 uA | 8.81 uA | 8.66 uA | 6.58 uA | 12 uA |
+| sf_hot_bcs_3v6 | 6.92 uA | 9.26 uA | 9.16 uA | 6.97 uA | 12 uA |
+| fs_hot_bcs_2v7 | 6.41 uA | 8.66 uA | 8.50 uA | 6.46 uA | 12 uA |
+| fs_hot_bcs_3v6 | 6.79 uA | 9.08 uA | 8.98 uA | 6.83 uA | 12 uA |
 
 Attempt 1 spends 2.3 uA of the 5.1 uA of room at the worst crossing (sf_hot_bcs_3v6): the
-doubled tail, which the EA's two branches carry, and the cascode's bias unit.
+doubled tail, which the EA's two branches carry, and the cascode's bias unit. Attempt 2 spends
+2.2 uA there: five bias branches of one unit each (XD, PD's mirror, XU, VBD, VBU). Attempt 3
+spends 0.05 uA, since at zero load the pass device carries only the divider and the bleed.
 
 Attempt 1 is not kept. It meets the undershoot row at every corner and load, but the shorted
 filter no longer fails `psrr_1k`, since the cascode's loop gain alone holds 52 dB at 1 kHz. It
@@ -496,6 +550,41 @@ point, `make gds` and `signoff run --only drc,lvs` passed drc on all 13 cells an
 cell's devices, and only three port-order items failed, since signoff/ldo.toml lists the design
 point's ports (the EA cell gains VC and VCN, the bias cell VCN). Its layout is 177,422 um2,
 because the EA row grows to 455 um with the cascode bias's eleven 20 um gates in one row.
+
+Attempt 2 is not kept, by one start-up run: at ss_cold, 2 mA, 10 us ramp, ngspice stops at 25 us
+with "timestep too small" on VOUT, while VIN passes 1.1 V and every bias is still off. The
+plates then leave XD and XU joined to VOUT and to nothing else that conducts at -40 C. A copy of
+that run with 1 GOhm from XD and from XU to VSS in the netlist [P] started and settled at 1.1993 V,
+so the stop is the plates' floating bottom nodes, not a missing start-up; the design point has no
+such path, and the run stands as lost. Every other row holds, both faults are caught at every
+corner, the mismatch row is met (+0.80 %), and the undershoot falls from 605.3 to 173.2 mV
+(ss_hot, 20 pF), still 1.7 times the row. Its release peak is unchanged (1.781 V), because the up
+path's lift of VGP raises VOUT through C_M as well. The first form of the attempt, without PU's
+keeper, lost the step at ss_cold (above) and mismatch sample 17 (tt, 2 mA, VOUT -3.36 V from the
+transient fallback).
+
+Attempt 3 is not kept. At mismatch sample 34 (tt, 0 A) the .op fails gmin and source stepping,
+and the transient fallback returns VOUT = VMID = 0.72 V with VGP at 0 V, a state that VG_F's 1 ms
+filter has not settled; a `.nodeset` of VG_F and VMID on a copy of the run [P] did not help. Its
+tail also moves the EA's balance with the load (load regulation -1.87 mV, line regulation
+-2.31 mV at ss_hot) and, grown to 5 uA at 2 mA, the loop's gain at 1 kHz: psrr_1k falls to
+43.2 dB (ss_hot, 2 mA, 20 pF). The undershoot falls only to 522.0 mV (ss_hot, 100 pF).
+
+The row stays out of reach with these three forms, and the numbers say why. The design point's
+dip is the gate charge Q0 = 6.57 pC (tt) that VOUT's fall must deliver through C_M while the tail
+slews 0.71 pC in the edge. Attempt 3 raises the tail only as the pass current rises, that is,
+after VGP has fallen; its mean tail over the edge, 2.18 uA, delivers 2.2 pC, and to slew Q0 in
+1 us the tail would have to be 6.6 uA from the edge's start, which the zero-load Iq room (5.1 uA
+at sf_hot_bcs_3v6) cannot carry as a standing current. Attempt 2 gives the charge, but late: the
+common gate at 0.36 uA must lower its source by nVt ln(1 + C_d dv/dt / I_d0), by hand some 100
+to 170 mV at the slopes of the first 100 ns, before the plates' current flows, and DN must then
+charge from some 50 mV to its threshold. A 1 mA/us ramp on 20 pF lowers VOUT by S t^2 / (2 C_L), 62 mV
+at 50 ns and 250 mV at 100 ns, and at ss_hot VOUT's lowest point came at 100 ns into the edge, as
+DN reached 0.76 V. More outputs ring (160 mV with 48, 191 mV with 96 at tt) and a higher
+threshold delays the onset further (208 mV with four units). Attempt 1 met the row at 73.2 mV,
+because its cascode is biased at rest and answers within the first tens of ns, and lost it to
+DR-14: the shorted filter survives. The best figure is therefore attempt 1's, and the row stays
+printed as unmet with it in signoff/pending.
 
 ## Every row on the extracted LDO [E]
 
