@@ -13,21 +13,21 @@ not timed again.
 | `make gds` | 12 cells (pair, array, mirror_p, mirror_n, and the LDO's eight), then the LDO's floorplan | in the 491 s |
 | `make sweep`, signoff `drc` and `lvs` on signoff/sweep.toml | 85 cases: 62 tiled, 23 refused; 62 KLayout DRC cells, 62 Magic extractions and netgen matches | 14 s and 10 s |
 | `make check-rings`, `make check-mim` | 13 cells' rings (the LDO's 14 rings among them); MIM of the LDO as drawn, as its cells and of 75 cells alone | in the 491 s |
-| `make unit` (pytest) | `1141 passed, 3 xfailed` | 45.0 s (run of e424809) |
-| `make analyse-tt` (`patlo analyse ldo --corner tt --attempt specs/ldo_ssr_cascode.yaml`) | 40 ngspice runs on the schematic: the 34 of before, and the step bench with the .op at 10 uA and 1 mA for the design point and for the attempt | 112 s alone before the step's six (2 threads, 146 s of CPU; run of 9570208); in the 828 s of e424809 |
+| `make unit` (pytest) | `1203 passed, 4 xfailed`, the detector's stand-in and the adaptive tail's two .op among them | 89.8 s (run of b8a236d); 45.0 s with `1141 passed` (run of e424809) |
+| `make analyse-tt` (`patlo analyse ldo --corner tt` with the three attempts) | 51 ngspice runs on the schematic: the 34 of before, the step bench with the .op at 10 uA and 1 mA for the design point and each attempt, and the adaptive bias's .op at 0 A and 2 mA | 112 s alone before the step's runs (2 threads, 146 s of CPU; run of 9570208); in the 899 s of b8a236d |
 | signoff `drc` | 13 KLayout DRC cells, the LDO among them | 11 s (run of e424809) |
 | signoff `lvs` | 13 Magic extractions and netgen matches (26 items; the LDO's 815 devices) | 3 s (run of e424809) |
 | signoff `pex` | 13 extractions | 3 s (run of e424809) |
-| signoff `spec` | 269 ngspice runs on the extracted LDO, with KLU: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56; release_peak and restart_peak read the step and startup runs | 212 s; 327 s in the run of e424809, whose step bench solves with `reltol=1e-5` |
+| signoff `spec` | 269 ngspice runs on the extracted LDO, with KLU: op 94 (14 at the corners, 80 mismatch), lstb 42, psrr 42, linereg 14, loadreg 7, step 14, startup 56; release_peak and restart_peak read the step and startup runs | 212 s; 327 s in the run of e424809, whose step bench solves with `reltol=1e-5`; 338 s in the run of b8a236d |
 | signoff `faults` | 5 copies: ring_spacing (`make gds`, DRC), ring_side_missing (`make check-rings`), gate_contact_off_grid (`make sweep`), wires_without_current (`make unit`), half_pass_array (`make gds views-ldo`, load_regulation at 7 corners on its extracted layout) | 112 s; 301 s with the three layout faults of a4f1e32 (filter_short and miller_open each rebuild the layout and run 42 psrr or lstb points, swapped_input_pair its lvs); 398 s in the run of 32218e1, where miller_open also rebuilds the netlist; 302 s in the run of e424809 |
 | `make check-rules` (`python -m patlo.rules`, in one process) | 74 cells: the 12 of `make gds` and the 62 tiled by the sweep | in the 491 s |
 | `make passives` | 2 ngspice runs at tt on the extracted vg_filter and miller_divider | in the 491 s |
-| whole `.ci/run` | | 491 s for `make test` (8 min 12 s real, 34 min 5 s of user CPU); 671 s in the run of a4f1e32, with eight faults (11 min 10 s real, 37 min 44 s of user CPU); 823 s in the run of 32218e1 (13 min 43 s real, 44 min 26 s of user CPU); 828 s in the run of e424809 (13 min 48 s real, 46 min 53 s of user CPU) |
+| whole `.ci/run` | | 491 s for `make test` (8 min 12 s real, 34 min 5 s of user CPU); 671 s in the run of a4f1e32, with eight faults (11 min 10 s real, 37 min 44 s of user CPU); 823 s in the run of 32218e1 (13 min 43 s real, 44 min 26 s of user CPU); 828 s in the run of e424809 (13 min 48 s real, 46 min 53 s of user CPU); 899 s in the run of b8a236d (14 min 59 s real for the whole `.ci/run`, 51 min 31 s of user CPU) |
 
 The spec check on the extracted LDO took 212 s against 184 s on the schematic (run of 693f864),
 because signoff solves it with KLU: with Sparse 1.3 one .op of the extracted netlist took 24 s.
 The whole run used 34 min of CPU (47 min with the eight faults and the tighter step bench, in
-the run of e424809), so on 2 cores it would take about 24 min or more, within the budget.
+the run of e424809, 52 min in the run of b8a236d), so on 2 cores it would take about 26 min or more, within the budget.
 `make attempt` (about 15 min on 6 cores, 70 min of CPU) is not part of CI. The faults check reuses the spec check's clean figures. Run with `--only faults`
 alone, signoff first runs every row on a clean copy with two workers, which took 1,039 s on this
 machine (2026-12-25, on the schematic), so that form is for a designer's bench, not for CI.
