@@ -722,8 +722,10 @@ def detector_output(spec, rate, c_unit, i_unit):
     sink or source unit, both units taken equal. A fall drives the down path: what the plates
     carry over DN's threshold, times PD's and DN's mirrors. A rise drives the up path: what the
     plates carry over NU's threshold through NU's mirror, less PU's keeper, times PU's mirror."""
+    counts = design.part_units(spec)
+
     def units(key, letter):
-        return design.units_of(spec, key, letter)
+        return counts[(key, letter)]
 
     def ratio(key, out, diode):
         return units(key, out) / units(key, diode)
@@ -741,8 +743,10 @@ def adaptive_ratio(spec):
     """The share of the pass current that the adaptive bias adds to the tail, by the units'
     widths and counts (the sense has the pass unit's length): the sense against the whole pass
     array, then the two mirrors."""
+    counts = design.part_units(spec)
+
     def units(key, letter):
-        return design.units_of(spec, key, letter)
+        return counts[(key, letter)]
     p, sense = spec["pass_array"], spec["adaptive_sense"]
     share = sense["w"] * units("adaptive_sense", "A") / (p["w"] * units("pass_array", "A"))
     return share * units("adaptive_n", "B") / units("adaptive_n", "A") \

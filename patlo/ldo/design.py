@@ -412,15 +412,10 @@ def _detector(spec, top, src, add):
         add(key, parts[key])
 
 
-def units_of(spec, key, letter):
-    """How many units of device LETTER the part KEY holds."""
-    for c in build(spec).children:
-        if c.name == key:
-            names = [d.name for d in c.description.devices if d.name[1:] == letter]
-            if not names:
-                raise DescriptionError("spec.%s: no device %s" % (key, letter))
-            return len(c.description.units(names[0]))
-    raise DescriptionError("spec: no part %s in the LDO" % key)
+def part_units(spec):
+    """{(part, letter): units} of every device of the design point, from one build."""
+    return {(c.name, d.name[1:]): len(c.description.units(d.name))
+            for c in build(spec).children for d in c.description.devices}
 
 
 def cell_of(key):
