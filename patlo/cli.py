@@ -378,16 +378,13 @@ def check_mim(args):
     return 0
 
 
-class Stopped(Exception):
-    def __init__(self, signum):
-        super().__init__(signal.Signals(signum).name)
-        self.signum = signum
-
-
 def _stop(signum, frame):
     from .ldo import sim
-    sim.stop()
-    raise Stopped(signum)
+    first = not sim.stopped()
+    sim.stop(signum)
+    # inside sim.run the kill ends the run, and run() raises once its ngspice is reaped
+    if first and not sim.in_run():
+        raise sim.Stopped(signum)
 
 
 def main(argv=None):
@@ -415,14 +412,15 @@ def main(argv=None):
         sys.stdout = open(os.devnull, "w")
         print("patlo: error: standard output closed; nothing was written", file=sys.stderr)
         return 1
-    except Stopped as e:
-        print("patlo: stopped by %s" % e, file=sys.stderr)
-        return 128 + e.signum
     except OSError as e:
         print("patlo: error: %s%s" % (e.strerror or e, ": %s" % e.filename if e.filename else ""),
               file=sys.stderr)
         return 2
     except Exception as e:
+        from .ldo.sim import Stopped
+        if isinstance(e, Stopped):
+            print("patlo: stopped by %s" % e, file=sys.stderr)
+            return 128 + e.signum
         from . import checks
         if isinstance(e, checks.CheckError):
             print("patlo: check failed: %s" % e, file=sys.stderr)

@@ -6,6 +6,8 @@ import pytest
 from patlo.ldo import sim
 
 ROOT = Path(__file__).resolve().parent.parent
+# a child process of a test that runs longer is taken to hang, and the test fails
+HANG_S = 900
 
 
 def undefined_parameter_error(tmp_path, deck, cell, params, param):

@@ -18,6 +18,7 @@ LEAST = {"sg13_hv_nmos": (0.3, 0.45), "sg13_hv_pmos": (0.3, 0.4), "rhigh": (0.5,
          "cap_cmim": (2.4, 2.4)}
 MOST = {"sg13_hv_nmos": (30, 20), "sg13_hv_pmos": (30, 20), "rhigh": (15, 200), "rppd": (15, 200),
         "cap_cmim": (75, 75)}
+SIGNOFF_HANG_S = 4 * 3600
 RING = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap", "rhigh": "ptap", "rppd": "ptap", "cap_cmim": None}
 
 
@@ -88,7 +89,11 @@ def main(argv=None):
         f.write('kind = "analog"\nkit = "ihp-sg13g2"\nname = "probe"\n[library]\ncells = %s\n'
                 'layout = "%s/{cell}.gds"\nschematic = "%s/{cell}.spice"\n'
                 % (json.dumps([c.name for c in tiled]), cells, cells))
-    subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], stdout=subprocess.DEVNULL)
+    try:
+        subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], stdout=subprocess.DEVNULL,
+                       timeout=SIGNOFF_HANG_S)
+    except subprocess.TimeoutExpired:
+        sys.exit("probe: signoff still running after %d s; taken to hang" % SIGNOFF_HANG_S)
     report = os.path.join("build", "signoff", "probe", "report.json")
     checks = reports.read_report(report)
     dirty = 0

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from patlo import cli
+from benchlib import HANG_S
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -86,7 +87,7 @@ def test_bad_input_through_python_m(outdirs, tmp_path):
     env = dict(os.environ, PYTHONPATH=str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
     r = subprocess.run([sys.executable, "-m", "patlo.cli"] + BAD["unknown_device"][0]
                        + dirs_args(gds, spice), cwd=tmp_path, env=env, capture_output=True,
-                       text=True)
+                       text=True, timeout=HANG_S)
     assert r.returncode != 0
     assert len(r.stderr.splitlines()) == 1, r.stderr
     assert "nokit" in r.stderr

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import psutil
 import pytest
+from benchlib import HANG_S
 
 from patlo import cli
 
@@ -96,10 +97,20 @@ def test_written_files_follow_the_umask(place, capsys, mask):
     assert os.stat(os.path.join(fields["tmp"], "g")).st_mode & 0o777 == 0o777 & ~mask
 
 
-def run_patlo(argv, tmp_path, **kw):
+def run_patlo(argv, tmp_path, python=("-m", "patlo.cli"), **kw):
     env = dict(os.environ, TMPDIR=str(tmp_path / "temp"), PYTHONPATH=str(ROOT))
-    return subprocess.Popen([sys.executable, "-m", "patlo.cli", *argv], cwd=tmp_path / "cwd", env=env,
-                            stderr=subprocess.PIPE, text=True, **kw)
+    return subprocess.Popen([sys.executable, *python, *argv], cwd=tmp_path / "cwd", env=env,
+                            stderr=subprocess.PIPE, text=True, start_new_session=True, **kw)
+
+
+def finish(p):
+    """(stdout, stderr) of p; a child that outlives the bound is killed with its group, and fails."""
+    try:
+        return p.communicate(timeout=HANG_S)
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        p.communicate(timeout=HANG_S)
+        pytest.fail("patlo still running after %d s; taken to hang" % HANG_S)
 
 
 def test_closed_standard_output(place):
@@ -109,7 +120,7 @@ def test_closed_standard_output(place):
     p = run_patlo([*ARRAY, "--gds-dir", fields["tmp"] + "/g", "--spice-dir", fields["tmp"] + "/s"],
                   tmp_path, stdout=write)
     os.close(write)
-    _, err = p.communicate()
+    _, err = finish(p)
     assert p.returncode != 0
     assert len(err.splitlines()) == 1 and err.startswith("patlo: error: "), err
     assert os.listdir(fields["tmp"]) == []
@@ -121,8 +132,7 @@ def test_head_of_the_figures(place):
                   tmp_path, stdout=subprocess.PIPE)
     first = p.stdout.readline()
     p.stdout.close()
-    err = p.stderr.read()
-    p.wait()
+    _, err = finish(p)
     assert first == "cell = array\n"
     assert "Traceback" not in err
     written = sorted(os.path.relpath(os.path.join(d, f), fields["tmp"])
@@ -162,8 +172,72 @@ def test_stopped_analyse_leaves_no_folder_and_no_ngspice(place, sig):
         time.sleep(0.01)
     assert seen, "analyse ran no ngspice"
     p.send_signal(sig)
-    _, err = p.communicate()
+    _, err = finish(p)
     assert p.returncode != 0
     assert len(err.splitlines()) == 1 and err.startswith("patlo: "), err
     assert not any(c.is_running() and c.status() != psutil.STATUS_ZOMBIE for c in seen)
     assert os.listdir(tmp_path / "temp") == []
+
+
+# patlo in a child Python whose Nth ngspice launch is preceded by the signal to itself, so that
+# the stop lands inside sim.run as ngspice starts
+SIGNAL_AT_LAUNCH = """
+import itertools, os, subprocess, sys
+n, sig, pids = int(sys.argv[1]), int(sys.argv[2]), sys.argv[3]
+launches = itertools.count(1)
+real = subprocess.Popen
+
+class Popen(real):
+    def __init__(self, args, *a, **k):
+        if os.path.basename(str(args[0])) == "ngspice" and next(launches) == n:
+            os.kill(os.getpid(), sig)
+        super().__init__(args, *a, **k)
+        with open(pids, "a") as f:
+            f.write("%d\\n" % self.pid)
+
+subprocess.Popen = Popen
+from patlo import cli
+sys.exit(cli.main(sys.argv[4:]))
+"""
+
+
+def live_ngspice(pids):
+    out = []
+    for pid in pids:
+        try:
+            c = psutil.Process(pid)
+            if c.name() == "ngspice" and c.status() != psutil.STATUS_ZOMBIE:
+                out.append(pid)
+        except psutil.NoSuchProcess:
+            pass
+    return out
+
+
+@pytest.mark.parametrize("launch", [1, 2, 5])
+@pytest.mark.parametrize("sig", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_signal_as_ngspice_starts(place, sig, launch):
+    tmp_path, _ = place
+    pids = tmp_path / "pids"
+    p = run_patlo([str(launch), str(int(sig)), str(pids), "analyse", "ldo", "--spec", str(SPEC),
+                   "--corner", "tt"], tmp_path, python=("-c", SIGNAL_AT_LAUNCH), stdout=subprocess.DEVNULL)
+    _, err = finish(p)
+    launched = [int(x) for x in pids.read_text().split()] if pids.exists() else []
+    assert len(launched) >= launch
+    assert p.returncode == 128 + sig, err
+    assert err == "patlo: stopped by %s\n" % signal.Signals(sig).name, err
+    assert live_ngspice(launched) == []
+    assert os.listdir(tmp_path / "temp") == []
+
+
+def test_hung_ngspice_is_killed_and_fails(tmp_path, monkeypatch):
+    from patlo.ldo import sim
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho $$ > %s\nexec sleep 120\n" % (tmp_path / "pid"))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent) + os.pathsep + os.environ["PATH"])
+    monkeypatch.setattr(sim, "HANG_S", 1)
+    with pytest.raises(sim.SimError, match="still running after 1 s"):
+        sim.run("hang\n.end\n", workdir=str(tmp_path / "run"))
+    pid = int((tmp_path / "pid").read_text())
+    assert not psutil.pid_exists(pid) or psutil.Process(pid).status() == psutil.STATUS_ZOMBIE

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from patlo import cli
+from benchlib import HANG_S
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "cases" / "faults"
@@ -24,7 +25,7 @@ def patched_copy(tmp_path, name, files):
         (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, tmp_path / rel)
     p = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / (name + ".patch"))],
-                       cwd=tmp_path, capture_output=True, text=True)
+                       cwd=tmp_path, capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 0, p.stdout + p.stderr
     return tmp_path
 
@@ -40,7 +41,7 @@ def test_every_listed_patch_exists_and_says_so():
 @pytest.mark.parametrize("name", sorted(p.stem for p in FAULTS.glob("*.patch")))
 def test_patch_applies_to_the_tree(name):
     p = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(FAULTS / (name + ".patch"))],
-                       cwd=ROOT, capture_output=True, text=True)
+                       cwd=ROOT, capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 0, p.stdout + p.stderr
 
 
@@ -69,7 +70,7 @@ def test_garbled_patch_fails_to_apply(tmp_path):
     (tmp_path / "specs").mkdir()
     shutil.copy(ROOT / "specs" / "ldo_ssr.yaml", tmp_path / "specs")
     p = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(bad)], cwd=tmp_path,
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode != 0
 
 
@@ -101,10 +102,11 @@ def read_back(tmp_path, name=None):
     shutil.copytree(ROOT / "patlo", copy / "patlo")
     if name:
         p = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / (name + ".patch"))],
-                           cwd=copy, capture_output=True, text=True)
+                           cwd=copy, capture_output=True, text=True, timeout=HANG_S)
         assert p.returncode == 0, p.stdout + p.stderr
     run = subprocess.run([sys.executable, "-c", READ_BACK, str(copy), str(ROOT / "specs" / "ldo_ssr.yaml")],
-                         cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+                         cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True,
+                         timeout=HANG_S)
     assert run.returncode == 0, run.stderr
     return json.loads(run.stdout)
 

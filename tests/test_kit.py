@@ -1,6 +1,7 @@
 import os
 
 import pytest
+from benchlib import HANG_S
 
 from patlo import kit as K
 from patlo.kit import KitError
@@ -82,6 +83,6 @@ def test_pcells_load_in_a_folder_of_their_own(tmp_path):
     (shared / "SVaricap_code_pre.py").write_text("# another process's file\n")
     env = dict(os.environ, TMPDIR=str(shared))
     r = subprocess.run([sys.executable, "-c", "from patlo.kit import Kit; Kit().library; print('ok')"],
-                       env=env, capture_output=True, text=True)
+                       env=env, capture_output=True, text=True, timeout=HANG_S)
     assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
     assert sorted(p.name for p in shared.iterdir()) == ["SVaricap_code_pre.py"]

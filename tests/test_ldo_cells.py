@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 import yaml
+from benchlib import HANG_S
 
 from patlo import cli, patterns
 from patlo import kit as kitmod
@@ -238,7 +239,7 @@ def limits_copy(tmp_path, edit):
 def run_area(gds_dir, limits=LIMITS):
     return subprocess.run([sys.executable, "-m", "patlo.ldo.area", "--gds-dir", str(gds_dir),
                            "--spec", SPEC, "--limits", str(limits)],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True, timeout=HANG_S)
 
 
 def test_area_is_the_sum_of_the_cells_boxes(built):

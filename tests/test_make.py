@@ -2,13 +2,14 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from benchlib import HANG_S
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def make(*args):
     return subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", *args], capture_output=True,
-                          text=True)
+                          text=True, timeout=HANG_S)
 
 
 @pytest.mark.parametrize("target, command", [("drc", "signoff run signoff/ldo.toml --only drc"),

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from benchlib import HANG_S
 
 from patlo import reports, rules, sweep
 
@@ -33,7 +34,7 @@ def test_rule_measure_loads_neither_sweep_nor_cli(tmp_path):
         "drc": {"status": "fail", "items": [{"name": "pair/M1.e", "status": "fail"}]},
         "lvs": {"status": "pass", "items": [{"name": "pair", "status": "pass"}]}}}))
     run = subprocess.run([sys.executable, "-c", ALONE, str(out), str(pending), str(report)],
-                         cwd=ROOT, capture_output=True, text=True)
+                         cwd=ROOT, capture_output=True, text=True, timeout=HANG_S)
     assert run.returncode == 0, run.stderr
     loaded = json.loads(run.stdout.splitlines()[-1])
     assert "patlo.rules" in loaded and "patlo.reports" in loaded

@@ -20,6 +20,8 @@ ROWS = ("iq_zero_load", "ratio_error", "ratio_error_mismatch", "psrr_1k", "phase
 # printed, but no reason to drop an attempt
 STRETCH = ("psrr_1m", "undershoot")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
+# a signoff sim of the Monte Carlo benches takes about an hour on two cores
+SIGNOFF_HANG_S = 6 * 3600
 # the schematic faults an attempt must still fail, each at every corner: (bench, row)
 FAULTS = {"filter_short": ("psrr", "psrr_1k"), "miller_open": ("lstb", "phase_margin")}
 ROW_LINE = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) [^(]*\(([^)]*)\) at (.+?); (.*)$")
@@ -96,6 +98,7 @@ def judge(base, attempt, faults):
     return not reasons, reasons
 
 
+
 def project_copy(folder, text):
     """A copy of the project's benches, configuration and cells with `text` as cells/ldo.spice."""
     for sub in ("benches", "signoff", "cells"):
@@ -111,9 +114,12 @@ def signoff_sim(folder, benches, out, cores, corner=None, samples=None):
     if samples is not None:
         cmd += ["--samples", str(samples)]
     try:
-        p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+        p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=SIGNOFF_HANG_S)
     except OSError as e:
         raise AttemptError("signoff: %s" % e.strerror)
+    except subprocess.TimeoutExpired:
+        raise AttemptError("signoff sim %s still running after %d s in %s; taken to hang"
+                           % (" ".join(benches), SIGNOFF_HANG_S, folder))
     with open(os.path.join(folder, os.path.basename(out) + ".txt"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode not in (0, 1):

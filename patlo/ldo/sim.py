@@ -2,6 +2,7 @@ import collections
 import numbers
 import os
 import re
+import signal
 import subprocess
 import tempfile
 import threading
@@ -32,17 +33,45 @@ class SimError(RuntimeError):
     pass
 
 
+class Stopped(Exception):
+    """A stop by signal: every ngspice run of this process is killed and no new one starts."""
+
+    def __init__(self, signum):
+        super().__init__(signal.Signals(signum).name)
+        self.signum = signum
+
+
+# ngspice runs of the slowest deck take minutes; past this a run is taken to hang
+HANG_S = 7200
+KILL_S = 60
+
 _running = set()
-_lock = threading.Lock()
 _stopped = threading.Event()
+_signum = []
+_here = threading.local()
 
 
-def stop():
-    """Kill every ngspice run of this process and refuse new ones."""
+def stop(signum=signal.SIGTERM):
+    """Kill every ngspice run of this process and refuse new ones. It takes no lock, so that a
+    signal handler may call it in a thread that is itself starting a run."""
+    _signum.append(signum)
     _stopped.set()
-    with _lock:
-        for p in _running:
-            p.kill()
+    for p in list(_running):
+        p.kill()
+
+
+def stopped():
+    return _stopped.is_set()
+
+
+def in_run():
+    """True while this thread holds a live ngspice; a stop must then let run() reap it."""
+    return getattr(_here, "run", False)
+
+
+def _check_stopped():
+    if _stopped.is_set():
+        raise Stopped(_signum[0])
 
 
 def resolve(corner):
@@ -122,20 +151,30 @@ def run(deck, want=(), workdir=None):
     with open(path, "w") as f:
         f.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=d)
-    with _lock:
-        if _stopped.is_set():
-            raise SimError("stopped before ngspice ran in %s" % d)
+
+    # a stop kills p through the running set, or is seen here once p is in it
+    _check_stopped()
+    _here.run = True
+    p = None
+    try:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.PIPE, text=True)
         _running.add(p)
-    try:
-        stdout, stderr = p.communicate()
+        _check_stopped()
+        stdout, stderr = p.communicate(timeout=HANG_S)
+    except subprocess.TimeoutExpired:
+        raise SimError("ngspice still running after %d s in %s; taken to hang" % (HANG_S, d))
     finally:
-        with _lock:
+        if p is not None:
             _running.discard(p)
-        if p.poll() is None:
-            p.kill()
-            p.wait()
+            if p.poll() is None:
+                p.kill()
+            try:
+                p.wait(timeout=KILL_S)
+            except subprocess.TimeoutExpired:
+                raise SimError("ngspice %d outlived its kill by %d s in %s" % (p.pid, KILL_S, d))
+        _here.run = False
+    _check_stopped()
     text = stdout + "\n" + stderr
     with open(os.path.join(d, "run.out"), "w") as f:
         f.write(text)
