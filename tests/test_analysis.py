@@ -1,9 +1,12 @@
+import io
 import math
 from pathlib import Path
 
 import pytest
 
+from benchlib import spec_row
 from patlo.ldo import analysis as A
+from patlo.ldo import design
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -334,6 +337,44 @@ def test_nofollower_benches_at_tt(tmp_path):
     assert op["vsd_pass_v"] == pytest.approx(3.3 - 1.2, abs=0.03)
 
 
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
+    return A.Runner(str(ROOT / "specs" / "ldo_ssr.yaml"), workdir=str(tmp_path_factory.mktemp("analyse")))
+
+
+def test_ratio_error_at_tt_is_near_zero(runner):
+    name, error, _, kind = A.ratio_row(runner.op("tt", "0"))
+    assert name == "ratio_err_pct" and abs(error) < 0.2
+    assert A.verdict(kind, error, None) == "within -2 to +2 %"
+
+
+def test_ratio_limit_is_the_specifications():
+    row = spec_row("ratio_error")
+    assert A.RATIO_ERR_PCT == (row["min"], row["max"])
+    assert A.verdict("ratio", row["min"], None) == A.verdict("ratio", row["max"], None) == "within -2 to +2 %"
+
+
+@pytest.mark.parametrize("error, ok", [(2.01, False), (-2.01, False), (1.99, True), (-1.99, True)])
+def test_ratio_error_past_its_limit_is_a_miss(error, ok, tmp_path, monkeypatch):
+    row = A.ratio_row({"v_vout": 1.2 * (1 + error / 100)})
+    assert row[1] == pytest.approx(error)
+    monkeypatch.setattr(A, "Runner", lambda spec, workdir: None)
+    monkeypatch.setattr(A, "analyse_corner", lambda r, corner, tran: [row])
+    out = io.StringIO()
+    assert A.main(str(ROOT / "specs" / "ldo_ssr.yaml"), ["tt"], str(tmp_path), out) == (0 if ok else 1)
+    line, count = out.getvalue().splitlines()[1:]
+    assert line.endswith("(within -2 to +2 %)" if ok else "(MISS (outside -2 to +2 %))")
+    assert count == "analysis_misses = %d" % (0 if ok else 1)
+
+
+@pytest.mark.parametrize("corner", A.LOW_VDD_CORNERS)
+def test_pass_rows_at_the_low_supply_corners(runner, corner):
+    rows = {name: (hand, ngs) for name, hand, ngs, _ in A.pass_rows(runner, corner, runner.op(corner, "2m"))}
+    assert A.verdict("iq", *rows["i_pass_at_op_ma"]) == "within 1 %"
+    assert rows["i_pass_half_ma"][0] == pytest.approx(rows["i_pass_full_ma"][0] / 2, rel=0.01)
+    assert rows["pass_margin_half"][0] > 1
+
+
 # --- the load step by charge balance at VGP
 
 def dip_inputs(**kw):
@@ -422,6 +463,12 @@ def test_dip_tolerance(order):
         pairs = [(b, a) for a, b in pairs]
     assert A.verdict("dip", *pairs[0]) == "within 1.5x"
     assert A.verdict("dip", *pairs[1]) == "MISS (over 1.5x)"
+
+
+@pytest.mark.parametrize("pair", [(150.0, 100.0), (100.0, 150.0)])
+def test_dip_of_exactly_the_tolerance_is_within(pair):
+    assert A.compare(*pair, "dip")
+    assert A.verdict("dip", *pair) == "within 1.5x"
 
 
 def test_floored_dip_misses_and_bad_dip_comparison_fails():
@@ -568,3 +615,9 @@ def test_tail_tolerance(hand, ok):
 def test_tail_of_a_non_positive_value_fails(pair):
     with pytest.raises(A.AnalysisError, match="tail comparison"):
         A.compare(pair[0], pair[1], "tail")
+
+
+def test_adaptive_ratio_of_a_two_to_one_mirror():
+    spec = design.load(str(ROOT / "specs" / "ldo_ssr_adaptive.yaml"))
+    spec["adaptive_n"] = dict(spec["adaptive_n"], pattern="AAB")
+    assert A.adaptive_ratio(spec) == pytest.approx(1 * 1 / (10 * 40) / 2)

@@ -114,3 +114,17 @@ def test_only_a_binding_row_lost_drops_the_attempt(name, kept):
     attempt = rows()
     attempt[name] = (False, 19.9, "ff_hot")
     assert T.judge(rows(), attempt, faults())[0] is kept
+
+
+def test_reread_returns_the_rows_and_the_faults(tmp_path):
+    lines = {"filter_short": MET, "miller_open": MISSED}
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "sim.txt").write_text(MET + "\n")
+    for fault in T.FAULTS:
+        (tmp_path / fault).mkdir()
+        for corner in T.CORNERS:
+            (tmp_path / fault / ("sim_%s.txt" % corner)).write_text(lines[fault] + "\n")
+    rows, faults = T.measure(T.ROOT + "/specs/ldo_ssr.yaml", str(tmp_path), 1, reread=True)
+    assert rows == T.parse_rows(MET)
+    assert faults == {(fault, corner): T.parse_rows(lines[fault])[T.FAULTS[fault][1]]
+                      for fault in T.FAULTS for corner in T.CORNERS}

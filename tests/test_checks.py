@@ -168,6 +168,11 @@ def test_unreadable_inputs_fail(pair, tmp_path):
         _check((gds, str(tmp_path / "none.json")))
 
 
+def test_missing_cell_names_the_top_cell(pair):
+    with pytest.raises(checks.CheckError, match=r"\(top cells: pair\)$"):
+        checks.read_layout(str(pair[0]), "nosuch")
+
+
 def test_cli(pair, tmp_path, capsys):
     assert cli.main(["check", "rings", str(pair[0]), "--cell", "pair"]) == 0
     assert "rings = PASS" in capsys.readouterr().out

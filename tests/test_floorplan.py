@@ -109,8 +109,11 @@ def test_shelves_are_the_least_split(placed):
     low, high = placed.channel
     best = floorplan.splits(outlines, 2 * kit.rule("NW_b1"), high - low)[0]
     assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.spec_shelves(spec)}
+    lower, upper = floorplan.spec_shelves(spec)
     b = placed.bbox
-    assert b.w * b.h == pytest.approx(best[0], rel=0.01)
+    assert low == pytest.approx(b.y0 + max(outlines[n][1] for n in lower), abs=1e-9)
+    assert high == pytest.approx(b.y1 - max(outlines[n][1] for n in upper), abs=1e-9)
+    assert b.w * b.h == pytest.approx(best[0], rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

@@ -1,12 +1,17 @@
+from pathlib import Path
+
 import pytest
 
 from patlo import metal
 from patlo.kit import Kit
-from patlo.placement import Ring
+from patlo.ldo import design
+from patlo.placement import Device, Ring
 from patlo.placement import DescriptionError
-from patlo.tiler import rings
+from patlo.tiler import Tiler, rings, units
 from patlo.tiler.draw import Box, Canvas
 from patlo.tiler.routing import Cuts, RoutingError, check_space
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -125,3 +130,22 @@ def test_latchup_rule_of_an_ntap_ring_is_lu_a(kit):
     r = Ring(kind="ntap", net="VDD", spacing=0.34, width=0.3, encloses=[])
     with pytest.raises(DescriptionError, match="LU.a"):
         rings.check_latchup(kit, r, Box(0, 0, 50, 50), [Box(24, 24, 26, 26)])
+
+
+def test_strap_is_drawn_at_its_rule_width(kit):
+    placed = Tiler(kit).place(design.part(design.load(str(ROOT / "specs" / "ldo_ssr.yaml")), "follower"))
+    [strap] = [b for layer, net, b in placed.canvas.metal if layer == "Metal2" and net == "VSS"]
+    assert (strap.y0, strap.y1) == (pytest.approx(6.78), pytest.approx(6.98))
+    assert strap.h == pytest.approx(kit.rule("Mn_a"))
+
+
+@pytest.mark.parametrize("under, ok", [(0.5e-9, True), (1.5e-9, False)])
+def test_width_just_under_wmin_is_refused(kit, under, ok):
+    decl = kit.library.layout().pcell_declaration(kit.pcell("sg13_hv_nmos"))
+    wmin = units.si_um({p.name: p.default for p in decl.get_parameters()}["Wmin"])
+    dev = Device("MA", "sg13_hv_nmos", {"w": "%.10fu" % (wmin - under), "l": "0.45u", "ng": "1"}, {})
+    if ok:
+        units.check_size(kit, dev)
+    else:
+        with pytest.raises(DescriptionError, match="under the PCell's Wmin"):
+            units.check_size(kit, dev)

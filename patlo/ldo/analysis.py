@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 
 from . import attempt, design, sim
+from .crossings import RATIO_ERR_PCT
 from ..netlist import netlist
 
 # Tolerances of the hand-vs-ngspice comparison: each catches a factor of 2 (6 dB, 2x in a
@@ -956,6 +957,30 @@ class Runner:
         return f["vgp_min_v"]
 
 
+def ratio_row(op):
+    """VOUT against twice the 0.6 V VREF, in %, judged against the ratio_error limit."""
+    return ("ratio_err_pct", (op_figure(op, "v_vout") / 0.6 / 2 - 1) * 100, None, "ratio")
+
+
+def pass_rows(r, corner, o2):
+    """DR-7 at a 2.7 V corner: the pass current full and half at the least VSD, from the .op at
+    2 mA, and the same deck at that operating point beside the .op's own pass current."""
+    rows = []
+    vgp_min = r.ea_lowest(corner)
+    vmid = o2["v_vmid"]
+    i_full = r.pass_current(corner, vmid, vgp_min, half=False)
+    i_half = r.pass_current(corner, vmid, vgp_min, half=True)
+    rows.append(("vgp_min_v", vgp_min, None, None))
+    rows.append(("vsd_least_v", vmid - VOUT_HIGH_V, None, None))
+    rows.append(("i_pass_full_ma", i_full, None, None))
+    rows.append(("i_pass_half_ma", i_half, None, None))
+    rows.append(("pass_margin_full", i_full / (I_LOAD_MAX_A * 1e3), None, None))
+    rows.append(("pass_margin_half", i_half / (I_LOAD_MAX_A * 1e3), None, None))
+    i_op = r.pass_current(corner, o2["v_vmid"], o2["v_vgp"], half=False, vd=o2["v_vout"], tag="op")
+    rows.append(("i_pass_at_op_ma", i_op, abs(o2["pass_ids"]) * r.counts["pass"] * 1e3, "iq"))
+    return rows
+
+
 def analyse_corner(r, corner, tran=False):
     """[(name, hand, ngspice or None, kind or None)] of one corner."""
     rows = []
@@ -978,7 +1003,7 @@ def analyse_corner(r, corner, tran=False):
         rows.append((k, v, None, None))
     rows.append(("iq_ua", iq_hand, o0["iq_ua"], "iq"))
     rows.append(("vout_v", o0["v_vout"], None, None))
-    rows.append(("ratio_err_pct", (o0["v_vout"] / 0.6 / 2 - 1) * 100, None, None))
+    rows.append(ratio_row(o0))
     points = []
     for il, cl in LOADS:
         m = small_signal(ops[il], r.counts, _value(cl))
@@ -1070,22 +1095,9 @@ def analyse_corner(r, corner, tran=False):
         rows.append(("fault_miller_open_pm_deg@" + tagp, pm_open, fm["pm_deg"], "deg"))
     else:
         rows.append(("fault_miller_open_pm_deg@" + tagp, pm_open, None, None))
-    # DR-7 at the 2.7 V corners: pass current full and half at the least VSD
+    # DR-7 at the 2.7 V corners
     if corner in LOW_VDD_CORNERS:
-        vgp_min = r.ea_lowest(corner)
-        vmid = ops["2m"]["v_vmid"]
-        i_full = r.pass_current(corner, vmid, vgp_min, half=False)
-        i_half = r.pass_current(corner, vmid, vgp_min, half=True)
-        rows.append(("vgp_min_v", vgp_min, None, None))
-        rows.append(("vsd_least_v", vmid - VOUT_HIGH_V, None, None))
-        rows.append(("i_pass_full_ma", i_full, None, None))
-        rows.append(("i_pass_half_ma", i_half, None, None))
-        rows.append(("pass_margin_full", i_full / (I_LOAD_MAX_A * 1e3), None, None))
-        rows.append(("pass_margin_half", i_half / (I_LOAD_MAX_A * 1e3), None, None))
-        # the same deck at the 2 mA operating point must give the .op's pass current
-        o2 = ops["2m"]
-        i_op = r.pass_current(corner, o2["v_vmid"], o2["v_vgp"], half=False, vd=o2["v_vout"], tag="op")
-        rows.append(("i_pass_at_op_ma", i_op, abs(o2["pass_ids"]) * r.counts["pass"] * 1e3, "iq"))
+        rows += pass_rows(r, corner, ops["2m"])
     # what the follower buys and costs (architecture section 4), at the worst PSRR point
     if corner in FOLLOWER_CORNERS:
         il, cl = tag.split("_")
@@ -1154,6 +1166,10 @@ def step_rows(r, corner):
 def verdict(kind, hand, ngs):
     if kind is None:
         return ""
+    if kind == "ratio":
+        low, high = RATIO_ERR_PCT
+        span = "%g to %+g %%" % (low, high)
+        return ("within " + span) if low <= hand <= high else ("MISS (outside %s)" % span)
     if kind == "iq":
         # the Iq sum is of the same .op's branch currents: it must close to 1 %
         return "within 1 %" if abs(hand - ngs) <= 0.01 * abs(ngs) else "MISS (over 1 %)"
@@ -1185,10 +1201,9 @@ def main(spec_path, corners=None, workdir=None, out=sys.stdout, attempts=()):
                 v = verdict(kind, hand, ngs)
                 if v.startswith("MISS"):
                     misses += 1
-                if ngs is None:
-                    print("%s.%s = %.6g" % (prefix, name, hand), file=out)
-                else:
-                    print("%s.%s = %.6g  (ngspice %.6g, %s)" % (prefix, name, hand, ngs, v), file=out)
+                if ngs is not None:
+                    v = "ngspice %.6g, %s" % (ngs, v)
+                print("%s.%s = %.6g%s" % (prefix, name, hand, "  (%s)" % v if v else ""), file=out)
 
         for c in corners:
             try:

@@ -143,6 +143,12 @@ The table gives the worst load of each corner. The tolerances are 6 dB, 2x in a 
 none of these figures was outside its tolerance. The regulation and noise rows below were within
 theirs too, so [A] ends every corner with `analysis_misses = 0`.
 
+The ratio error `ratio_err_pct` is VOUT against twice VREF at 0 A, read from the .op alone. It
+has no hand figure and is judged against the ratio_error limit of signoff/ldo.limits.toml, so a
+figure outside -2 to +2 % prints `MISS` and counts in `analysis_misses`. [A] was run before the
+row was judged and prints it without a verdict. Its figures, +0.035 to +0.100 % over the seven
+corners, are inside the limit.
+
 | corner | iq_ua: branch sum / .op | worst psrr_1k_db: model / .ac (load) | worst pm_deg: closed form / model / lstb (load) | ugf_hz there: closed form / lstb | f_f Hz | 1 kHz split: loop + follower dB |
 |---|---|---|---|---|---|---|
 | tt | 5.18 / 5.17 | 53.2 / 53.7 (2 mA, 100 pF) | 52.4 / 53.7 / 54.1 (0 A, 100 pF) | 38597 / 38453 | 105 | 33.1 + 20.2 |
