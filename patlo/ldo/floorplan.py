@@ -6,13 +6,14 @@ from ..tiler.draw import Box, Canvas, near_grid, on_grid
 from ..tiler.routing import RoutingError, check_space
 from . import design
 
-# The cells in two shelves about one routing channel. Below it, hanging from it, the passives
-# and the power devices, with the pass array at the far right; above it the EA and the bias,
-# the EA's pair at the far left, away from the pass array's heat and current. The filter's
-# discharge diode sits beside the follower, since beside the filter its VG_F drop meets the
-# bias cell's VIN drop on Metal3.
-SHELVES = (("miller_divider", "vg_filter", "bias_r", "vg_discharge", "follower", "pass_array"),
-           ("ea", "bias", "detector_plates"))
+# The cells in two shelves about one routing channel, the split of least outline that keeps the
+# EA and the pass array apart. Below it, hanging from it, the low cells: the bias, the filter's
+# discharge diode beside the follower, and the pass array at the far right. Above it the EA at the
+# far left, away from the pass array's heat and current, then the bias resistor and the tall
+# passives. Not every order of these shelves routes. With the filter straight after the EA, its
+# VIN drop comes 0.14 um from the follower's on Via3.
+SHELVES = (("bias", "vg_discharge", "follower", "pass_array"),
+           ("ea", "bias_r", "miller_divider", "vg_filter"))
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
@@ -26,28 +27,20 @@ def currents(ldo):
     return out
 
 
-def spec_shelves(spec):
-    """SHELVES without the optional cells that the design point lacks."""
-    wanted = design.ldo_cells(spec)
-    return tuple(tuple(n for n in shelf if n in wanted or n not in design.DETECTOR_STACK) for shelf in SHELVES)
-
-
 def place(spec, kit=None):
     """The LDO's cells placed and wired as one cell named after the LDO."""
     kit = kit or kitmod.Kit()
     ldo = design.build(spec)
-    wanted = design.ldo_cells(spec)
-    shelves = spec_shelves(spec)
-    placed_names = [n for shelf in shelves for n in shelf]
-    if sorted(placed_names) != sorted(wanted):
+    placed_names = [n for shelf in SHELVES for n in shelf]
+    if sorted(placed_names) != sorted(design.LDO_CELLS):
         raise DescriptionError("floorplan: the shelves hold %s, the LDO's cells are %s"
-                               % (", ".join(placed_names), ", ".join(wanted)))
+                               % (", ".join(placed_names), ", ".join(design.LDO_CELLS)))
     tiler = Tiler(kit)
     cells = {name: tiler.place(design.part(spec, name)) for name in placed_names}
     amps = currents(ldo)
 
     # each port's trunk nearest the channel, in the cell's own frame
-    below = set(shelves[0])
+    below = set(SHELVES[0])
     ends = {}
     for name, p in cells.items():
         for port in p.description.ports:
@@ -86,7 +79,7 @@ def place(spec, kit=None):
     gap = on_grid(kit, 2 * kit.rule("NW_b1"))
     canvas = Canvas(kit, ldo.name)
     offsets = {}
-    for shelf in shelves:
+    for shelf in SHELVES:
         x = 0.0
         for name in shelf:
             b = cells[name].bbox
