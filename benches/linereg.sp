@@ -10,7 +10,7 @@ VSENSE VSENSE VOUT dc 0
 VLOAD VOUT VLOAD dc 0
 IL VLOAD 0 dc {iload}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 let vstart = @vin[dc]
 set d_lo = 0

@@ -7,7 +7,7 @@ VREF VREF 0 dc 0.6
 VSENSE VSENSE VOUT dc 0
 ISINK VOUT 0 dc 0
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 dc ISINK 0 2m 20u
 let dv = (v(VOUT)[0] - v(VOUT)) * 1e3

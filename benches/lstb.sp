@@ -13,7 +13,7 @@ VPROBE VSENSE VOUT dc 0 ac 0
 IPROBE 0 VSENSE dc 0 ac 0
 IL VOUT 0 dc {iload}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 op
 alter VPROBE acmag = 1

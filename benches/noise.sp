@@ -8,7 +8,7 @@ VSENSE VSENSE VOUT dc 0
 VLOAD VOUT VLOAD dc 0
 IL VLOAD 0 dc {iload}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 noise v(VOUT) VREF dec 40 10 100k
 let vn_total = onoise_total

@@ -9,7 +9,7 @@ VSENSE VSENSE VOUT dc 0
 VLOAD VOUT VLOAD dc 0
 IL VLOAD 0 dc {iload}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 op
 let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6

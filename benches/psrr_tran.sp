@@ -10,7 +10,7 @@ VREF VREF 0 dc 0.6
 VSENSE VSENSE VOUT dc 0
 IL VOUT 0 dc {iload}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 .control
 tran 1u 12m 6m 1u
 linearize v(VOUT) v(VIN)

@@ -11,7 +11,7 @@ VREF VREF 0 dc 0.6
 VSENSE VSENSE VOUT dc 0
 GLOAD VOUT 0 VOUT 0 {iload / 1.2}
 CL VOUT 0 {cload}
-.nodeset v(VOUT)={restart * 1.2} v(xdut.vmid)={restart * (vdd - 1)} v(xdut.vgp)={restart * (vdd - 1.8)}
+.nodeset v(VOUT)={restart * 1.2}
 * at the default reltol of 1e-3 ngspice stops on the constant-gm cell's regenerative turn-on with
 * "timestep too small" (doc/analysis.md, Lost runs)
 .option reltol=1e-4

@@ -9,7 +9,7 @@ VREF VREF 0 dc 0.6
 VSENSE VSENSE VOUT dc 0
 ISINK VOUT 0 pwl(0 10u 10u 10u 11u 1m 210u 1m 211u 10u)
 CL VOUT 0 {cload}
-.nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}
+.nodeset v(VOUT)=1.2
 * With the default reltol a design whose gate drive turns on within the edge read a dip of
 * 39.7 mV that a 0.01 us step ceiling put at 78.9 mV; reltol=1e-5 gives 78.7 mV at a
 * twentieth of the cost.

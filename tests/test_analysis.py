@@ -91,7 +91,7 @@ def op_text(names, leave_out=None, garble=None):
 
 def test_complete_op_table_reads():
     deck, names = A.op_deck()
-    assert ".nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}\n" in deck
+    assert ".nodeset v(VOUT)=1.2\n" in deck
     vals = A.read_op(op_text(names), names)
     assert vals[names[1]] == pytest.approx(2e-6)
 

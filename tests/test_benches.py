@@ -4,7 +4,6 @@ Run: python -m pytest -q -p no:cacheprovider tests/test_benches.py
 
 A stand-in is a `.subckt ldo VIN VSS VREF VOUT VSENSE` of E sources, R and C written under the
 test's tmp_path and passed as the cell; corner tt (vdd = 3.3 V), iload = 1 mA, cload = 1 fF.
-Each holds nets VG_F, VMID and VGP on 1 TOhm, which the benches read or give a first guess.
 The 1 fF of the bench's CL sits on at most 10 kOhm here: its pole is above 15 GHz, so it moves no
 figure below 10 MHz by more than 0.04 deg.
 """
@@ -83,7 +82,7 @@ class Loop:
     def netlist(self):
         a0 = self.t0 * (self.rin + self.rout) / self.rin
         out = ["* loop stand-in made by tests/test_benches.py (Loop.netlist): T0 = %.9g" % self.t0,
-               ".subckt ldo VIN VSS VREF VOUT VSENSE", "RVGF VG_F VSS 1e12", "RVMID VMID VSS 1e12", "RVGP VGP VSS 1e12",
+               ".subckt ldo VIN VSS VREF VOUT VSENSE",
                "RIN VSENSE VSS %.9g" % self.rin,
                "EA n0 VSS VSENSE VSS %.12g" % -a0]
         for k, (fp, r) in enumerate(self.sections, 1):
@@ -239,9 +238,6 @@ def test_lstb_no_phase_crossing_runs(tmp_path):
 # VOUT = VIN R2/(R1 + R2) = VIN/100 at every frequency: PSRR = 20 log10(100) = 40 dB.
 DIVIDER_40DB = """* 40 dB divider stand-in for tests/test_benches.py
 .subckt ldo VIN VSS VREF VOUT VSENSE
-RVGF VG_F VSS 1e12
-RVMID VMID VSS 1e12
-RVGP VGP VSS 1e12
 R1 VIN VOUT 990
 R2 VOUT VSS 10
 .ends
@@ -256,7 +252,7 @@ def lead_divider(fz):
     r1 = 990.0
     c1 = 1 / (2 * math.pi * r1 * fz)
     text = ("* lead divider stand-in (fz = %g Hz) made by tests/test_benches.py (lead_divider)\n"
-            ".subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\nR1 VIN VOUT 990\nC1 VIN VOUT %.12g\n"
+            ".subckt ldo VIN VSS VREF VOUT VSENSE\nR1 VIN VOUT 990\nC1 VIN VOUT %.12g\n"
             "R2 VOUT VSS 10\n.ends\n" % (fz, c1))
 
     def psrr_db(f):
@@ -319,9 +315,6 @@ def test_psrr_tran_lead_divider(tmp_path):
 # The inner nodes the deck prints are fixed by sources that draw nothing from VIN.
 OP_STANDIN = """* op stand-in for tests/test_benches.py
 .subckt ldo VIN VSS VREF VOUT VSENSE
-RVGF VG_F VSS 1e12
-RVMID VMID VSS 1e12
-RVGP VGP VSS 1e12
 RQ VIN VSS 33k
 FP VIN VSS VAM 1
 VH h VSS dc 1.21

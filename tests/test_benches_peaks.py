@@ -16,7 +16,7 @@ BENCHES = {"step": ("release_peak_v", "release_peak", {"cload": 20e-12}, 210e-6,
 def waveform_cell(points):
     # VOUT is forced by a PWL source; vg_f stands for the follower's gate the startup deck reads
     pwl = " ".join("%.9g %.9g" % point for point in points)
-    return ("* waveform stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+    return ("* waveform stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
             "VOUT VOUT VSS pwl(%s)\nRGF vg_f VSS 1k\n.ends\n" % pwl)
 
 

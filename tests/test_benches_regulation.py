@@ -53,10 +53,10 @@ def row_limits(name):
 # only to reltol (0.2 mV here at the default 1e-3).
 
 def quadratic_regulator(a, b, sense):
-    return (".options reltol=1e-7 vntol=1e-10\n* quadratic regulator stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+    return (".options reltol=1e-7 vntol=1e-10\n* quadratic regulator stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
             "BREG r VSS V = 1.2 - (%.9g * i(VM) + %.9g * i(VM) * i(VM))\n"
             "VM r VOUT 0\n.ends\n" % (a, b)) if sense == "load" else \
-           ("* quadratic line stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+           ("* quadratic line stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
             "BREG VOUT VSS V = 1.2 + %.9g * (v(VIN) - 2.7) + %.9g * (v(VIN) - 2.7) * (v(VIN) - 2.7)\n"
             "RDIV VSENSE VSS 1meg\n.ends\n" % (a, b))
 
@@ -125,7 +125,7 @@ def test_linereg_cases_pick_opposite_signs():
 #   drop(t) = dV (1 - (tau/T) (exp(-(t - T)/tau) - exp(-t/tau)))   for t > T after the edge
 # and it settles within 1 % of its final level when dV - drop = 0.01 VOUT_final.
 
-STEP_CELL = ("* first-order stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+STEP_CELL = ("* first-order stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
              "VREG r VSS dc 1.2\nR1 r VOUT 100\n.ends\n")
 
 
@@ -152,7 +152,7 @@ def test_step_on_first_order_output(tmp_path):
 # at 21 us + tramp 1.96 / vdd after t = 0; a node vg_f stands for the follower's gate
 
 def startup_cell(gain=1.2, knee=2.0):
-    return ("* start-up stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+    return ("* start-up stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
             "BREG r VSS V = %.9g * min(1, v(VIN) / %.9g)\nR1 r VOUT 1\nRGF vg_f VSS 1k\n"
             "RDIV VSENSE VSS 1meg\n.ends\n" % (gain, knee))
 
@@ -179,7 +179,7 @@ def test_startup_row_on_end_level(tmp_path, gain, inside):
 # noise: 10 kOhm from an ideal 1.2 V source into VOUT, 1 fF: flat 4 k T R up to 16 GHz
 #   vn = sqrt(4 k T R) = 12.87 nV/rtHz at 27 C;  rms over 10 Hz to 100 kHz = vn sqrt(99990)
 
-NOISE_CELL = ("* resistor noise stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\nRVGF VG_F VSS 1e12\nRVMID VMID VSS 1e12\nRVGP VGP VSS 1e12\n"
+NOISE_CELL = ("* resistor noise stand-in\n.subckt ldo VIN VSS VREF VOUT VSENSE\n"
               "EREF r VSS VREF VSS 2\nR1 r VOUT %s\n.ends\n")
 
 

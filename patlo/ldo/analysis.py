@@ -116,7 +116,7 @@ def op_deck(mos=MOS):
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
              "VIN VIN 0 dc {vdd}", "VREF VREF 0 dc 0.6", "VSENSE VSENSE VOUT dc 0",
              "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}",
-             ".nodeset v(VOUT)=1.2 v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}",
+             ".nodeset v(VOUT)=1.2",
              ".control", "op",
              "let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6"]
     names = ["iq_ua"]
@@ -947,12 +947,9 @@ class Runner:
                            workdir=where)
             settled(run_text(where), where)
             return f
-        # ldo_nofollower has no VMID for the bench's first guess, and its VGP is one level deeper
-        with open(os.path.join(self.bench_dir, name + ".sp")) as f:
-            deck = f.read().replace(" v(xdut.vmid)={vdd - 1}", "")
-        deck = deck.replace("v(xdut.vgp)", "v(xdut.x1.vgp)")
-        f, _ = sim.run(sim.compose(deck, corner, {"iload": iload, "cload": cload}, [path]), want,
-                       workdir=self.folder("nofollower", name, corner, iload, cload))
+        f, _ = sim.run_bench(os.path.join(self.bench_dir, name + ".sp"), corner,
+                             {"iload": iload, "cload": cload}, [path], want,
+                             workdir=self.folder("nofollower", name, corner, iload, cload))
         return f
 
     def pass_current(self, corner, vmid, vgp, half, vd=VOUT_HIGH_V, tag=""):

@@ -3,7 +3,7 @@
 The block's own study before its layout: `patlo analyse ldo --spec specs/ldo_ssr.yaml`
 (patlo/ldo/analysis.py). Every small-signal value is read from one ngspice `.op` of the netlist
 that `patlo build ldo` writes, at each corner and load; none is typed by hand. The .op deck
-carries the benches' first guesses (VOUT at 1.2 V, VMID at VIN - 1 V, VGP at VIN - 1.8 V), and an .op that ngspice
+carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice
 completes only by its transient fallback (after gmin and source stepping have failed) stops the
 analysis with an error, because the state it leaves may not be settled.
 
@@ -19,12 +19,13 @@ runs [T], [U2], [A2] and [E2] hold the cascode. Each figure below names its run:
   20 pF on the cascode's schematic with PB or NB held by 1 nF, or the bias from a clean supply.
   Their output was not kept.
 - **[U2]** `python -m patlo.ldo.attempt --spec specs/ldo_ssr.yaml --base specs/ldo_ssr_miller.yaml`
-  with the benches' first guesses of VMID and VGP and the start-up bench at reltol 1e-4,
+  with the 50 ms transient fallback of signoff/ldo.toml and the start-up bench at reltol 1e-4,
   2026-12-25: every bench on the schematic of both design
   points at the seven corners with the 40 mismatch samples, and the two schematic faults at each
   corner. The report is doc/runs/attempt-ldo_ssr_cascode.txt.
-- **[A2]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C --attempt specs/ldo_ssr_miller.yaml`,
-  2026-12-25, on the cascode design point, at the corners the Lost runs section names.
+- **[A2]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner tt --attempt specs/ldo_ssr_miller.yaml`,
+  2026-12-25, on the cascode design point; and the same at ss_hot and ff_hot on an earlier form of
+  the analysis (the load regulation integrated on three loads).
 - **[M]** 200 mismatch samples at tt, 0 A and 2 mA, of the op bench and of the psrr bench (20 and
   100 pF), `signoff sim --schematic --samples 200` in a copy of the project whose signoff/ldo.toml
   gives psrr a row of 200 samples, on the cascode's schematic, 2026-12-25: a score, not a gate.
@@ -664,6 +665,15 @@ bias ripple), holds every comparison within its tolerance (`analysis_misses = 0`
 | fault_miller_open_pm_deg | -11.0 | -19.6 (lstb on the open copy) | 0 A, 100 pF |
 | dip_mv@20p (the cascode's fast path) | 64.9 | 61.1 (step) | 20 pF |
 
+At ss_hot and ff_hot the earlier form missed three comparisons. The load regulation read
++0.83 mV by hand against -0.33 mV at ss_hot and 52.4 against 1.89 mV at ff_hot, because Rout falls
+about as 1/I^2 at small loads and crosses zero with the cascode's gain; integrated on three
+points a decade from 0 to 2 mA (`ROUT_LOADS`), the same .op give -0.313 against -0.330 mV at
+ss_hot and 2.20 against 1.86 mV at ff_hot (the .op's own VOUT difference), and tt reads -0.208
+against -0.197 mV. psrr_10_db at ff_hot, 0 A reads 60.9 dB by hand against 69.6 dB: a miss of
+the model, not traced, where the loop gain is lowest (T0 55 dB, p1 at 162 Hz). The other four
+corners were not run on the cascode.
+
 The loop's gain at 1 kHz is 37.9 dB of the 75.2 dB at 2 mA, 20 pF, the follower's share 20.2 dB
 and the open-loop coupling -17.2 dB (psrr_1k_split). Shorting the filter removes the follower's
 share, so the loop and the coupling alone hold 57.3 dB by hand (57.1 dB on the shorted copy),
@@ -687,27 +697,29 @@ None of the three is a second state, a node without a DC path or a device out of
 none has a circuit mend, and the circuit was not changed. Two settings of the benches stand
 instead, each of which chooses no state:
 
-- Every bench gives VMID the first guess VIN - 1 V and VGP VIN - 1.8 V, beside VOUT's 1.2 V
-  (`.nodeset v(xdut.vmid)={vdd - 1} v(xdut.vgp)={vdd - 1.8}`): the follower's source sits a VGS
-  below its gate, which the filter holds at VIN to within leakage, and the pass gate a VSG below
-  VMID. A first guess only starts Newton, so the .op remains a true DC solution. Reruns of [U]
-  and [M] with VOUT's guess alone lost other .op runs to the transient fallback, which starts
-  from zero and leaves the filter at tens of millivolts: at reltol 1e-4 the design point before
-  the cascode at mismatch sample 21 (tt, 0 A), the cascode at ff_cold (2 mA) and at samples 8 and
-  16, and in [M] five op and ten psrr runs; with a guess of VG_F and VMID only, op samples 27 and
-  154 (2 mA). With the two guesses each of these seventeen decks converges without the fallback,
-  to the state that every other first guess that converges gives (ratio error within 0.0003 %,
-  psrr_1k within 0.001 dB). Guesses tried and dropped: PB and NB of the bias (the .op of the
-  cascode at tt, 0 A then fell to the fallback), VG_F (it fails every bench where the filter is
-  shorted, since the extracted netlist then has no such net), and a 50 ms transient fallback in
-  place of ngspice's 10 us (it left VG_F 84 mV short of VIN).
+- An .op that Newton and gmin stepping fail goes on to a transient of 50 ms at full supply, 33
+  time constants of the filter (`init = ["optran 1 1 0 10u 50m 0"]` in signoff/ldo.toml), in
+  place of source stepping and ngspice's 10 us transient from zero, which left VG_F at tens of
+  millivolts. Source stepping is left out because, where it stopped, ngspice ran the transient at
+  the supply it had reached: at 97.5 % of VIN, VG_F ended at 3.216 V. With this setting and the
+  benches' first guess of VOUT alone, the fourteen decks that lost their .op in [U], in reruns of
+  [U] and in a first [M] (the design point before the cascode at mismatch samples 11 and 21, tt,
+  0 A; the cascode at tt, 0 A, at ff_cold, 2 mA, and at samples 8, 16, 85, 101, 120 and 140; psrr
+  at samples 41, 99, 126 and 140) all finish: twelve by Newton or gmin stepping, two by the
+  transient, whose VG_F ends within 0.2 mV of VIN and whose ratio error is within 0.006 % of the
+  Newton solution (sample 16: -0.3616 against -0.3562 %). Tried and dropped: reltol 1e-4 for every
+  bench (it moved the lost .op to other samples and corners), first guesses of PB and NB (the .op
+  of the cascode at tt, 0 A then fell to the fallback), of VG_F (a bench on the extracted LDO with
+  the filter shorted has no such net, so the fault's runs failed), of VMID and VGP (the line
+  regulation bench at tt, 2 mA then fell to the fallback in `patlo analyse`), and gmin 1e-11 (it
+  lost the same linereg run).
 - The start-up bench runs at reltol 1e-4 (`.option reltol=1e-4` in benches/startup.sp): at the
   default 1e-3 the bias's regenerative turn-on stopped the two ramps above, and every other
   solver setting tried reaches the same end.
 
 signoff judges the figures of a run whose .op fell back to the transient, since ngspice prints no
-error for it; the analysis refuses such a run, and [U2] and [M] were read for it (Lost runs
-table below).
+error for it; the analysis refuses such a run, and the run folders of [U2] and [M] were searched
+for it.
 
 ## Every row on the extracted LDO [E]
 
