@@ -129,7 +129,7 @@ def test_splits_by_hand(order):
     assert ("ea" in best[1]) != ("pass_array" in best[1])
 
 
-def test_cascode_lower_shelf_fits_under_the_upper():
+def test_cascode_upper_shelf_fits_over_the_lower():
     spec = design.load(str(SPEC))
     placed = floorplan.place(spec)
     kit = Kit()
@@ -138,5 +138,5 @@ def test_cascode_lower_shelf_fits_under_the_upper():
     lower, upper = floorplan.SHELVES
     width = {shelf: sum(tiler.place(design.part(spec, n)).bbox.w for n in shelf) + gap * (len(shelf) - 1)
              for shelf in (lower, upper)}
-    assert width[lower] < width[upper]
-    assert placed.bbox.w == pytest.approx(width[upper], abs=0.01)
+    assert width[upper] < width[lower]
+    assert placed.bbox.w == pytest.approx(width[lower], abs=0.01)

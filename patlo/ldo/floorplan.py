@@ -6,14 +6,14 @@ from ..tiler.draw import Box, Canvas, near_grid, on_grid
 from ..tiler.routing import RoutingError, check_space
 from . import design
 
-# The cells in two shelves about one routing channel, the split of least outline that keeps the
-# EA and the pass array apart. Below it, hanging from it, the low cells: the bias, the filter's
-# discharge diode beside the follower, and the pass array at the far right. Above it the EA at the
-# far left, away from the pass array's heat and current, then the bias resistor and the tall
-# passives. Not every order of these shelves routes. With the filter straight after the EA, its
-# VIN drop comes 0.14 um from the follower's on Via3.
-SHELVES = (("bias", "vg_discharge", "follower", "pass_array"),
-           ("ea", "bias_r", "miller_divider", "vg_filter"))
+# The cells in two shelves about one routing channel. Below it, hanging from it, the passives
+# and the power devices, with the pass array at the far right; above it the EA and the bias,
+# the EA's pair at the far left, away from the pass array's heat and current. The filter's
+# discharge diode sits beside the follower, since beside the filter its VG_F drop meets the
+# bias cell's VIN drop on Metal3. The split of least outline for the two-row EA (bias, diode,
+# follower and pass array below) lost the phase margin on extraction (doc/analysis.md).
+SHELVES = (("miller_divider", "vg_filter", "bias_r", "vg_discharge", "follower", "pass_array"),
+           ("ea", "bias"))
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 

@@ -155,13 +155,13 @@ any pattern is expanded, so `Pair(..., 10**9, "ABBA/BAAB")` is refused at once.
 `patlo build ldo --layout` places the eight cells of `make gds` (patlo/ldo/floorplan.py) and
 wires them into `build/gds/ldo.gds`, whose netlist is the one `patlo build ldo` writes. The
 cells stand in two shelves about one routing channel. Below it, their tops level with its lower
-edge, are the bias core, the filter's discharge diode, the follower and the pass array at the far
-right; above it the EA at the far left, in two rows (its loads above its pair, top mirror,
-cascode and the cascode's bias column), then the bias resistor, the Miller plates over the
-divider and the filter. This split has the least outline of those that keep the EA and the pass
-array apart (tests compare it with every split). With the filter straight after the EA, the
-filter's VIN drop comes 0.14 um from the follower's on Via3, so not every order of these shelves
-routes. Cells stand 3.6 um (twice NW.b1) apart.
+edge, are the Miller plates over the divider, the filter, the bias resistor, the filter's
+discharge diode, the follower and the pass array at the far right; above it the EA, its pair at
+the far left and its loads in a second row over the pair, top mirror, cascode and the cascode's
+bias column, and the bias core. Beside the filter, the diode's VG_F drop would meet the bias
+cell's VIN drop on Metal3, so it stands by the follower. The split of least outline for the
+two-row EA, 99,889 um2 against 116,948 um2, routes clean but lost the phase margin on
+extraction (doc/analysis.md, Area of the parts), and its test is a listed miss. Cells stand 3.6 um (twice NW.b1) apart.
 
 Each net that two cells share runs on its own Metal4 bar in the channel, the widest current
 lowest. Every cell's trunk of that net is drawn on to the bar, Metal3 where the cell has one,

@@ -609,10 +609,14 @@ gmin and source stepping and ngspice's transient fallback returned VOUT at -3.37
 the bias resistor's node RS) and a restart at sf (0 A, on VOUT). The Lost runs section traces
 the three and gives [U2], where every run finishes. Its trial layout was 177,422 um2, because
 the EA row grew to 455 um with the cascode bias's eleven 20 um gates in one row; drawn as a
-column, with the EA's loads in a second row, and the cells split into the two shelves of least
-outline, the LDO is 403.71 x 247.43 um (99,888.73 um2, `make gds` on this commit). The split is
-the least of `floorplan.splits`, and of its 1,152 orders of the cells 996 route; the one kept
-holds the discharge diode below the channel between the bias resistor and the follower.
+column, with the EA's loads in a second row, the LDO is 400.70 x 291.86 um (116,948 um2,
+`make gds` on this commit). The split of least outline for the two-row EA (the bias, the
+discharge diode, the follower and the pass array below the channel; the EA, the bias resistor,
+the Miller plates and the filter above) draws 403.71 x 247.43 um (99,889 um2); 996 of its 1,152
+orders of the cells route, and the one tried passed drc and lvs, but on its extracted netlist
+`phase_margin` read -32.5 deg at ff_cold, 0 A, 100 pF, two of 42 runs under 45 deg (CI run of
+6f598b4), where the earlier split met every row. It was not traced, and the floorplan keeps the
+earlier split.
 
 Attempt 2 is not kept, by one start-up run: at ss_cold, 2 mA, 10 us ramp, ngspice stops at 25 us
 with "timestep too small" on VOUT, while VIN passes 1.1 V and every bias is still off. The
