@@ -12,17 +12,17 @@ ARRAY_CMD := tile array --dev rhigh --units 12 --pattern ABBBBA --dummies 2
 # 1:4 mirrors, the error amplifier's loads and sinks to come (architecture section 3)
 MIRROR_P_CMD := tile mirror --name mirror_p --dev sg13_hv_pmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ntap
 MIRROR_N_CMD := tile mirror --name mirror_n --dev sg13_hv_nmos --w 2 --l 2 --ratio 1:4 --dummies 1 --ring ptap
-# the LDO's cells, tiled from its design point: bias is a row of arrays, ea two rows (the loads
-# above), vg_filter and miller_divider stacks of MIM plates over resistor strips (patlo/ldo/design.py)
+# the LDO's cells, tiled from its design point: ea and bias are groups of arrays side by side,
+# vg_filter and miller_divider stacks of MIM plates over resistor strips (patlo/ldo/design.py)
 PARTS := pass_array follower vg_discharge vg_filter miller_divider bias_r bias ea
 CELLS := pair array mirror_p mirror_n $(PARTS) ldo
 RING_CELLS := $(CELLS)
 # The LDO's design point; `patlo build ldo` writes cells/ldo.spice and cells/ldo_nofollower.spice.
 LDO_SPEC := specs/ldo_ssr.yaml
-# the design point that make attempt measures beside LDO_SPEC: the one before the cascode
-ATTEMPT ?= specs/ldo_ssr_miller.yaml
-# design points whose dip model make analyse prints beside the step bench
-ATTEMPTS := specs/ldo_ssr_miller.yaml
+# the undershoot attempt that make attempt measures
+ATTEMPT ?= specs/ldo_ssr_cascode.yaml
+# the three undershoot attempts, each with its dip model beside the step bench in make analyse
+ATTEMPTS := specs/ldo_ssr_cascode.yaml specs/ldo_ssr_detector.yaml specs/ldo_ssr_adaptive.yaml
 
 .PHONY: all test venv gds sweep views views-ldo check-rings check-mim check-rules passives unit analyse analyse-tt attempt crossings signoff pending bench-tiler bench-rules probe-tiles drc lvs pex sim corners mc ldo release clean
 

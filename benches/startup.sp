@@ -12,9 +12,6 @@ VSENSE VSENSE VOUT dc 0
 GLOAD VOUT 0 VOUT 0 {iload / 1.2}
 CL VOUT 0 {cload}
 .nodeset v(VOUT)={restart * 1.2}
-* at the default reltol of 1e-3 ngspice stops on the constant-gm cell's regenerative turn-on with
-* "timestep too small" (doc/analysis.md, Lost runs)
-.option reltol=1e-4
 .control
 tran 1u 20m 0 20u
 let t0 = 21u

@@ -124,25 +124,21 @@ Review of the transients
      - The class-B detector subtracts a threshold before its mirror, so no DC current enters
        VGP; a design point whose threshold does not exceed the bias through PD is refused; the
        Iq room of every attempt is one table at the hot bcs corners.
-     - ``make attempt`` on attempt 2, ``ratio_error_mismatch`` +0.80 % over the 40 samples;
-       the Iq table in doc/analysis.md (Undershoot attempts). The detector's stand-in test and
-       its spec cases left with its parts, once the cascode became the design point; the design
-       point has no quiescent path into VGP beyond the EA's own.
+     - tests/test_detector.py (the stand-in: under 1 nA into VGP at rest, no output below the
+       threshold, the stated current above it, both edges; the fall above the threshold is a
+       listed miss); tests/test_spec_input.py (``detector_threshold_equal``); ``make attempt``
+       on attempt 2, ``ratio_error_mismatch`` +0.80 % over the 40 samples; the Iq table in
+       doc/analysis.md (Undershoot attempts).
    * - DR-14
      - A larger tail with a smaller C_M adds loop gain, so the shorted filter can survive the
        40 dB row; a detector can be compensation by itself, so the open C_M can survive.
      - high
-     - Corrected rule: an attempt is judged on the binding rows, the project's own rows, the Iq
-       room and every run of every bench finishing, never on whether a planted fault still
-       fails. The first fix, which kept an attempt only where both schematic faults still
-       failed, made a design weaker so that a fault got caught. A fault that a kept design lets
-       survive stays in the fault list and goes into ``signoff/pending`` with its loop-gain
-       analysis.
-     - ``make attempt`` runs both faults at each corner and prints them beside the rows and
-       ``kept``; tests/test_attempt.py (``test_a_surviving_fault_does_not_drop_the_attempt``,
-       ``test_a_binding_row_missed_drops_the_attempt_whatever_the_base``,
-       ``test_a_row_not_measured_reads_as_not_met``). Attempt 1 under this rule: see
-       doc/analysis.md, Lost runs.
+     - An attempt is kept only where both schematic faults still fail their rows at every
+       corner, beside every binding row; the design is never weakened to catch a fault.
+     - ``make attempt`` runs both faults at each corner and prints ``kept``;
+       tests/test_attempt.py (a fault surviving at one corner drops the attempt). Attempt 1:
+       the shorted filter survives, so it is not kept. Attempts 2 and 3: both faults are caught
+       at every corner; neither is kept, for a lost start-up run and a lost mismatch sample.
    * - DR-15
      - A 10/0.45 um discharge diode conducts 20 nS at zero bias at ff, 125 C, which moves the
        filter corner from 196 to 336 Hz and rectifies a supply ripple.

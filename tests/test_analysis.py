@@ -6,6 +6,7 @@ import pytest
 
 from benchlib import spec_row
 from patlo.ldo import analysis as A
+from patlo.ldo import design
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -16,11 +17,7 @@ M = {"gm_p": 100e-6, "gds_p": 1e-6, "cgs_p": 1e-12, "cgd_p": 0.0, "cdb_p": 0.0,
      "r_top": 0.5e6, "r_bot": 0.5e6, "beta": 0.5, "g_2": 1e-6,
      "r_f": 50e6, "c_f": 25e-12, "c_m": 10e-12, "c_l": 100e-12,
      # EA mirror poles at 159 MHz, far above this loop's crossing
-     "gm_d1": 10e-6, "c_d1": 10e-15, "gm_d2": 10e-6, "c_d2": 10e-15, "c_m6d": 10e-15,
-     # a bias core whose ripple reaches nothing: no tail or bleed gm
-     "gm_bpa": 1e-6, "gds_bpa": 0.0, "gm_bpb": 1e-6, "gds_bpb": 0.0, "gm_nbd": 1e-6, "gds_nbd": 0.0,
-     "gm_nb4": 4e-6, "gmb_nb4": 0.0, "gds_nb4": 0.0, "r_bias": 1e6, "c_pb_vin": 0.0, "c_pb_gnd": 0.0,
-     "c_nb_gnd": 0.0, "c_nb_vin": 0.0, "gm_tail": 0.0, "gm_bleed": 0.0}
+     "gm_d1": 10e-6, "c_d1": 10e-15, "gm_d2": 10e-6, "c_d2": 10e-15, "c_m6d": 10e-15}
 
 
 def test_dominant_pole_against_hand_sum():
@@ -121,7 +118,7 @@ def test_non_positive_small_signal_value_fails():
     op = {n: 1e-6 for n in names}
     op["pass_gm"] = 0.0
     counts = {k: 1 for k in ("pass", "fol", "pair", "lda", "ldb", "lda_d", "ldb_d", "topd", "topo", "bleed", "bpa",
-                             "bpb", "bpc", "nbd", "nb4", "sup", "sun", "rf", "rtop", "rbot", "rbias", "cf", "cm")}
+                             "bpb", "bpc", "sup", "sun", "rf", "rtop", "rbot", "rbias", "cf", "cm")}
     with pytest.raises(A.AnalysisError, match="gm_p"):
         A.small_signal(op, counts, 20e-12)
 
@@ -197,19 +194,6 @@ def test_load_regulation_integrates_the_conductance():
 def test_bad_load_points_fail(points):
     with pytest.raises(A.AnalysisError):
         A.load_regulation_mv(points)
-
-
-def test_load_regulation_through_zero_takes_the_trapezoid():
-    points = [(0.0, 2.0), (1e-4, -0.2), (2e-3, -0.06)]
-    assert A.load_regulation_hand_mv(points) == pytest.approx(A.trapezoid_mv(points))
-    assert A.trapezoid_mv(points) == pytest.approx((1e-4 * 0.9 - 1.9e-3 * 0.13) * 1e3)
-    assert A.load_regulation_hand_mv([(0.0, 2.0), (1e-3, 1.0)]) == pytest.approx(1.3863, rel=1e-4)
-
-
-@pytest.mark.parametrize("points", [[(0.0, 2.0)], [(1e-3, -1.0), (0.0, 2.0)], [(0.0, float("nan")), (1e-3, -1.0)]])
-def test_bad_load_points_through_zero_fail(points):
-    with pytest.raises(A.AnalysisError):
-        A.load_regulation_hand_mv(points)
 
 
 def test_supply_transfer_against_hand_sum():
@@ -360,7 +344,7 @@ def runner(tmp_path_factory):
 
 def test_ratio_error_at_tt_is_near_zero(runner):
     name, error, _, kind = A.ratio_row(runner.op("tt", "0"))
-    assert name == "ratio_err_pct" and abs(error) < 1.0
+    assert name == "ratio_err_pct" and abs(error) < 0.2
     assert A.verdict(kind, error, None) == "within -2 to +2 %"
 
 
@@ -571,3 +555,69 @@ def test_fast_path_out_of_its_range_fails():
         A.fast_dip(s, 1e-6, 1e6, 1e-12)
     assert "\n" not in str(e.value)
 
+
+# --- the class-B detector and the adaptive tail
+
+def detector_inputs(**kw):
+    # k = (1.5 + 0.5) / ln(e^2) = 1 V, nVt of the common gate 1 V, plates too large to charge
+    s = dip_inputs(c_source=1e-12, c_ground=0.0, c_out=0.0, dvsg_v=1.5, dvmid_v=0.5, i_tail_a=1.0,
+                   gm_ea_s=1e-30, i_pass_a=1e-3, i_pass_high_a=1e-3 * math.e ** 2, c_detector=1.0,
+                   i_detector_a=1e-6, gm_detector_s=1e-6, i_threshold_a=1e-6 * (1 + 1e-12), n_detector=1.0)
+    s.update(kw)
+    return s
+
+
+def test_detector_dip_against_the_linear_oscillator():
+    # as the cascode's: C_L dv/dt = S t - g_p x, C_gate dx/dt = N g_d v, v_ss = S C_gate /
+    # (g_p N g_d) = 1 mV, the peak 2 mV at 444 ns; N doubled halves it
+    dip, onset = A.detector_dip(detector_inputs(), 1e-6, 1.0, 20e-12)
+    assert dip == pytest.approx(2e-3, rel=0.01)
+    assert onset < 1e-6
+    dip, _ = A.detector_dip(detector_inputs(n_detector=2.0), 1e-6, 1.0, 20e-12)
+    assert dip == pytest.approx(1e-3, rel=0.01)
+
+
+def test_detector_onset_grows_with_its_threshold():
+    low = A.detector_dip(detector_inputs(i_threshold_a=1.0002e-6), 1e-6, 1.0, 20e-12)[1]
+    high = A.detector_dip(detector_inputs(i_threshold_a=1.0004e-6), 1e-6, 1.0, 20e-12)[1]
+    # i_d = g_d v over the gap: v = gap / g_d, 0.2 and 0.4 mV
+    assert low == pytest.approx(0.2e-3, rel=0.02)
+    assert high == pytest.approx(0.4e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("threshold", [1e-6, 0.9e-6])
+def test_detector_threshold_not_above_its_bias_fails(threshold):
+    with pytest.raises(A.AnalysisError, match="current enters VGP at rest") as e:
+        A.detector_dip(detector_inputs(i_threshold_a=threshold), 1e-6, 1.0, 20e-12)
+    assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("name", ["c_detector", "n_detector", "i_pass_high_a"])
+def test_detector_without_its_figures_fails(name):
+    s = detector_inputs()
+    del s[name]
+    with pytest.raises(A.AnalysisError, match="load step: %s" % name):
+        A.detector_dip(s, 1e-6, 1.0, 20e-12)
+
+
+def test_step_dip_takes_the_detector_where_there_is_one():
+    s = detector_inputs()
+    assert A.step_dip(s, 1e-6, 1.0, 20e-12) == A.detector_dip(s, 1e-6, 1.0, 20e-12)[0]
+
+
+@pytest.mark.parametrize("hand, ok", [(124.9, True), (125.1, False), (75.1, True), (74.9, False)])
+def test_tail_tolerance(hand, ok):
+    assert A.compare(hand, 100.0, "tail") is ok
+    assert A.verdict("tail", hand, 100.0).startswith("within") is ok
+
+
+@pytest.mark.parametrize("pair", [(0.0, 1.0), (1.0, -1.0)])
+def test_tail_of_a_non_positive_value_fails(pair):
+    with pytest.raises(A.AnalysisError, match="tail comparison"):
+        A.compare(pair[0], pair[1], "tail")
+
+
+def test_adaptive_ratio_of_a_two_to_one_mirror():
+    spec = design.load(str(ROOT / "specs" / "ldo_ssr_adaptive.yaml"))
+    spec["adaptive_n"] = dict(spec["adaptive_n"], pattern="AAB")
+    assert A.adaptive_ratio(spec) == pytest.approx(1 * 1 / (10 * 40) / 2)

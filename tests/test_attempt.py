@@ -49,29 +49,26 @@ def test_fault_without_exactly_one_line_fails(text):
         T.fault_netlist(text, "miller_open")
 
 
-def test_kept_when_every_row_holds():
+def test_kept_when_every_row_and_fault_holds():
     assert T.judge(rows(), rows(), faults()) == (True, [])
 
 
 @pytest.mark.parametrize("order", ["base_met", "base_missed"])
-def test_a_binding_row_missed_drops_the_attempt_whatever_the_base(order):
+def test_a_row_lost_drops_the_attempt_and_a_row_never_met_does_not(order):
     base, attempt = rows(), rows()
-    if order == "base_missed":
+    if order == "base_met":
+        attempt["psrr_1k"] = (False, 39.9, "ss_hot")
+        kept, reasons = T.judge(base, attempt, faults())
+        assert not kept and reasons == ["psrr_1k missed (39.9 at ss_hot)"]
+    else:
         base["release_peak"] = (False, 1.79, "ss_hot")
-    attempt["release_peak"] = (False, 1.33, "tt")
-    kept, reasons = T.judge(base, attempt, faults())
-    assert not kept and reasons == ["release_peak missed (1.33 at tt)"]
+        attempt["release_peak"] = (False, 1.33, "tt")
+        assert T.judge(base, attempt, faults()) == (True, [])
 
 
-def test_a_row_the_base_misses_and_the_attempt_meets_keeps_it():
-    base = rows()
-    base["release_peak"] = (False, 1.79, "ss_hot")
-    assert T.judge(base, rows(), faults()) == (True, [])
-
-
-def test_a_surviving_fault_does_not_drop_the_attempt():
-    everywhere = {(f, c) for f in T.FAULTS for c in T.CORNERS}
-    assert T.judge(rows(), rows(), faults(survives=everywhere)) == (True, [])
+def test_a_fault_surviving_at_one_corner_drops_the_attempt():
+    kept, reasons = T.judge(rows(), rows(), faults(survives={("filter_short", "ss_cold")}))
+    assert not kept and reasons == ["fault filter_short survives at ss_cold (psrr_1k 30)"]
 
 
 def test_a_row_or_corner_without_a_figure_fails():
@@ -105,7 +102,7 @@ def test_a_row_not_measured_reads_as_not_met():
 
 
 def test_reread_of_a_folder_without_outputs_fails(tmp_path, capsys):
-    rc = T.main(["--spec", T.ROOT + "/specs/ldo_ssr_miller.yaml", "--base", T.ROOT + "/specs/ldo_ssr.yaml",
+    rc = T.main(["--spec", T.ROOT + "/specs/ldo_ssr_cascode.yaml", "--base", T.ROOT + "/specs/ldo_ssr.yaml",
                  "--out", str(tmp_path / "none"), "--reread"])
     assert rc == 1
     err = capsys.readouterr().err.strip()

@@ -130,8 +130,8 @@ def test_filter_short_drops_vg_f_onto_the_vin_bar(tmp_path, clean):
 def test_miller_open_leaves_the_plates_off_the_vout_bar(tmp_path, clean):
     # netlist and layout both leave the plates' VOUT side on a net of its own
     fault = read_back(tmp_path, "miller_open")
-    assert clean["miller"] == ["Xmiller_cap VC VOUT ldo_miller_cap"]
-    assert fault["miller"] == ["Xmiller_cap VC MILLER_OFF ldo_miller_cap"]
+    assert clean["miller"] == ["Xmiller_cap VGP VOUT ldo_miller_cap"]
+    assert fault["miller"] == ["Xmiller_cap VGP MILLER_OFF ldo_miller_cap"]
     assert len([c for c in on_bar(clean, "VOUT") if c[0] == "Via4"]) == 5
     assert [c for c in on_bar(fault, "VOUT") if c[0] == "Via4"] == []
     assert len(on_bar(fault, "VOUT")) == len(on_bar(clean, "VOUT")) - 5

@@ -6,6 +6,7 @@ import pytest
 from patlo import cli, metal
 from patlo.kit import Kit
 from patlo.ldo import design, floorplan
+from patlo.placement import DescriptionError
 from patlo.tiler import Tiler
 from patlo.tiler.routing import RoutingError
 
@@ -74,12 +75,11 @@ def test_a_missing_cell_in_the_shelves_fails(monkeypatch):
 
 
 def test_discharge_diode_beside_the_filter_fails_on_its_drop(monkeypatch):
-    # with the one-row EA of the Miller design point, its VG_F drop would run up through the bias
-    # cell's VIN drop on Metal3
+    # its VG_F drop would run up through the bias cell's VIN drop on Metal3
     lower = ("miller_divider", "vg_filter", "vg_discharge", "bias_r", "follower", "pass_array")
     monkeypatch.setattr(floorplan, "SHELVES", (lower, ("ea", "bias")))
     with pytest.raises(RoutingError, match="Metal3 of VIN and VG_F touch"):
-        floorplan.place(design.load(str(ROOT / "specs" / "ldo_ssr_miller.yaml")))
+        floorplan.place(design.load(str(SPEC)))
 
 
 def test_discharge_diode_hangs_between_the_bias_resistor_and_the_follower(placed):
@@ -108,8 +108,8 @@ def test_shelves_are_the_least_split(placed):
         outlines[name] = (b.w, b.h)
     low, high = placed.channel
     best = floorplan.splits(outlines, 2 * kit.rule("NW_b1"), high - low)[0]
-    assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.SHELVES}
-    lower, upper = floorplan.SHELVES
+    assert {frozenset(best[1]), frozenset(best[2])} == {frozenset(s) for s in floorplan.spec_shelves(spec)}
+    lower, upper = floorplan.spec_shelves(spec)
     b = placed.bbox
     assert low == pytest.approx(b.y0 + max(outlines[n][1] for n in lower), abs=1e-9)
     assert high == pytest.approx(b.y1 - max(outlines[n][1] for n in upper), abs=1e-9)
@@ -129,14 +129,18 @@ def test_splits_by_hand(order):
     assert ("ea" in best[1]) != ("pass_array" in best[1])
 
 
-def test_cascode_upper_shelf_fits_over_the_lower():
-    spec = design.load(str(SPEC))
+@pytest.mark.parametrize("name, extra", [("ldo_ssr_detector", ["detector_plates"]), ("ldo_ssr_adaptive", [])])
+def test_the_attempts_cells_are_placed(name, extra):
+    spec = design.load(str(ROOT / "specs" / (name + ".yaml")))
+    assert design.ldo_cells(spec) == design.LDO_CELLS + tuple(extra)
     placed = floorplan.place(spec)
-    kit = Kit()
-    tiler = Tiler(kit)
-    gap = 2 * kit.rule("NW_b1")
-    lower, upper = floorplan.SHELVES
-    width = {shelf: sum(tiler.place(design.part(spec, n)).bbox.w for n in shelf) + gap * (len(shelf) - 1)
-             for shelf in (lower, upper)}
-    assert width[upper] < width[lower]
-    assert placed.bbox.w == pytest.approx(width[lower], abs=0.01)
+    assert sorted(placed.parts) == sorted(design.ldo_cells(spec))
+    # the detector's MOS units sit in the bias cell, the adaptive bias's in the EA's
+    inside = {"ldo_ssr_detector": ("bias", "detector_n_C"), "ldo_ssr_adaptive": ("ea", "adaptive_sense_A")}[name]
+    assert inside[1] in placed.parts[inside[0]]
+
+
+def test_a_shelf_without_the_design_points_cell_is_refused(monkeypatch):
+    monkeypatch.setattr(floorplan, "SHELVES", (floorplan.SHELVES[0], ("ea", "bias")))
+    with pytest.raises(DescriptionError, match="floorplan: the shelves hold"):
+        floorplan.place(design.load(str(ROOT / "specs" / "ldo_ssr_detector.yaml")))

@@ -23,9 +23,9 @@ CASES = ROOT / "tests" / "cases" / "ldo_cells"
 
 # the group's ports by hand from the LDO's netlist: nets that another part or a pin uses
 GROUP_PORTS = {
-    ("ea", "pass_source"): ["VFB", "VREF", "TAIL", "VC", "VSS", "VGP", "VMID", "VCN"],
-    ("ea", "VIN"): ["VFB", "VREF", "TAIL", "VC", "VSS", "VGP", "VIN", "VCN"],
-    ("bias", "pass_source"): ["TAIL", "VCN", "VIN", "RS", "VOUT", "VSS"],
+    ("ea", "pass_source"): ["VFB", "VREF", "TAIL", "VGP", "VSS", "VMID"],
+    ("ea", "VIN"): ["VFB", "VREF", "TAIL", "VGP", "VSS", "VIN"],
+    ("bias", "pass_source"): ["TAIL", "VIN", "RS", "VOUT", "VSS"],
 }
 # parts whose pattern puts every device's centroid on the array's
 COMMON_CENTROID = ("ea_pair", "ea_load_a", "ea_load_b", "ea_top", "bias_p", "bias_n", "divider")
@@ -53,27 +53,10 @@ def test_group_children_are_the_parts_on_the_ldo_nets(spec, group):
     desc = design.part(spec, group)
     ldo = {c.name: c for c in design.build(spec).children}
     assert desc.name == group
-    extras = [p for p in design.GROUP_EXTRAS.get(group, ()) if p in spec]
-    assert [c.name for c in desc.children] == list(design.GROUPS[group]) + extras
+    assert [c.name for c in desc.children] == list(design.GROUPS[group])
     for c in desc.children:
         assert c.description.to_dict() == design.part(spec, c.name).to_dict()
         assert c.nets == ldo[c.name].nets
-
-
-def test_cascode_ea_has_its_loads_in_the_top_row(spec):
-    rows = {c.name: c.y for c in design.part(spec, "ea").children}
-    assert rows == {"ea_pair": 0, "ea_load_a": 1, "ea_load_b": 1, "ea_top": 0, "ea_cascode": 0, "cascode_bias": 0}
-    miller = design.load(str(ROOT / "specs" / "ldo_ssr_miller.yaml"))
-    assert {c.y for c in design.part(miller, "ea").children} == {0}
-
-
-def test_cascode_parts_keep_their_units(spec):
-    cascode = spec
-    units = design.part_units(cascode)
-    assert {key: n for key, n in units.items() if key[0] in design.CASCODE_PARTS} == {
-        ("ea_cascode", "A"): 2, ("cascode_bias", "A"): 1, ("cascode_bias", "B"): 10}
-    for key, w, l in (("ea_cascode", 4, 2), ("cascode_bias", 1, 20)):
-        assert (cascode[key]["w"], cascode[key]["l"]) == (w, l)
 
 
 @pytest.mark.parametrize("group, supply", sorted(GROUP_PORTS))
@@ -85,14 +68,13 @@ def test_group_ports_are_the_nets_used_outside(spec, group, supply):
 def test_group_netlist_is_one_subckt_a_child_then_the_group(spec):
     text = netlist(design.part(spec, "ea"), header=["test"])
     heads = re.findall(r"^\.subckt (\S+) ?(.*)$", text, re.M)
-    assert [h[0] for h in heads] == ["ea_pair", "ea_load_a", "ea_load_b", "ea_top", "ea_cascode", "cascode_bias", "ea"]
+    assert [h[0] for h in heads] == ["ea_pair", "ea_load_a", "ea_load_b", "ea_top", "ea"]
     assert re.findall(r"^\.ends (\S+)$", text, re.M) == [h[0] for h in heads]
     ports = {name: line.split() for name, line in heads}
     assert ports["ea"] == GROUP_PORTS[("ea", "pass_source")]
     body = text[text.index(".subckt ea VFB"):].splitlines()[1:-1]
-    assert body == ["Xea_pair D1 D2 VFB VREF TAIL TAIL ea_pair", "Xea_load_a D1 VC VSS VSS ea_load_a",
-                    "Xea_load_b D2 M6D VSS VSS ea_load_b", "Xea_top M6D VGP VMID VMID ea_top",
-                    "Xea_cascode VGP VCN VC VSS ea_cascode", "Xcascode_bias VCN VSS cascode_bias"]
+    assert body == ["Xea_pair D1 D2 VFB VREF TAIL TAIL ea_pair", "Xea_load_a D1 VGP VSS VSS ea_load_a",
+                    "Xea_load_b D2 M6D VSS VSS ea_load_b", "Xea_top M6D VGP VMID VMID ea_top"]
     for line in body:
         words = line.split()
         assert len(words) - 2 == len(ports[words[-1]]), line
@@ -133,32 +115,20 @@ def read_units(spec, path, cell):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell(cell)
-    if cell in design.GROUPS:
-        keys = [c.name for c in design.part(spec, cell).children]
-    else:
-        keys = design.STACKS.get(cell, (cell,))
+    keys = design.STACKS.get(cell, design.GROUPS.get(cell, (cell,)))
     found = {}
     for inst in top.each_inst():
         unit = layout.cell(inst.cell_index)
         c = inst.dbbox().center()
         found.setdefault(unit.basic_name().split("$")[0], []).append((unit, round(c.x, 3), round(c.y, 3)))
-    rows = {c.name: c.y for c in design.part(spec, cell).children} if cell in design.GROUPS else {}
     out = {}
     for pcell, units in found.items():
-        mine = [k for k in keys if pcell_of(spec, k) == pcell]
-        rest = sorted(units, key=lambda u: -u[2])
-        # the upper row's units all stand above the lower row's
-        for row in sorted({rows.get(k, 0) for k in mine}, reverse=True):
-            in_row = [k for k in mine if rows.get(k, 0) == row]
-            n = sum(len(g) * len(g[0]) for g in (entry_grid(spec, k) for k in in_row))
-            row_units, rest = rest[:n], rest[n:]
-            xs = sorted({x for _, x, _ in row_units})
-            for key in in_row:
-                cols = len(entry_grid(spec, key)[0])
-                own, xs = set(xs[:cols]), xs[cols:]
-                out[key] = [u for u in row_units if u[1] in own]
-            assert not xs, (cell, pcell, row, "columns left over")
-        assert not rest, (cell, pcell, "units left over")
+        xs = sorted({x for _, x, _ in units})
+        for key in (k for k in keys if pcell_of(spec, k) == pcell):
+            cols = len(entry_grid(spec, key)[0])
+            own, xs = set(xs[:cols]), xs[cols:]
+            out[key] = [u for u in units if u[1] in own]
+        assert not xs, (cell, pcell, "columns left over")
     assert sorted(out) == sorted(keys)
     return layout, out
 
@@ -193,7 +163,7 @@ def placed_letters(spec, key, units):
     return out
 
 
-PLACED = [(design.cell_of(p), p) for p in design.PARTS + design.CASCODE_PARTS]
+PLACED = [(design.cell_of(p), p) for p in design.PARTS]
 
 
 @pytest.mark.parametrize("cell, key", PLACED, ids=["%s.%s" % c for c in PLACED])

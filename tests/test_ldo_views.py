@@ -36,11 +36,7 @@ def test_ldo_top_cell_ports_and_parts():
     top = top_lines(text, "ldo")
     assert top[0] == ".subckt ldo VIN VSS VREF VOUT VSENSE"
     xs = {l.split()[0]: l.split()[1:] for l in top[1:-1]}
-    assert sorted(xs) == sorted("X" + p for p in design.PARTS + design.CASCODE_PARTS)
-    # the Miller capacitor on the cascode's source VC, the cascode from VGP into the sink
-    assert xs["Xmiller_cap"] == ["VC", "VOUT", "ldo_miller_cap"]
-    assert xs["Xea_cascode"] == ["VGP", "VCN", "VC", "VSS", "ldo_ea_cascode"]
-    assert xs["Xea_load_a"] == ["D1", "VC", "VSS", "VSS", "ldo_ea_load_a"]
+    assert sorted(xs) == sorted("X" + p for p in design.PARTS)
     # pass array: drain VOUT, gate VGP, source and n-well VMID; follower from VIN into VMID
     assert xs["Xpass_array"] == ["VOUT", "VGP", "VMID", "ldo_pass_array"]
     assert xs["Xfollower"] == ["VIN", "VG_F", "VMID", "VSS", "ldo_follower"]

@@ -61,8 +61,7 @@ def test_only_the_row_ports_keep_labels(spec):
 
 def test_row_centroids_are_per_array(spec):
     errors = Tiler().place(design.part(spec, "ea")).centroid_error_um()
-    parts = design.GROUPS["ea"] + design.CASCODE_PARTS
-    assert set(errors) == {"%s_%s" % (p, letter) for p in parts for letter in "AB"} - {"ea_cascode_B"}
+    assert set(errors) == {"%s_%s" % (p, letter) for p in design.GROUPS["ea"] for letter in "AB"}
     assert all(math.isclose(e, 0.0, abs_tol=1e-6) for e in errors.values())
 
 

@@ -69,6 +69,14 @@ REFUSED = {
     "cascode_bias_p_no_d": r"spec\.bias_p\.pattern\b.*lacks D\b",
     "cascode_bias_dev_pmos": r"spec\.cascode_bias\.dev\b",
     "bias_p_d_without_cascode": r"spec\.bias_p\.pattern\b.*has D\b",
+    "detector_no_sink": r"spec: the detector needs detector_sink as well$",
+    "detector_n_lacks_e": r"spec\.detector_n\.pattern\b.*lacks E\b",
+    "detector_cap_dev_nmos": r"spec\.detector_cap\.dev: cap_cmim\b",
+    "detector_threshold_equal": r"spec\.detector_sink: the threshold B of 1 units is not above the 1 units\b",
+    "adaptive_no_adaptive_p": r"spec: the adaptive bias needs adaptive_p as well$",
+    "adaptive_sense_dev_nmos": r"spec\.adaptive_sense\.dev: sg13_hv_pmos\b",
+    "adaptive_sense_l_other": r"spec\.adaptive_sense\.l: the pass unit's 0\.45 um, not 0\.5$",
+    "adaptive_n_w_text": r"spec\.adaptive_n\.w\b.*text '2u'",
 }
 # cases at a size limit, on its legal side
 ACCEPTED = ["pass_w_1000", "pass_w_999p995", "pass_l_lmin", "startup_n_w_wmin", "miller_w_mim_g"]
@@ -134,7 +142,8 @@ def test_binary_spec_is_refused(what, tmp_path, capsys):
     refused(rc, capsys.readouterr().err, r"spec\b.*spec\.yaml", out)
 
 
-@pytest.mark.parametrize("name", ["cascode_no_ea_cascode", "compensation_misspelt"])
+@pytest.mark.parametrize("name", ["cascode_no_ea_cascode", "compensation_misspelt", "detector_threshold_equal",
+                                  "adaptive_sense_l_other"])
 def test_analyse_refuses_a_bad_attempt_before_simulating(name, tmp_path, capsys, monkeypatch):
     def no_run(*args, **kwargs):
         raise AssertionError("ngspice was started")
@@ -143,19 +152,6 @@ def test_analyse_refuses_a_bad_attempt_before_simulating(name, tmp_path, capsys,
     rc = cli.main(["analyse", "ldo", "--spec", str(SPEC), "--corner", "tt", "--attempt", case(name),
                    "--workdir", str(tmp_path / "w")])
     refused(rc, capsys.readouterr().err, REFUSED[name], tmp_path)
-
-
-# the first part of attempts 2 and 3, whose parts left the product code
-@pytest.mark.parametrize("line", ["detector_cap: {dev: cap_cmim, w: 20, l: 20, pattern: AAAA/AAAA/AABB}",
-                                  "adaptive_sense: {dev: sg13_hv_pmos, w: 1, l: 0.45, pattern: A}"],
-                         ids=["detector_cap", "adaptive_sense"])
-def test_part_of_an_attempt_not_kept_is_an_unknown_key(line, tmp_path, capsys):
-    spec = tmp_path / "spec.yaml"
-    spec.write_text(SPEC.read_text().rstrip("\n") + "\n" + line + "\n")
-    out = tmp_path / "out"
-    out.mkdir()
-    rc = cli.main(["build", "ldo", "--spec", str(spec), "--spice-dir", str(out)])
-    refused(rc, capsys.readouterr().err, r"spec: unknown key '%s' " % line.split(":")[0], out)
 
 
 @pytest.mark.parametrize("name", ANALYSED)

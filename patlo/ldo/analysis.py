@@ -21,13 +21,12 @@ TOL_DEG = 10.0
 TOL_TRAN_DB = 2.0
 # the hand model of the load-step dip against step, a ratio (catches a factor of 2)
 TOL_DIP = 1.5
+# the adaptive tail against the sense ratio times the pass current
+TOL_TAIL = 0.25
 # The sign of a regulation figure is compared only above this, the benches' resolution.
 SIGN_FLOOR_MV = 0.05
 
 LOADS = (("0", "20p"), ("0", "100p"), ("100u", "20p"), ("100u", "100p"), ("2m", "20p"), ("2m", "100p"))
-# Rout falls about as 1/I^2 at small loads, so load regulation is integrated on three points a
-# decade, from .op runs of their own
-ROUT_LOADS = ("0", "1u", "3u", "10u", "30u", "100u", "300u", "1m", "2m")
 IQ_LIMIT_UA = 12.0
 PSRR_1K_LIMIT_DB = 40.0
 PM_LIMIT_DEG = 45.0
@@ -61,16 +60,23 @@ MOS = (("pass", "pass_array", "ma_1", "sg13_hv_pmos"),
        ("bpa", "bias_p", "ma_1", "sg13_hv_pmos"),
        ("bpb", "bias_p", "mb_1", "sg13_hv_pmos"),
        ("bpc", "bias_p", "mc_1", "sg13_hv_pmos"),
-       ("nbd", "bias_n", "ma_1", "sg13_hv_nmos"),
-       ("nb4", "bias_n", "mb_1", "sg13_hv_nmos"),
        ("sup", "startup_p", "ma_1", "sg13_hv_pmos"),
        ("sun", "startup_n", "ma_1", "sg13_hv_nmos"),
        ("dis", "vg_discharge", "ma_1", "sg13_hv_pmos"))
 # the cascode of the EA's sink, read where the design point has one
-CASCODE_MOS = (("cas", "ea_cascode", "ma_1", "sg13_hv_nmos"),
-               ("cbd", "bias_p", "md_1", "sg13_hv_pmos"),
-               ("cbn", "cascode_bias", "ma_1", "sg13_hv_nmos"),
-               ("cbc", "cascode_bias", "mb_1", "sg13_hv_nmos"))
+CASCODE_MOS = (("cas", "ea_cascode", "ma_1", "sg13_hv_nmos"),)
+# the detector's down path: common gate, XD's sink, DN's threshold, DN's diode and outputs
+DETECTOR_MOS = (("dcg", "detector_n", "ma_1", "sg13_hv_nmos"),
+                ("dxb", "detector_sink", "ma_1", "sg13_hv_nmos"),
+                ("dth", "detector_sink", "mb_1", "sg13_hv_nmos"),
+                ("ddn", "detector_n", "mb_1", "sg13_hv_nmos"),
+                ("dout", "detector_n", "mc_1", "sg13_hv_nmos"),
+                ("dpd", "detector_p", "ma_1", "sg13_hv_pmos"),
+                ("dpm", "detector_p", "mb_1", "sg13_hv_pmos"))
+DETECTOR_CAP = (("cdet", "detector_cap", "ca_1"),)
+# the adaptive bias's sense unit and its output into the tail
+ADAPTIVE_MOS = (("asn", "adaptive_sense", "ma_1", "sg13_hv_pmos"),
+                ("atl", "adaptive_p", "mb_1", "sg13_hv_pmos"))
 MOS_PARAMS = ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 RES = (("rf", "vg_filter_r", "ra_1"), ("rtop", "divider", "ra_1"), ("rbot", "divider", "rb_1"),
        ("rbias", "bias_r", "ra_1"))
@@ -95,9 +101,9 @@ class AnalysisError(RuntimeError):
 
 # the .op table
 
-def unit_counts(desc, mos=MOS):
+def unit_counts(desc, mos=MOS, caps=CAP):
     child = {c.instance(): c.description for c in desc.children}
-    for _, inst, *_ in mos + NOISE_UNITS + RES + CAP:
+    for _, inst, *_ in mos + NOISE_UNITS + RES + caps:
         if inst not in child:
             raise AnalysisError("netlist: no part %s" % inst)
     out = {}
@@ -105,18 +111,17 @@ def unit_counts(desc, mos=MOS):
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     for key, inst, unit, *_ in NOISE_UNITS:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
-    for key, inst, unit in RES + CAP:
+    for key, inst, unit in RES + caps:
         out[key] = len(child[inst].units(unit.split("_")[0].upper()))
     return out
 
 
-def op_deck(mos=MOS):
+def op_deck(mos=MOS, caps=CAP):
     # a bench in form: the runner adds the models and the cells
     lines = ["patlo analyse: operating point and small-signal values of the LDO",
              "XDUT VIN 0 VREF VOUT VSENSE ldo",
              "VIN VIN 0 dc {vdd}", "VREF VREF 0 dc 0.6", "VSENSE VSENSE VOUT dc 0",
-             "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}",
-             ".nodeset v(VOUT)=1.2",
+             "VLOAD VOUT VLOAD dc 0", "IL VLOAD 0 dc {iload}", ".nodeset v(VOUT)=1.2",
              ".control", "op",
              "let iq_ua = (-i(VIN) - i(VLOAD)) * 1e6"]
     names = ["iq_ua"]
@@ -130,7 +135,7 @@ def op_deck(mos=MOS):
     for key, inst, unit in RES:
         lines.append("let %s_r = @n.xdut.x%s.x%s.nr1[r_ac]" % (key, inst, unit))
         names.append(key + "_r")
-    for key, inst, unit in CAP:
+    for key, inst, unit in caps:
         lines.append("let %s_c = @c.xdut.x%s.x%s.c1[capacitance]" % (key, inst, unit))
         names.append(key + "_c")
     for i in range(0, len(names), 8):
@@ -262,37 +267,6 @@ def small_signal(op, counts, cload):
     m["c_f"] = op["cf_c"] * counts["cf"]
     m["c_m"] = op["cm_c"] * counts["cm"]
     m["c_l"] = cload
-    # the bias core (PB, NB, RS) and what it feeds from PB and NB: the tail, the bleed, VCN
-    def gates(keys):
-        return sum(counts[k] * (pos(op[k + "_cgs"]) + pos(op[k + "_cgb"]) + op[k + "_cgsol"]) for k in keys)
-
-    def overlap(keys):
-        return sum(counts[k] * (pos(op[k + "_cgd"]) + op[k + "_cgdol"]) for k in keys)
-    pb_gates = [k for k in ("bpa", "bpb", "bpc", "cbd") if k in counts]
-    for k in ("bpa", "bpb", "nbd", "nb4"):
-        m["gm_" + k] = tot(k, "gm")
-        m["gds_" + k] = tot(k, "gds")
-    m["gmb_nb4"] = tot("nb4", "gmb")
-    m["r_bias"] = op["rbias_r"] * counts["rbias"]
-    m["c_pb_vin"] = gates(pb_gates) + tot("bpa", "cjd")
-    m["c_pb_gnd"] = overlap([k for k in pb_gates if k != "bpa"]) + tot("nb4", "cjd") + counts["nb4"] * op["nb4_cgdol"]
-    m["c_nb_gnd"] = gates(("nbd", "nb4", "bleed", "sun")) + overlap(("bleed", "sun"))
-    m["c_nb_vin"] = tot("bpb", "cjd") + counts["bpb"] * op["bpb_cgdol"]
-    m["gm_tail"] = tot("bpc", "gm")
-    m["gm_bleed"] = tot("bleed", "gm")
-    if "cas" in counts:
-        m["gm_c"] = tot("cas", "gm")
-        m["gmb_c"] = tot("cas", "gmb")
-        m["gds_c"] = tot("cas", "gds")
-        # VC: the cascode's gate-source capacitance (VCN is held still), its source junction, taken
-        # equal to its drain junction, and the sink's drain; VGP gains the cascode's drain
-        m["c_vc"] = (counts["cas"] * (pos(op["cas_cgs"]) + op["cas_cgsol"]) + tot("cas", "cjd")
-                     + tot("lda", "cjd") + counts["lda"] * op["lda_cgdol"])
-        m["c_cd"] = tot("cas", "cjd") + counts["cas"] * op["cas_cgdol"]
-        m["gm_cbd"] = tot("cbd", "gm")
-        m["g_vcn"] = tot("cbn", "gm") + tot("cbn", "gds")
-        m["c_vcn"] = gates(("cbn", "cbc")) + counts["cbc"] * op["cbc_cgdol"] \
-            + counts["cas"] * (pos(op["cas_cgs"]) + op["cas_cgsol"] + op["cas_cgdol"])
     for k, v in m.items():
         if not math.isfinite(v) or (v <= 0 and k not in ("cdb_p",)):
             raise AnalysisError("small-signal value %s = %g is not positive" % (k, v))
@@ -308,58 +282,20 @@ def _solve(a, b):
         raise AnalysisError("singular small-signal model")
 
 
-def ea_halves(m, f):
-    """(sink, top): the EA's two output currents per volt of v_fb, the sink's through D1 and the
-    top mirror's through D2 and M6D (symmetrical OTA, 1:1 mirrors), w = gm_diode / C_node:
-      sink = gm_1 / 2 / (1 + s/w_d1),  top = gm_1 / 2 / ((1 + s/w_d2)(1 + s/w_m6d))"""
+def ea_gm(m, f):
+    """EA transconductance with its mirror poles: half the signal reaches VGP through D1, half
+    through D2 and M6D (symmetrical OTA, 1:1 mirrors):
+      Gm(s) = gm_1 / 2 [1 / (1 + s/w_d1) + 1 / ((1 + s/w_d2)(1 + s/w_m6d))],  w = gm_diode / C_node"""
     s = 2j * math.pi * f
     d1 = 1 + s * m["c_d1"] / m["gm_d1"]
     d2 = 1 + s * m["c_d2"] / m["gm_d2"]
     d3 = 1 + s * m["c_m6d"] / m["gm_t"]
-    return m["gm_1"] / 2 / d1, m["gm_1"] / 2 / (d2 * d3)
-
-
-def ea_gm(m, f):
-    """EA transconductance with its mirror poles, both halves into one node."""
-    return sum(ea_halves(m, f))
-
-
-def bias_ripple(m, f):
-    """(VSG of the PB-gated sources, NB, VCN) per volt of VIN. KCL at PB, NB and RS, currents
-    leaving (the diode bpa on PB, the 1x mirror bpb into the diode nbd on NB, the 4x nb4 from PB
-    to RS, the bias resistor at RS):
-      PB: -(gm_bpa + gds_bpa)(vin - p) + i_4 + s c_pb_vin (p - vin) + s c_pb_gnd p = 0
-      NB: -gm_bpb (vin - p) - gds_bpb (vin - n) + (gm_nbd + gds_nbd) n + s c_nb_gnd n + s c_nb_vin (n - vin) = 0
-      RS: r / r_bias - i_4 = 0,  i_4 = gm_nb4 (n - r) - gmb_nb4 r + gds_nb4 (p - r)
-    and at VCN, the cascode bias unit's current into its diode and gate capacitance:
-      (g_vcn + s c_vcn) vcn = gm_cbd (vin - p)"""
-    s = 2j * math.pi * f
-    g4, gb4, gd4 = m["gm_nb4"], m["gmb_nb4"], m["gds_nb4"]
-    ga = m["gm_bpa"] + m["gds_bpa"]
-    a = [[ga + gd4 + s * (m["c_pb_vin"] + m["c_pb_gnd"]), g4, -(g4 + gb4 + gd4)],
-         [m["gm_bpb"], m["gds_bpb"] + m["gm_nbd"] + m["gds_nbd"] + s * (m["c_nb_gnd"] + m["c_nb_vin"]), 0],
-         [-gd4, -g4, 1 / m["r_bias"] + g4 + gb4 + gd4]]
-    b = [ga + s * m["c_pb_vin"], m["gm_bpb"] + m["gds_bpb"] + s * m["c_nb_vin"], 0]
-    p, n, _ = _solve(a, b)
-    vsg = 1 - p
-    vcn = m["gm_cbd"] * vsg / (m["g_vcn"] + s * m["c_vcn"]) if "gm_cbd" in m else 0j
-    return vsg, n, vcn
-
-
-def cascoded(m):
-    return "gm_c" in m
-
-
-def sink_conductance(m):
-    """The EA sink's output conductance seen at VGP, through the cascode where there is one."""
-    if not cascoded(m):
-        return m["g_na"]
-    return m["g_na"] * m["gds_c"] / (m["gm_c"] + m["gmb_c"] + m["gds_c"])
+    return m["gm_1"] / 2 * (1 / d1 + 1 / (d2 * d3))
 
 
 def nodal(m, f, vin=0.0, vs=0.0, iout=0.0, closed=True, follower=True):
-    """Node voltages [VGP, VOUT, VMID, VG_F, VC] at f; iout is a current driven into VOUT.
-    KCL, currents leaving each node (s = j 2 pi f), with the Miller capacitor on VGP:
+    """Node voltages [VGP, VOUT, VMID, VG_F] at f; iout is a current driven into VOUT.
+    KCL, currents leaving each node (s = j 2 pi f):
 
       VGP : g_na v0 + g_t (v0 - v2) - g_nb v2 + s cgs_p (v0 - v2) + s (c_m + cgd_p)(v0 - v1) = Gm(s) v_fb
       VOUT: -gm_p (v2 - v0) - gds_p (v2 - v1) + (g_2 + s c_l) v1 + s (c_m + cgd_p)(v1 - v0)
@@ -368,57 +304,23 @@ def nodal(m, f, vin=0.0, vs=0.0, iout=0.0, closed=True, follower=True):
             + 2 g_nb v2 + g_t (v2 - v0) + s cgs_p (v2 - v0) + s cdb_p (v2 - v1) + s cgs_f (v2 - v3) = 0
       VG_F: (v3 - vin) / r_f + s c_f v3 + s cgs_f (v3 - v2) = 0
     v_fb = beta v1 closed, beta vs opened at VSENSE. The top mirror's diode follows VMID, so its
-    output adds g_nb v2 into VGP. Without the follower VMID is VIN.
-
-    With the cascode, the sink and c_m end on its source VC, its gate VCN is held still, and its
-    drain current i_c = -(gm_c + gmb_c) v4 + gds_c (v0 - v4) leaves VGP:
-      VGP : g_t (v0 - v2) - g_nb v2 + s cgs_p (v0 - v2) + s cgd_p (v0 - v1) + s c_cd v0 + i_c = top v_fb
-      VC  : g_na v4 - i_c + s c_m (v4 - v1) + s c_vc v4 = sink v_fb
-    and c_m moves from VGP to VC in VOUT's row."""
+    output adds g_nb v2 into VGP. Without the follower VMID is VIN."""
     s = 2j * math.pi * f
-    cas = cascoded(m)
-    a = [[0j] * 5 for _ in range(5)]
-    b = [0j] * 5
-    sink, top = ea_halves(m, f)
-    if cas:
-        gc = m["gm_c"] + m["gmb_c"]
-        a[0][0] = m["g_t"] + m["gds_c"] + s * (m["cgs_p"] + m["cgd_p"] + m["c_cd"])
-        a[0][1] = -s * m["cgd_p"]
-        a[0][4] = -(gc + m["gds_c"])
-        a[1][0] = m["gm_p"] - s * m["cgd_p"]
-        a[1][1] = m["gds_p"] + m["g_2"] + s * m["c_l"] + s * (m["cgd_p"] + m["c_m"]) + s * m["cdb_p"]
-        a[1][4] = -s * m["c_m"]
-        a[4][0] = -m["gds_c"]
-        a[4][1] = -s * m["c_m"]
-        a[4][4] = m["g_na"] + gc + m["gds_c"] + s * (m["c_m"] + m["c_vc"])
-        into = {0: top, 4: sink}
-    else:
-        cmg = m["c_m"] + m["cgd_p"]
-        a[0][0] = m["g_na"] + m["g_t"] + s * m["cgs_p"] + s * cmg
-        a[0][1] = -s * cmg
-        a[1][0] = m["gm_p"] - s * cmg
-        a[1][1] = m["gds_p"] + m["g_2"] + s * m["c_l"] + s * cmg + s * m["cdb_p"]
-        a[4][4] = 1.0
-        into = {0: sink + top}
+    cmg = m["c_m"] + m["cgd_p"]
+    a = [[0j] * 4 for _ in range(4)]
+    b = [0j] * 4
+    a[0][0] = m["g_na"] + m["g_t"] + s * m["cgs_p"] + s * cmg
+    a[0][1] = -s * cmg
     a[0][2] = -m["g_t"] - m["g_nb"] - s * m["cgs_p"]
+    a[1][0] = m["gm_p"] - s * cmg
+    a[1][1] = m["gds_p"] + m["g_2"] + s * m["c_l"] + s * cmg + s * m["cdb_p"]
     a[1][2] = -m["gm_p"] - m["gds_p"] - s * m["cdb_p"]
     b[1] += iout
-    # VIN's ripple through the bias: the tail's is common mode, entering D1 and D2 alike, so the
-    # sink pulls and the top mirror pushes it and only what the two paths do not cancel reaches
-    # VGP; NB's drives the bleed on VOUT, and VCN's the cascode's gate
-    vsg, vnb, vcn = (x * vin for x in bias_ripple(m, f))
-    i_tail = m["gm_tail"] * vsg
-    b[4 if cas else 0] -= i_tail / 2 * sink / (m["gm_1"] / 2)
-    b[0] += i_tail / 2 * top / (m["gm_1"] / 2)
-    b[1] -= m["gm_bleed"] * vnb
-    if cas:
-        b[0] -= m["gm_c"] * vcn
-        b[4] += m["gm_c"] * vcn
-    for node, gm in into.items():
-        if closed:
-            a[node][1] -= gm * m["beta"]
-        else:
-            b[node] += gm * m["beta"] * vs
+    gm = ea_gm(m, f)
+    if closed:
+        a[0][1] -= gm * m["beta"]
+    else:
+        b[0] += gm * m["beta"] * vs
     if follower:
         a[2][0] = -m["gm_p"] - m["g_t"] - s * m["cgs_p"]
         a[2][1] = -m["gds_p"] - s * m["cdb_p"]
@@ -497,42 +399,20 @@ def closed_forms(m):
       fu = beta gm_1 / (2 pi Cm);  the crossing fc solves
            (fu / fc) sqrt(1 + (fc/z)^2) / sqrt(1 + (fc/p2)^2) = 1
       pm = 90 - atan(fc/p2) - atan(fc/z) + arg(Gm(j fc) / gm_1)   (the EA's mirror poles)
-
-    With the Miller capacitor on the cascode's source (current-buffer compensation) Cm's current
-    reaches VGP through the cascode, so no right-half-plane zero passes forward. The sink's half of
-    the EA current reaches VOUT through Cm once the cascode's 1/g_c is small against Cm, which
-    gives a zero in the left half plane:
-      R1 = 1 / (g_t + g_na gds_c / (gm_c + gmb_c + gds_c)),  C1 = cgs_p + cgd_p + c_cd
-      p2 = gm_pe Cm / (2 pi C1 (C2 + Cm))
-      z  = 2 (gm_c + gmb_c) / (2 pi Cm)                    (left half plane)
-      (fu / fc) sqrt(1 + (fc/z)^2) / sqrt(1 + (fc/p2)^2) = 1
-      pm = 90 - atan(fc/p2) + atan(fc/z) + arg(Gm(j fc) / gm_1)
     """
     g_f = m["gm_f"] + m["gmb_f"] + m["gds_f"]
     gm_pe = m["gm_p"] * g_f / (g_f + m["gm_p"])
+    r1 = 1 / (m["g_na"] + m["g_t"])
     r2 = 1 / (m["gds_p"] + m["g_2"])
+    cm = m["c_m"] + m["cgd_p"]
+    c1 = m["cgs_p"]
     c2 = m["c_l"] + m["cdb_p"]
-    if cascoded(m):
-        gc = m["gm_c"] + m["gmb_c"]
-        r1 = 1 / (m["g_t"] + sink_conductance(m))
-        cm = m["c_m"]
-        c1 = m["cgs_p"] + m["cgd_p"] + m["c_cd"]
-        p2 = gm_pe * cm / (2 * math.pi * c1 * (c2 + cm))
-        second = {"z_lhp_hz": 2 * gc / (2 * math.pi * cm)}
-    else:
-        r1 = 1 / (m["g_na"] + m["g_t"])
-        cm = m["c_m"] + m["cgd_p"]
-        c1 = m["cgs_p"]
-        p2 = gm_pe * cm / (2 * math.pi * (c1 * c2 + cm * (c1 + c2)))
-        second = {"z_hz": gm_pe / (2 * math.pi * cm)}
     out = {"t0_db": 20 * math.log10(m["beta"] * m["gm_1"] * r1 * gm_pe * r2),
            "p1_hz": 1 / (2 * math.pi * r1 * gm_pe * r2 * cm),
-           "p2_hz": p2,
+           "p2_hz": gm_pe * cm / (2 * math.pi * (c1 * c2 + cm * (c1 + c2))),
+           "z_hz": gm_pe / (2 * math.pi * cm),
            "fu_hz": m["beta"] * m["gm_1"] / (2 * math.pi * cm)}
-    out.update(second)
-    fu = out["fu_hz"]
-    z = out.get("z_hz", out.get("z_lhp_hz"))
-
+    fu, p2, z = out["fu_hz"], out["p2_hz"], out["z_hz"]
     def mag(f):
         return (fu / f) * math.sqrt(1 + (f / z) ** 2) / math.sqrt(1 + (f / p2) ** 2)
     lo, hi = out["p1_hz"], 1e10
@@ -543,8 +423,8 @@ def closed_forms(m):
         lo, hi = (mid, hi) if mag(mid) > 1 else (lo, mid)
     fc = math.sqrt(lo * hi)
     out["fc_hz"] = fc
-    zero = math.degrees(math.atan(fc / z)) * (-1 if "z_hz" in out else 1)
-    out["pm_deg"] = (90 - math.degrees(math.atan(fc / p2)) + zero + math.degrees(cmath.phase(ea_gm(m, fc))))
+    out["pm_deg"] = (90 - math.degrees(math.atan(fc / p2)) - math.degrees(math.atan(fc / z))
+                     + math.degrees(cmath.phase(ea_gm(m, fc))))
     out["p_d1_hz"] = m["gm_d1"] / (2 * math.pi * m["c_d1"])
     out["p_m6d_hz"] = m["gm_t"] / (2 * math.pi * m["c_m6d"])
     out["f_filter_hz"] = 1 / (2 * math.pi * m["r_f"] * m["c_f"])
@@ -584,23 +464,6 @@ def load_regulation_mv(points):
 
 def trapezoid_mv(points):
     return sum((i_b - i_a) * (r_a + r_b) / 2 for (i_a, r_a), (i_b, r_b) in zip(points, points[1:])) * 1e3
-
-
-def load_regulation_hand_mv(points):
-    """The conductance form where every Rout is positive. With the cascode the loop's gain holds
-    Rout within an ohm of zero, and VMID's share through the top mirror can take it below, so
-    Rout no longer follows the pass gm and a trapezoid on it is taken."""
-    if all(math.isfinite(r) and r > 0 for _, r in points):
-        return load_regulation_mv(points)
-    for i, r in points:
-        if not (math.isfinite(i) and math.isfinite(r)):
-            raise AnalysisError("load point (%r A, %r Ohm) is not a number" % (i, r))
-    if len(points) < 2:
-        raise AnalysisError("load regulation needs two load points or more")
-    for (i_a, _), (i_b, _) in zip(points, points[1:]):
-        if not i_b > i_a:
-            raise AnalysisError("load points out of order: %g A after %g A" % (i_b, i_a))
-    return trapezoid_mv(points)
 
 
 def supply_transfer(m):
@@ -658,12 +521,12 @@ def low_freq_psrr_db(m):
     """Low region at DC (second reference, section 2): PSRR(0) = (1 + T0) / (H_mid G_ol). At DC the
     filter passes VIN, so the follower's share is H_mid = (gm_f + gds_f) / (gm_f + gmb_f + gds_f);
     the open-loop coupling is G_ol = (gm_p (1 - k) + gds_p) R2, with the gate's share
-    k = (g_t + g_nb) / (g_t + g_na) of VMID, where the cascode divides g_na by its gain. Above the
-    dominant pole (a few Hz) T and G_ol fall together, as both are set by the Miller capacitor, so
-    this holds only below p1; at 10 Hz and above, the nodal model gives the figure."""
+    k = (g_t + g_nb) / (g_t + g_na) of VMID. Above the dominant pole (a few Hz) T and G_ol fall
+    together, as both are set by the Miller capacitor at VGP, so this holds only below p1; at
+    10 Hz and above, the nodal model gives the figure."""
     cf = closed_forms(m)
     h = (m["gm_f"] + m["gds_f"]) / (m["gm_f"] + m["gmb_f"] + m["gds_f"])
-    k = (m["g_t"] + m["g_nb"]) / (m["g_t"] + sink_conductance(m))
+    k = (m["g_t"] + m["g_nb"]) / (m["g_t"] + m["g_na"])
     g_ol = (m["gm_p"] * (1 - k) + m["gds_p"]) / (m["gds_p"] + m["g_2"])
     return 20 * math.log10(1 + 10 ** (cf["t0_db"] / 20)) - 20 * math.log10(h * abs(g_ol))
 
@@ -702,7 +565,7 @@ def gate_capacitance(op, counts, cascode=False):
     return c
 
 
-def step_inputs(low, high, counts, cascode=False):
+def step_inputs(low, high, counts, cascode=False, detector=False, adaptive=False):
     """Inputs of step_dip from the .op at the step's two loads. The capacitances are the mean of
     the two points, because the pass device's cgs and cgb move with its current between them."""
     def vsg(op):
@@ -719,10 +582,23 @@ def step_inputs(low, high, counts, cascode=False):
                 "i_tail_a": amps(low, "bpc"),
                 "gm_ea_s": counts["pair"] * op_figure(low, "pair_gm"),
                 "i_pass_a": amps(low, "pass"),
+                "i_pass_high_a": amps(high, "pass"),
                 "gm_pass_s": counts["pass"] * op_figure(low, "pass_gm"),
                 "i_cascode_a": amps(low, "cas") if cascode else 0.0,
                 "gm_cascode_s": counts["cas"] * op_figure(low, "cas_gm") if cascode else 0.0,
                 "beta": r_bot / (r_top + r_bot)})
+    if adaptive:
+        # the tail grows with the pass current over the edge: the mean of its two ends
+        out["i_tail_a"] = (amps(low, "bpc") + amps(low, "atl") + amps(high, "bpc") + amps(high, "atl")) / 2
+    if detector:
+        unit = abs(op_figure(low, "dxb_ids"))
+        # the threshold sink sits in triode at rest, so its saturated current is its units
+        # times the XD sink's unit
+        out.update({"c_detector": counts["cdet"] * op_figure(low, "cdet_c"),
+                    "i_detector_a": amps(low, "dcg"),
+                    "gm_detector_s": counts["dcg"] * op_figure(low, "dcg_gm"),
+                    "i_threshold_a": counts["dth"] * unit,
+                    "n_detector": counts["dout"] / counts["ddn"] * counts["dpm"] / counts["dpd"]})
     return out
 
 
@@ -730,6 +606,8 @@ def step_dip(s, t_edge, slew=STEP_SLEW_A_PER_S, c_load=STEP_CLOAD_F):
     """VOUT's dip (V) for a load step: the charge balance, and with the Miller capacitor on the
     cascode's source the greater of that and fast_dip, since VGP then does not move with VOUT at
     once and the first tens of ns set the dip."""
+    if s.get("c_detector"):
+        return detector_dip(s, t_edge, slew, c_load)[0]
     dip = charge_dip(s, t_edge)
     if s["c_buffered"] > 0:
         dip = max(dip, fast_dip(s, t_edge, slew, c_load))
@@ -796,6 +674,86 @@ def fast_dip(s, t_edge, slew, c_load):
     return worst
 
 
+def detector_dip(s, t_edge, slew, c_load):
+    """(dip, onset) in V with the class-B detector: a fall v of VOUT takes XD down with it until
+    the common-gate device, exponential in its drive, has carried the plates' charge; what it
+    carries over the threshold reaches VGP N times, beside C_M's coupling and the EA's answer:
+      C_L dv/dt = S t - I_pass0 (exp(x / k) - 1),  dq/dt = i_d = I_d0 (exp((v - q/C_d) / nVt_d) - 1)
+      C_gate dx/dt = N max(i_d - (I_th - I_d0), 0) + c_out dv/dt + min(I_tail, gm beta v)
+    k is the gate drive of one e-fold of pass current, VMID's fall included, from the two .op:
+    k = (dVSG + dVMID) / ln(I_high / I_low). The onset is v where the output first conducts. The
+    mirrors' own delay is left out."""
+    names = ("c_detector", "i_detector_a", "gm_detector_s", "i_threshold_a", "n_detector", "i_pass_a",
+             "i_pass_high_a", "dvsg_v", "dvmid_v", "i_tail_a", "gm_ea_s", "beta")
+    for name in names:
+        x = s.get(name)
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
+            raise AnalysisError("load step: %s = %r is not a positive number" % (name, x))
+    gap = s["i_threshold_a"] - s["i_detector_a"]
+    if not gap > 0:
+        raise AnalysisError("load step: the detector's threshold %.3g A is not above its bias %.3g A, "
+                            "so current enters VGP at rest" % (s["i_threshold_a"], s["i_detector_a"]))
+    if not s["i_pass_high_a"] > s["i_pass_a"]:
+        raise AnalysisError("load step: the pass current does not rise between the two loads")
+    k = (s["dvsg_v"] + s["dvmid_v"]) / math.log(s["i_pass_high_a"] / s["i_pass_a"])
+    nvt_d = s["i_detector_a"] / s["gm_detector_s"]
+    c_gate = s["c_source"] + s["c_ground"] + s["c_out"]
+    gm_beta = s["gm_ea_s"] * s["beta"]
+    v = x = q = t = worst = 0.0
+    onset = None
+    for _ in range(FAST_STEPS):
+        drive = (v - q / s["c_detector"]) / nvt_d, x / k
+        if max(drive) > 40:
+            raise AnalysisError("load step: the detector's model left its range at %.3g s" % t)
+        i_d = s["i_detector_a"] * math.expm1(drive[0])
+        out = s["n_detector"] * max(i_d - gap, 0.0)
+        if out > 0 and onset is None:
+            onset = v
+        ea = min(s["i_tail_a"], gm_beta * max(v, 0.0))
+        dv = (slew * min(t, t_edge) - s["i_pass_a"] * math.expm1(drive[1])) / c_load
+        dx = (out + ea + s["c_out"] * dv) / c_gate
+        v, x, q, t = v + dv * FAST_DT_S, x + dx * FAST_DT_S, q + i_d * FAST_DT_S, t + FAST_DT_S
+        worst = max(worst, v)
+    return worst, onset
+
+
+def detector_output(spec, rate, c_unit, i_unit):
+    """The detector's stated current into VGP (A, positive into the gate) for VOUT ramping at
+    RATE (V/s), with C_UNIT the capacitance of one coupling plate and I_UNIT the current of one
+    sink or source unit, both units taken equal. A fall drives the down path: what the plates
+    carry over DN's threshold, times PD's and DN's mirrors. A rise drives the up path: what the
+    plates carry over NU's threshold through NU's mirror, less PU's keeper, times PU's mirror."""
+    counts = design.part_units(spec)
+
+    def units(key, letter):
+        return counts[(key, letter)]
+
+    def ratio(key, out, diode):
+        return units(key, out) / units(key, diode)
+    if rate < 0:
+        plates = units("detector_cap", "A") * c_unit * -rate
+        gap = (units("detector_sink", "B") - units("detector_sink", "A") * ratio("detector_p", "B", "A")) * i_unit
+        return -ratio("detector_n", "C", "B") * ratio("detector_p", "B", "A") * max(plates - gap, 0.0)
+    plates = units("detector_cap", "B") * c_unit * rate
+    gap = (units("detector_sink", "C") - units("detector_source", "A")) * i_unit
+    into_pu = ratio("detector_n", "E", "D") * max(plates - gap, 0.0) - units("detector_source", "F") * i_unit
+    return ratio("detector_p", "E", "D") * max(into_pu, 0.0)
+
+
+def adaptive_ratio(spec):
+    """The share of the pass current that the adaptive bias adds to the tail, by the units'
+    widths and counts (the sense has the pass unit's length): the sense against the whole pass
+    array, then the two mirrors."""
+    counts = design.part_units(spec)
+
+    def units(key, letter):
+        return counts[(key, letter)]
+    p, sense = spec["pass_array"], spec["adaptive_sense"]
+    share = sense["w"] * units("adaptive_sense", "A") / (p["w"] * units("pass_array", "A"))
+    return share * units("adaptive_n", "B") / units("adaptive_n", "A") \
+        * units("adaptive_p", "B") / units("adaptive_p", "A")
+
+
 def discharge_conductance(op, counts):
     # source on VG_F, gate and drain on VIN: a move of VG_F moves VGS, VDS and VBS together
     g = counts["dis"] * sum(op_figure(op, "dis_" + p) for p in ("gm", "gds", "gmb"))
@@ -809,7 +767,8 @@ def discharge_conductance(op, counts):
 def compare(hand, ngspice, kind):
     # kinds: db, tran_db, deg (apart by at most), hz and x2 (positive, within a factor),
     # mv (magnitude within a factor, and the sign where the bench reads above its resolution),
-    # dip (within 1.5x of a positive bench figure; a hand figure floored at zero misses)
+    # dip (within 1.5x of a positive bench figure; a hand figure floored at zero misses),
+    # tail (positive, apart by at most TOL_TAIL of the ngspice figure)
     if not (math.isfinite(hand) and math.isfinite(ngspice)):
         raise AnalysisError("comparison of a non-number")
     if kind == "db":
@@ -826,6 +785,10 @@ def compare(hand, ngspice, kind):
         if hand < 0 or ngspice <= 0:
             raise AnalysisError("dip comparison of a negative hand or non-positive bench value")
         return hand > 0 and max(hand / ngspice, ngspice / hand) <= TOL_DIP
+    if kind == "tail":
+        if hand <= 0 or ngspice <= 0:
+            raise AnalysisError("tail comparison of a non-positive value")
+        return abs(hand - ngspice) <= TOL_TAIL * ngspice
     if kind == "mv":
         if hand == 0 or ngspice == 0:
             raise AnalysisError("ratio comparison of a zero")
@@ -851,8 +814,12 @@ class Runner:
                                 "only (ea_top_supply: pass_source)")
         self.desc = design.build(self.spec, follower=True)
         self.cascode = design.cascode(self.spec)
-        self.mos = MOS + (CASCODE_MOS if self.cascode else ())
-        self.counts = unit_counts(self.desc, self.mos)
+        self.detector = design.detector(self.spec)
+        self.adaptive = design.adaptive(self.spec)
+        self.mos = MOS + (CASCODE_MOS if self.cascode else ()) + (DETECTOR_MOS if self.detector else ()) \
+            + (ADAPTIVE_MOS if self.adaptive else ())
+        self.caps = CAP + (DETECTOR_CAP if self.detector else ())
+        self.counts = unit_counts(self.desc, self.mos, self.caps)
         text = netlist(self.desc, ["generated by: patlo analyse ldo --spec %s" % spec_path])
         self.root = workdir or tempfile.mkdtemp(prefix="patlo-analyse-")
         try:
@@ -876,7 +843,7 @@ class Runner:
 
     def op(self, corner, iload, vin=None):
         """The .op table at the corner's vdd, or at VIN = vin."""
-        deck, names = op_deck(self.mos)
+        deck, names = op_deck(self.mos, self.caps)
         params = {"iload": iload}
         where = self.folder("op", corner, iload)
         if vin is not None:
@@ -1026,13 +993,10 @@ def analyse_corner(r, corner, tran=False):
              "iq_divider_ua": o0["v_vout"] / ((o0["rtop_r"] * r.counts["rtop"]) +
                                              (o0["rbot_r"] * r.counts["rbot"])) * 1e6,
              "iq_startup_ua": abs(o0["sup_ids"]) * r.counts["sup"] * 1e6}
-    if r.cascode:
-        parts["iq_cascode_bias_ua"] = abs(o0["cbd_ids"]) * r.counts["cbd"] * 1e6
     # the bleed and the EA's share of VOUT's current flow through the pass device: at zero load
     # the pass current is bleed + divider, and VIN also carries the EA's top and load branches
     parts["iq_pass_ua"] = abs(o0["pass_ids"]) * r.counts["pass"] * 1e6
     iq_hand = parts["iq_bias_ua"] + parts["iq_tail_ua"] + parts["iq_startup_ua"] + parts["iq_pass_ua"] \
-        + parts.get("iq_cascode_bias_ua", 0.0) \
         + (abs(o0["topd_ids"]) * r.counts["topd"] + abs(o0["topo_ids"]) * r.counts["topo"]) * 1e6
     rows.append(("i_bias_ua", ib * 1e6, None, None))
     for k, v in parts.items():
@@ -1052,7 +1016,6 @@ def analyse_corner(r, corner, tran=False):
         dc = {"loadreg": ex.submit(r.bench, "loadreg", corner, "0", "20p", ["dvout_mv"])}
         # the .op at the corner's vdd is reused where vdd is one of the three supplies
         vdd = sim.CORNERS[corner][1]
-        rout_ops = {il: ex.submit(r.op, corner, il) for il in ROUT_LOADS if il not in ops}
         line_ops = {(il, vin): ex.submit(r.op, corner, il, vin)
                     for il in ("0", "2m") for vin in LINE_VIN_V if abs(vin - vdd) > 1e-9}
         for il in ("0", "2m"):
@@ -1062,7 +1025,6 @@ def analyse_corner(r, corner, tran=False):
         res = {k: (a.result(), b.result()) for k, (a, b) in futs.items()}
         dc = {k: v.result() for k, v in dc.items()}
         line_ops = {k: v.result() for k, v in line_ops.items()}
-        rout_ops = dict(ops, **{k: v.result() for k, v in rout_ops.items()})
     worst_pm, worst_psrr = None, None
     for il, cl, m in points:
         tag = "%s_%s" % (il, cl)
@@ -1071,10 +1033,7 @@ def analyse_corner(r, corner, tran=False):
         pm, fc = margin(m)
         rows.append(("p1_hz@" + tag, cf["p1_hz"], None, None))
         rows.append(("p2_hz@" + tag, cf["p2_hz"], None, None))
-        if "z_hz" in cf:
-            rows.append(("z_rhp_hz@" + tag, cf["z_hz"], None, None))
-        else:
-            rows.append(("z_lhp_hz@" + tag, cf["z_lhp_hz"], None, None))
+        rows.append(("z_rhp_hz@" + tag, cf["z_hz"], None, None))
         rows.append(("p_d1_hz@" + tag, cf["p_d1_hz"], None, None))
         rows.append(("p_m6d_hz@" + tag, cf["p_m6d_hz"], None, None))
         rows.append(("t0_db@" + tag, cf["t0_db"], None, None))
@@ -1091,11 +1050,11 @@ def analyse_corner(r, corner, tran=False):
             worst_psrr = (ps["psrr_1k_db"], tag, m)
     # load and line regulation, spot noise at 1 kHz
     m20 = {il: m for il, cl, m in points if cl == "20p"}
-    rout = [(_value(il), output_resistance(small_signal(rout_ops[il], r.counts, 20e-12))) for il in ROUT_LOADS]
-    for il, (_, z) in zip(ROUT_LOADS, rout):
+    rout = [(_value(il), output_resistance(m20[il])) for il in ("0", "100u", "2m")]
+    for il, (_, z) in zip(("0", "100u", "2m"), rout):
         rows.append(("rout_ohm@" + il, z, None, None))
     rows.append(("loadreg_trapezoid_mv", trapezoid_mv(rout), None, None))
-    rows.append(("loadreg_dvout_mv", load_regulation_hand_mv(rout), dc["loadreg"]["dvout_mv"], "mv"))
+    rows.append(("loadreg_dvout_mv", load_regulation_mv(rout), dc["loadreg"]["dvout_mv"], "mv"))
     for il in ("0", "2m"):
         slopes = [(vin, supply_transfer(small_signal(line_ops.get((il, vin), ops[il]), r.counts, 20e-12)))
                   for vin in LINE_VIN_V]
@@ -1171,7 +1130,7 @@ def step_rows(r, corner):
         step = ex.submit(r.bench, "step", corner, "0", "20p", ["undershoot_mv"])
         ops = [ex.submit(r.op, corner, il) for il in STEP_LOADS]
         step, ops = step.result(), [o.result() for o in ops]
-    s = step_inputs(ops[0], ops[1], r.counts, r.cascode)
+    s = step_inputs(ops[0], ops[1], r.counts, r.cascode, r.detector, r.adaptive)
     rows = [("dvsg_mv", s["dvsg_v"] * 1e3, None, None), ("dvmid_mv", s["dvmid_v"] * 1e3, None, None)]
     for k in ("c_source", "c_ground", "c_out", "c_buffered"):
         rows.append((k + "_pf", s[k] * 1e12, None, None))
@@ -1182,7 +1141,25 @@ def step_rows(r, corner):
         rows.append(("gm_cascode_us", s["gm_cascode_s"] * 1e6, None, None))
         rows.append(("fast_dip_mv@20p", fast_dip(s, STEP_EDGE_S, STEP_SLEW_A_PER_S, STEP_CLOAD_F) * 1e3,
                      None, None))
+    if r.detector:
+        rows.append(("c_detector_pf", s["c_detector"] * 1e12, None, None))
+        rows.append(("i_detector_ua", s["i_detector_a"] * 1e6, None, None))
+        rows.append(("i_threshold_ua", s["i_threshold_a"] * 1e6, None, None))
+        rows.append(("n_detector", s["n_detector"], None, None))
+        onset = detector_dip(s, STEP_EDGE_S, STEP_SLEW_A_PER_S, STEP_CLOAD_F)[1]
+        if onset is None:
+            raise AnalysisError("load step: the detector never conducts in the model")
+        rows.append(("onset_dip_mv@20p", onset * 1e3, None, None))
     rows.append(("dip_mv@20p", step_dip(s, STEP_EDGE_S) * 1e3, step["undershoot_mv"], "dip"))
+    if r.adaptive:
+        ratio = adaptive_ratio(r.spec)
+        rows.append(("adaptive_ratio", ratio, None, None))
+        for il in ("0", "2m"):
+            op = r.op(corner, il)
+            fixed = r.counts["bpc"] * abs(op_figure(op, "bpc_ids"))
+            tail = fixed + r.counts["atl"] * abs(op_figure(op, "atl_ids"))
+            hand = fixed + ratio * r.counts["pass"] * abs(op_figure(op, "pass_ids"))
+            rows.append(("tail_ua@%s" % il, hand * 1e6, tail * 1e6, "tail"))
     return rows
 
 
@@ -1200,7 +1177,7 @@ def verdict(kind, hand, ngs):
     if not ok and kind == "mv" and abs(ngs) > SIGN_FLOOR_MV and (hand > 0) != (ngs > 0):
         return "MISS (sign)"
     tol = {"db": "6 dB", "tran_db": "2 dB", "deg": "10 deg", "hz": "2x", "x2": "2x", "mv": "2x",
-           "dip": "1.5x"}[kind]
+           "dip": "1.5x", "tail": "%g %%" % (TOL_TAIL * 100)}[kind]
     return ("within " + tol) if ok else ("MISS (over %s)" % tol)
 
 

@@ -22,7 +22,7 @@ STRETCH = ("psrr_1m", "undershoot")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
 # a signoff sim of the Monte Carlo benches takes about an hour on two cores
 SIGNOFF_HANG_S = 6 * 3600
-# the schematic faults run on an attempt at every corner, reported beside its rows: (bench, row)
+# the schematic faults an attempt must still fail, each at every corner: (bench, row)
 FAULTS = {"filter_short": ("psrr", "psrr_1k"), "miller_open": ("lstb", "phase_margin")}
 ROW_LINE = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) [^(]*\(([^)]*)\) at (.+?); (.*)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
@@ -76,24 +76,27 @@ def fault_netlist(text, fault):
 
 
 def judge(base, attempt, faults):
-    """(kept, reasons): every binding row is measured and met on the attempt. A fault that
-    survives is reported beside it and never drops the attempt, since a design is not made
-    weaker to catch a fault."""
+    """(kept, reasons): every binding row met on the base is met on the attempt, and each fault
+    fails its row at every corner."""
     reasons = []
     for name in ROWS:
         for label, rows in (("base", base), ("attempt", attempt)):
             if name not in rows:
                 raise AttemptError("%s: no figure for row %s" % (label, name))
-        if name not in STRETCH and not attempt[name][0]:
+        if name not in STRETCH and base[name][0] and not attempt[name][0]:
             if math.isnan(attempt[name][1]):
                 reasons.append("%s not measured (%s)" % (name, attempt[name][2]))
             else:
                 reasons.append("%s missed (%g at %s)" % (name, attempt[name][1], attempt[name][2]))
-    for fault in FAULTS:
+    for fault, (_, row) in FAULTS.items():
         for corner in CORNERS:
             if (fault, corner) not in faults:
                 raise AttemptError("fault %s: no figure at %s" % (fault, corner))
+            met, value, _ = faults[(fault, corner)]
+            if met:
+                reasons.append("fault %s survives at %s (%s %g)" % (fault, corner, row, value))
     return not reasons, reasons
+
 
 
 def project_copy(folder, text):

@@ -32,19 +32,25 @@ GROUPS = {"ea": ("ea_pair", "ea_load_a", "ea_load_b", "ea_top"),
 # output sink and VGP and its gate bias; the Miller capacitor then ends on the cascode's source
 CASCODE_PARTS = ("ea_cascode", "cascode_bias")
 COMPENSATIONS = ("miller", "cascode")
-# parts a group holds only where the design point has them
-GROUP_EXTRAS = {"ea": CASCODE_PARTS}
-# With the cascode the EA is drawn in two rows, its loads over the channel, because in one row the
-# EA and the bias cell beside it are wider than the lower shelf. Each net of the loads meets a part
-# of the bottom row, so every port of the EA is on that row.
-TOP_ROWS = {"ea": ("ea_load_a", "ea_load_b")}
+# the class-B load-step detector: coupling plates from VOUT, the fast NMOS and PMOS units of its
+# common-gate stages and mirrors, and its bias sinks and sources on NB and PB
+DETECTOR_PARTS = ("detector_cap", "detector_n", "detector_p", "detector_sink", "detector_source")
+# adaptive bias: a sense copy of one pass unit, mirrored into the EA's tail
+ADAPTIVE_PARTS = ("adaptive_sense", "adaptive_n", "adaptive_p")
+# optional parts, each set whole or not at all
+OPTIONS = {"detector": DETECTOR_PARTS, "adaptive bias": ADAPTIVE_PARTS}
+# parts a group holds only where the design point has them; the tiler puts a MIM array only over
+# one other array, so the detector's plates sit over its sinks as a cell of their own
+GROUP_EXTRAS = {"ea": CASCODE_PARTS + ADAPTIVE_PARTS, "bias": ("detector_n", "detector_p", "detector_source")}
+DETECTOR_STACK = {"detector_plates": ("detector_sink", "detector_cap")}
+EXTRA_PARTS = CASCODE_PARTS + DETECTOR_PARTS + ADAPTIVE_PARTS
 # the keys `patlo build part` takes
-CELLS = PARTS + CASCODE_PARTS + tuple(STACKS) + tuple(STUDY_STACKS) + tuple(GROUPS)
+CELLS = PARTS + EXTRA_PARTS + tuple(STACKS) + tuple(DETECTOR_STACK) + tuple(STUDY_STACKS) + tuple(GROUPS)
 FOLLOWER_PARTS = ("follower", "vg_discharge", "vg_filter_r", "vg_filter_c")
 MIRRORS = ("ea_load_a", "ea_load_b", "ea_top")
 
 # keys of the file
-TOP_KEYS = ("name", "ports", "ea_top_supply", "compensation") + PARTS + CASCODE_PARTS
+TOP_KEYS = ("name", "ports", "ea_top_supply", "compensation") + PARTS + EXTRA_PARTS
 ARRAY_KEYS = ("dev", "w", "l", "units", "pattern", "dummies")
 MIRROR_KEYS = ("dev", "w", "l", "ratio", "dummies")
 ARRAY_NEEDS = ("dev", "w", "l", "pattern")
@@ -58,7 +64,9 @@ KINDS = {"pass_array": PMOS, "follower": NMOS, "vg_discharge": PMOS, "vg_filter_
          "vg_filter_c": kitmod.CAPACITORS, "miller_cap": kitmod.CAPACITORS, "divider": kitmod.RESISTORS,
          "bias_r": kitmod.RESISTORS, "bias_p": PMOS, "bias_n": NMOS, "startup_p": PMOS,
          "startup_n": NMOS, "ea_pair": PMOS, "ea_load_a": NMOS, "ea_load_b": NMOS, "ea_top": PMOS,
-         "ea_cascode": NMOS, "cascode_bias": NMOS}
+         "ea_cascode": NMOS, "cascode_bias": NMOS, "detector_cap": kitmod.CAPACITORS,
+         "detector_n": NMOS, "detector_p": PMOS, "detector_sink": NMOS, "detector_source": PMOS,
+         "adaptive_sense": PMOS, "adaptive_n": NMOS, "adaptive_p": PMOS}
 EA_TOP_SUPPLIES = ("VIN", "pass_source")
 
 
@@ -148,14 +156,31 @@ def check(spec):
         extra = [p for p in CASCODE_PARTS if p in spec]
         if extra:
             raise DescriptionError("spec: %s only with compensation: cascode" % ", ".join(extra))
-    for key in PARTS + CASCODE_PARTS:
+    for option, parts in OPTIONS.items():
+        given = [p for p in parts if p in spec]
+        if given and len(given) < len(parts):
+            raise DescriptionError("spec: the %s needs %s as well"
+                                   % (option, ", ".join(p for p in parts if p not in spec)))
+    for key in PARTS + EXTRA_PARTS:
         if key in spec:
             _check_part(key, spec[key])
+    # the sense is a copy of a pass unit, so that it shares the pass device's VSG and VSD law
+    if adaptive(spec) and spec["adaptive_sense"]["l"] != spec["pass_array"]["l"]:
+        raise DescriptionError("spec.adaptive_sense.l: the pass unit's %g um, not %s"
+                               % (spec["pass_array"]["l"], _shown(spec["adaptive_sense"]["l"])))
     return spec
 
 
 def cascode(spec):
     return spec.get("compensation", "miller") == "cascode"
+
+
+def detector(spec):
+    return DETECTOR_PARTS[0] in spec
+
+
+def adaptive(spec):
+    return ADAPTIVE_PARTS[0] in spec
 
 
 def _check_part(key, p):
@@ -319,7 +344,72 @@ def build(spec, follower=True):
         add("cascode_bias", _array(spec, "cascode_bias", top, {"A": {"d": "VCN", "g": "VCN", "s": "VSS"},
                                                                "B": {"d": "VSS", "g": "VCN", "s": "VSS"}},
                                    bulk="VSS", ring="ptap"))
+    if detector(spec):
+        _detector(spec, top, src, add)
+    if adaptive(spec):
+        # the sense unit's drain sits on a diode, near the pass device's own VSD
+        add("adaptive_sense", _array(spec, "adaptive_sense", top, {"A": {"d": "SN", "g": "VGP", "s": src}},
+                                     bulk=src, ring="ntap"))
+        add("adaptive_n", _array(spec, "adaptive_n", top, {"A": {"d": "SN", "g": "SN", "s": "VSS"},
+                                                           "B": {"d": "AP", "g": "SN", "s": "VSS"}},
+                                 bulk="VSS", ring="ptap"))
+        add("adaptive_p", _array(spec, "adaptive_p", top, {"A": {"d": "AP", "g": "AP", "s": "VIN"},
+                                                           "B": {"d": "TAIL", "g": "AP", "s": "VIN"}},
+                                 bulk="VIN", ring="ntap"))
     return validate(Description(name=top, children=ch, ports=list(PORTS)))
+
+
+def _detector(spec, top, src, add):
+    # down path: VOUT's fall pulls XD down, the common-gate device A of detector_n passes the
+    # plates' current to the PMOS mirror PD, and what exceeds the threshold sink B of
+    # detector_sink flows into the diode DN, mirrored onto VGP by the C units
+    # up path: the same from XU through the common-gate PMOS C of detector_p into NU, and through
+    # NU's mirror and the PMOS diode PU on the pass source onto VGP. F of detector_source holds
+    # PU at VIN while NU's mirror is off; left to leakage, PU gave ngspice no operating point at
+    # ss_cold, and its current is a second threshold of the up path.
+    parts = {
+        "detector_cap": _array(spec, "detector_cap", top, {"A": {"plus": "XD", "minus": "VOUT"},
+                                                           "B": {"plus": "XU", "minus": "VOUT"}},
+                               bulk="VSS"),
+        "detector_n": _array(spec, "detector_n", top, {"A": {"d": "PD", "g": "VBD", "s": "XD"},
+                                                       "B": {"d": "DN", "g": "DN", "s": "VSS"},
+                                                       "C": {"d": "VGP", "g": "DN", "s": "VSS"},
+                                                       "D": {"d": "NU", "g": "NU", "s": "VSS"},
+                                                       "E": {"d": "PU", "g": "NU", "s": "VSS"}},
+                             bulk="VSS", ring="ptap"),
+        "detector_p": _array(spec, "detector_p", top, {"A": {"d": "PD", "g": "PD", "s": "VIN"},
+                                                       "B": {"d": "DN", "g": "PD", "s": "VIN"},
+                                                       "C": {"d": "NU", "g": "VBU", "s": "XU"},
+                                                       "D": {"d": "PU", "g": "PU", "s": src},
+                                                       "E": {"d": "VGP", "g": "PU", "s": src}},
+                             bulk="VIN", ring="ntap"),
+        # the gate biases are two diodes in series, so that XD and XU keep their sinks saturated
+        "detector_sink": _array(spec, "detector_sink", top, {"A": {"d": "XD", "g": "NB", "s": "VSS"},
+                                                             "B": {"d": "DN", "g": "NB", "s": "VSS"},
+                                                             "C": {"d": "NU", "g": "NB", "s": "VSS"},
+                                                             "D": {"d": "VBU", "g": "NB", "s": "VSS"},
+                                                             "E": {"d": "VBD", "g": "VBD", "s": "VBD2"},
+                                                             "F": {"d": "VBD2", "g": "VBD2", "s": "VSS"},
+                                                             "G": {"d": "VSS", "g": "VBD", "s": "VSS"}},
+                                bulk="VSS", ring="ptap"),
+        "detector_source": _array(spec, "detector_source", top, {"A": {"d": "XU", "g": "PB", "s": "VIN"},
+                                                                 "B": {"d": "VBD", "g": "PB", "s": "VIN"},
+                                                                 "C": {"d": "VBU2", "g": "VBU2", "s": "VIN"},
+                                                                 "D": {"d": "VBU", "g": "VBU", "s": "VBU2"},
+                                                                 "E": {"d": "VIN", "g": "VBU", "s": "VIN"},
+                                                                 "F": {"d": "PU", "g": "PB", "s": "VIN"}},
+                                  bulk="VIN", ring="ntap")}
+
+    def units(key, letter):
+        return len(parts[key].units(parts[key].devices[0].name[0] + letter))
+    # at rest PD passes the XD sink's current into DN, and the threshold must take it whole
+    rest = units("detector_sink", "A") * units("detector_p", "B") / units("detector_p", "A")
+    if not units("detector_sink", "B") > rest:
+        raise DescriptionError("spec.detector_sink: the threshold B of %d units is not above the %g units "
+                               "of bias that the mirror PD passes, so current enters VGP at rest"
+                               % (units("detector_sink", "B"), rest))
+    for key in DETECTOR_PARTS:
+        add(key, parts[key])
 
 
 def part_units(spec):
@@ -330,7 +420,8 @@ def part_units(spec):
 
 def cell_of(key):
     """The cell that draws the part KEY: its stack, its group or its own."""
-    for cell, parts in list(STACKS.items()) + list(GROUPS.items()) + list(GROUP_EXTRAS.items()):
+    for cell, parts in (list(STACKS.items()) + list(DETECTOR_STACK.items()) + list(GROUPS.items())
+                        + list(GROUP_EXTRAS.items())):
         if key in parts:
             return cell
     return key
@@ -340,14 +431,19 @@ def cell_of(key):
 LDO_CELLS = tuple(dict.fromkeys(cell_of(p) for p in PARTS))
 
 
+def ldo_cells(spec):
+    """The cells of the design point: LDO_CELLS, and the detector's plates where it has them."""
+    return LDO_CELLS + (tuple(DETECTOR_STACK) if detector(spec) else ())
+
+
 def part(spec, key):
     """One part of the tree as a cell of its own, named after the part: the description that
     `build` gives the LDO's child, with the same nets and currents. A stack is a cell whose
     children are its parts, on the parts' own nets. A group is a cell whose children are its
     parts on the LDO's nets, and its ports are the nets that the rest of the LDO or its pins
-    use, in order of first use. A child in the group's top row has y 1 (TOP_ROWS)."""
+    use, in order of first use."""
     ldo = build(spec)
-    stacks = dict(STACKS, **STUDY_STACKS)
+    stacks = dict(STACKS, **DETECTOR_STACK, **STUDY_STACKS)
     if key in stacks:
         children = [Child(description=_own(ldo, p), name=p) for p in stacks[key]]
         ports = list(dict.fromkeys(n for c in children for n in c.description.ports))
@@ -355,9 +451,7 @@ def part(spec, key):
     if key in GROUPS:
         nets = {c.name: c.nets for c in ldo.children}
         inside = GROUPS[key] + tuple(p for p in GROUP_EXTRAS.get(key, ()) if p in nets)
-        high = TOP_ROWS.get(key, ()) if cascode(spec) else ()
-        children = [Child(description=_own(ldo, p), nets=dict(nets[p]), name=p, y=1.0 if p in high else 0.0)
-                    for p in inside]
+        children = [Child(description=_own(ldo, p), nets=dict(nets[p]), name=p) for p in inside]
         outside = {c.net_of(port) for c in ldo.children if c.name not in inside
                    for port in c.description.ports}
         used = dict.fromkeys(c.net_of(port) for c in children for port in c.description.ports)

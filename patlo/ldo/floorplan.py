@@ -10,10 +10,9 @@ from . import design
 # and the power devices, with the pass array at the far right; above it the EA and the bias,
 # the EA's pair at the far left, away from the pass array's heat and current. The filter's
 # discharge diode sits beside the follower, since beside the filter its VG_F drop meets the
-# bias cell's VIN drop on Metal3. The split of least outline for the two-row EA (bias, diode,
-# follower and pass array below) lost the phase margin on extraction (doc/analysis.md).
+# bias cell's VIN drop on Metal3.
 SHELVES = (("miller_divider", "vg_filter", "bias_r", "vg_discharge", "follower", "pass_array"),
-           ("ea", "bias"))
+           ("ea", "bias", "detector_plates"))
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
@@ -27,20 +26,28 @@ def currents(ldo):
     return out
 
 
+def spec_shelves(spec):
+    """SHELVES without the optional cells that the design point lacks."""
+    wanted = design.ldo_cells(spec)
+    return tuple(tuple(n for n in shelf if n in wanted or n not in design.DETECTOR_STACK) for shelf in SHELVES)
+
+
 def place(spec, kit=None):
     """The LDO's cells placed and wired as one cell named after the LDO."""
     kit = kit or kitmod.Kit()
     ldo = design.build(spec)
-    placed_names = [n for shelf in SHELVES for n in shelf]
-    if sorted(placed_names) != sorted(design.LDO_CELLS):
+    wanted = design.ldo_cells(spec)
+    shelves = spec_shelves(spec)
+    placed_names = [n for shelf in shelves for n in shelf]
+    if sorted(placed_names) != sorted(wanted):
         raise DescriptionError("floorplan: the shelves hold %s, the LDO's cells are %s"
-                               % (", ".join(placed_names), ", ".join(design.LDO_CELLS)))
+                               % (", ".join(placed_names), ", ".join(wanted)))
     tiler = Tiler(kit)
     cells = {name: tiler.place(design.part(spec, name)) for name in placed_names}
     amps = currents(ldo)
 
     # each port's trunk nearest the channel, in the cell's own frame
-    below = set(SHELVES[0])
+    below = set(shelves[0])
     ends = {}
     for name, p in cells.items():
         for port in p.description.ports:
@@ -79,7 +86,7 @@ def place(spec, kit=None):
     gap = on_grid(kit, 2 * kit.rule("NW_b1"))
     canvas = Canvas(kit, ldo.name)
     offsets = {}
-    for shelf in SHELVES:
+    for shelf in shelves:
         x = 0.0
         for name in shelf:
             b = cells[name].bbox

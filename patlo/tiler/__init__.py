@@ -250,94 +250,63 @@ class Tiler:
         """MOS and resistor arrays side by side, left to right with their bottoms level, as one
         cell. Each net that two of them share runs on a Metal4 bar in a channel above the row,
         dropping by Via3 onto the Metal3 trunk of that net in each array, which is drawn on up to
-        the bar. Children of a greater y than the others form a second row over the channel,
-        their trunks drawn down to the bars. The ports are labelled on a trunk each in the bottom
-        row, so that every port is reached from below; the arrays' own labels go."""
+        the bar. The row's ports are labelled on a trunk each; the arrays' own labels go."""
         k = self.kit
         if len(desc.children) < 2:
             raise DescriptionError("children: a row holds two arrays or more, not %d" % len(desc.children))
         for c in desc.children:
             if c.description.children or not c.description.devices:
                 raise DescriptionError("children: %s must be a primitive array" % c.instance())
-            if isinstance(c.y, bool) or not isinstance(c.y, (int, float)):
-                raise DescriptionError("children: the y of %s is no number (%r)" % (c.instance(), c.y))
-        levels = sorted({c.y for c in desc.children})
-        if len(levels) > 2:
-            raise DescriptionError("children: a row cell holds two rows, not %d" % len(levels))
-        top = [c.y > levels[0] for c in desc.children]
         placed = [self.place(c.description) for c in desc.children]
 
-        # arrays left to right in each row, a well space apart
+        # arrays left to right, a well space apart
         gap = on_grid(k, k.rule("NW_b1"))
-        offsets, ends = [], {False: 0.0, True: 0.0}
-        for p, up in zip(placed, top):
-            b = p.bbox
-            ox = near_grid(k, ends[up] - b.x0)
-            offsets.append((ox, near_grid(k, -b.y0)))
-            ends[up] = ox + b.x1 + gap
-
-        # each shared net's trunks, the bottom row's first, and the largest current any array gives it
-        trunks, current, rows = {}, {}, {}
-        for i in sorted(range(len(placed)), key=lambda i: top[i]):
-            c, p, (ox, oy) = desc.children[i], placed[i], offsets[i]
-            for port in c.description.ports:
-                if port not in p.trunks:
-                    raise RoutingError("routing: %s has no trunk for its port %s" % (c.instance(), port))
-                layer, box = p.trunks[port][0]
-                net = c.net_of(port)
-                trunks.setdefault(net, []).append((i, box.moved(ox, oy)))
-                rows.setdefault(net, set()).add(top[i])
-                own = c.description.net(port)
-                current[net] = max(current.get(net, 0.0), own.current_ma if own else 0.0)
-
-        # bars of the bottom row's nets lowest and of the top row's highest, so that drops from
-        # below and from above overlap only on nets that both rows reach
-        shared = sorted((n for n in trunks if len(trunks[n]) > 1),
-                        key=lambda n: (True in rows[n]) + (False not in rows[n]))
-        low = max(p.bbox.h for p, up in zip(placed, top) if not up)
-        y, bars = low, []
-        for net in shared:
-            # wide enough for its current, and for the rows of cuts the narrowest trunk needs
-            cuts = metal.via_count(k, "Via3", current[net])
-            w4 = max(channel.bar_width(k, "Via3", cuts, [b for _, b in trunks[net]]),
-                     metal.width_um(k, "Metal4", current[net]))
-            y = near_grid(k, y + metal.space_um(k, "Metal4", w4) + w4 / 2)
-            bars.append((net, y, w4, cuts))
-            y += w4 / 2
-
-        # the top row over the bars, clear of the drops that end on them
-        if any(top):
-            widest = max(b.w for boxes in trunks.values() for _, b in boxes)
-            lift = near_grid(k, max(y + metal.space_um(k, "Metal3", widest), low + gap))
-            offsets = [(ox, near_grid(k, oy + lift)) if up else (ox, oy) for up, (ox, oy) in zip(top, offsets)]
-            trunks = {n: [(i, b.moved(0.0, lift) if top[i] else b) for i, b in boxes]
-                      for n, boxes in trunks.items()}
-
         canvas = Canvas(k, desc.name)
-        for c, p, (ox, oy) in zip(desc.children, placed, offsets):
+        offsets, x = [], 0.0
+        for c, p in zip(desc.children, placed):
+            b = p.bbox
+            ox, oy = near_grid(k, x - b.x0), near_grid(k, -b.y0)
             sub = canvas.layout.create_cell(c.instance())
             sub.copy_tree(p.cell)
             canvas.top.insert(db_instance(sub, ox, oy))
             for layer, net, box in p.canvas.metal:
                 canvas.metal.append((layer, c.net_of(net), box.moved(ox, oy)))
+            offsets.append((ox, oy))
+            x = ox + b.x1 + gap
         canvas.top.flatten(1, True)
         for name in LABEL_METALS:
             for purpose in ("text", "pin"):
                 canvas.top.shapes(canvas.layer(name, purpose)).clear()
-        for net, y, w4, cuts in bars:
-            boxes = [b for _, b in trunks[net]]
-            for box in boxes:
+
+        # each shared net's trunks, and the largest current any array gives it
+        trunks, current = {}, {}
+        for c, p, (ox, oy) in zip(desc.children, placed, offsets):
+            for port in c.description.ports:
+                if port not in p.trunks:
+                    raise RoutingError("routing: %s has no trunk for its port %s" % (c.instance(), port))
+                layer, box = p.trunks[port][0]
+                net = c.net_of(port)
+                trunks.setdefault(net, []).append(box.moved(ox, oy))
+                own = c.description.net(port)
+                current[net] = max(current.get(net, 0.0), own.current_ma if own else 0.0)
+        shared = [n for n in trunks if len(trunks[n]) > 1]
+        y = max(p.bbox.h for p in placed)
+        for net in shared:
+            # wide enough for its current, and for the rows of cuts the narrowest trunk needs
+            cuts = metal.via_count(k, "Via3", current[net])
+            w4 = max(channel.bar_width(k, "Via3", cuts, trunks[net]), metal.width_um(k, "Metal4", current[net]))
+            y = near_grid(k, y + metal.space_um(k, "Metal4", w4) + w4 / 2)
+            for box in trunks[net]:
                 channel.drop(canvas, net, "Metal3", box, y, w4, cuts)
-            canvas.box("Metal4", Box(min(b.x0 for b in boxes), y - w4 / 2,
-                                     max(b.x1 for b in boxes), y + w4 / 2), net)
+            canvas.box("Metal4", Box(min(b.x0 for b in trunks[net]), y - w4 / 2,
+                                     max(b.x1 for b in trunks[net]), y + w4 / 2), net)
+            y += w4 / 2
 
         # the row's ports, each on its first trunk
         for port in desc.ports:
             if port not in trunks:
                 raise DescriptionError("ports: %s is on no array of the row" % port)
-            i, box = trunks[port][0]
-            if top[i]:
-                raise DescriptionError("ports: %s is on no array of the bottom row" % port)
+            box = trunks[port][0]
             canvas.box("Metal3", box, purpose="pin")
             canvas.text("Metal3", port, near_grid(k, box.cx), near_grid(k, box.cy))
         check_space(canvas)
@@ -347,7 +316,7 @@ class Tiler:
         centres = {"%s_%s" % (child, letter): points for child, places in parts.items()
                    for letter, points in places.items()}
         return Placed(canvas.layout, canvas.top, desc, centres, canvas,
-                      {n: [("Metal3", boxes[0][1])] for n, boxes in trunks.items() if n in desc.ports},
+                      {n: [("Metal3", boxes[0])] for n, boxes in trunks.items() if n in desc.ports},
                       parts=parts)
 
 

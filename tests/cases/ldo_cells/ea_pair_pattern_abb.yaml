@@ -26,10 +26,6 @@ vg_filter_c: {dev: cap_cmim, w: 20, l: 20, units: 42, pattern: A/A/A/A/A/A/A}
 
 # Miller capacitor, pass gate to VOUT: 20 plates of 20 x 20 um, about 12 pF.
 miller_cap: {dev: cap_cmim, w: 20, l: 20, units: 20, pattern: A/A/A/A}
-# The Miller capacitor ends on the source VC of a cascode in the EA's sink (current-buffer
-# compensation): a fall of VOUT draws C_M dVOUT/dt through the cascode out of the pass gate at
-# once, so the gate no longer follows VOUT down on a load step (doc/analysis.md, Load step).
-compensation: cascode
 
 # Divider VSENSE - VFB - VSS, 24 + 24 rppd strips of 100 squares, 1.22 MOhm, 0.99 uA at tt (run [A]);
 # ABBA rows for the 1:1 ratio.
@@ -40,9 +36,7 @@ divider: {dev: rppd, w: 0.5, l: 50, units: 48, pattern: ABBA, dummies: 1}
 # bcs corners (doc/analysis.md, run [A]).
 bias_r: {dev: rppd, w: 0.5, l: 50, units: 8, pattern: A, dummies: 1}
 # bias_p: A = diode (PB), B = mirror into NB, C = EA tail (2x); 1 x 4 um units.
-# The tail is 8 units, so that the EA pulls the gate back up on the release (with 4 the release
-# peak reached 1.328 V at tt, 20 pF, run [P]), and D is the cascode's gate bias.
-bias_p: {dev: sg13_hv_pmos, w: 1, l: 4, pattern: CCABCCDCCBACC, dummies: 1}
+bias_p: {dev: sg13_hv_pmos, w: 1, l: 4, pattern: CABCCBAC, dummies: 1}
 # bias_n: A = diode (NB, 1x), B = 4x with the resistor (PB), C = VOUT bleed (4x): the bleed keeps
 # the pass device's gm, and with it the zero-load output pole, above the loop's unity-gain frequency.
 bias_n: {dev: sg13_hv_nmos, w: 2, l: 4, pattern: BCBCACBCB, dummies: 1}
@@ -66,10 +60,3 @@ ea_top: {dev: sg13_hv_pmos, w: 4, l: 8, ratio: [2, 2], dummies: 1}
 # (ss_hot, 2 mA, 100 pF) but pm_deg 46.3 deg worst (ff_hot, 0 A, 100 pF); on VMID 47.6 dB and
 # 50.4 deg. The margin is the scarcer of the two, and extraction adds capacitance at VGP.
 ea_top_supply: pass_source
-
-# Cascode of the EA's sink (source VC, drain VGP) and its gate bias: A is a long diode that sits
-# 0.2 to 0.3 V above the cascode's own VGS, so that VC holds the sink in saturation, and the
-# B units are gate capacitance from VCN to VSS. The bias is a column, because a row of its
-# eleven 20 um gates would set the width of the EA and with it that of the LDO.
-ea_cascode: {dev: sg13_hv_nmos, w: 4, l: 2, units: 2, pattern: A, dummies: 1}
-cascode_bias: {dev: sg13_hv_nmos, w: 1, l: 20, pattern: B/B/B/B/B/A/B/B/B/B/B}

@@ -1,7 +1,6 @@
-# The design point before the cascode, kept as a record: the Miller capacitor from the pass gate
-# to VOUT, the tail of 4 units. Its rows are in doc/analysis.md ([U], the base column) and in
-# doc/runs/attempt-ldo_ssr_cascode.txt; `make attempt ATTEMPT=specs/ldo_ssr_miller.yaml` measures
-# it again beside specs/ldo_ssr.yaml.
+# the detector variant without its bias sinks
+# Undershoot attempt 2 of 3: a class-B transient detector on VOUT, a variant of
+# specs/ldo_ssr.yaml, which holds every other part. doc/analysis.md gives what it was measured to do.
 #
 # Design point of the capless LDO (high-PSR topology of the first reference, section 3: a filtered
 # NMOS follower feeds the pass device's source, VMID). patlo/ldo/design.py turns it into one
@@ -64,3 +63,22 @@ ea_top: {dev: sg13_hv_pmos, w: 4, l: 8, ratio: [2, 2], dummies: 1}
 # (ss_hot, 2 mA, 100 pF) but pm_deg 46.3 deg worst (ff_hot, 0 A, 100 pF); on VMID 47.6 dB and
 # 50.4 deg. The margin is the scarcer of the two, and extraction adds capacitance at VGP.
 ea_top_supply: pass_source
+
+# Class-B load-step detector. Ten plates A (6 pF) couple VOUT's fall into the source XD of a
+# common-gate NMOS held at the bias current (one detector_sink unit on NB, 0.36 uA at tt); the
+# plates' current passes a 1:1 PMOS mirror PD, two sink units (0.72 uA) take the first of it, and
+# the rest drives the diode DN, mirrored 1:24 onto VGP. At rest the mirror gives half the
+# threshold, so no current enters VGP. Two plates B and a PMOS common-gate stage do the same on a
+# rise of VOUT, through NU and the diode PU on the pass source, 1:8 onto VGP. The up path is kept
+# weak because VGP's rise lifts VOUT through C_M, a loop of gain N C_B / (C_M + C_L), 0.3 at 20 pF.
+# On four plates A the dip read 135 mV at tt with 24 outputs, 160 mV with 48, which ring, and
+# 208 mV with 48 outputs and four threshold units (single step runs at 20 pF, 2026-12-25).
+detector_cap: {dev: cap_cmim, w: 20, l: 20, pattern: AAAA/AAAA/AABB}
+# A common gate, B the diode DN, C the outputs onto VGP, D the diode NU, E NU's mirror
+detector_n: {dev: sg13_hv_nmos, w: 1, l: 0.45, pattern: CCCCCCC/CCCABCC/CCCDECC/CCCCCCC}
+# A the diode PD, B PD's mirror into DN, C the common gate from XU, D the diode PU, E the outputs
+detector_p: {dev: sg13_hv_pmos, w: 1, l: 0.45, pattern: EEEEABCDEEEE}
+# on NB: A the XD sink, B and C the thresholds of DN and NU, D VBU's sink; E and F VBD's diodes,
+# G its gate capacitance
+# on PB: A the XU source, B VBD's source; C and D VBU's diodes, E its gate capacitance
+detector_source: {dev: sg13_hv_pmos, w: 1, l: 4, pattern: EABCFDE, dummies: 1}

@@ -34,7 +34,7 @@ pytest into `.venv`) and calls `make test`.
     patlo build ldo --spec specs/ldo_ssr.yaml --layout --spice-dir build/cells   # and build/gds/ldo.gds
     patlo build part --spec specs/ldo_ssr.yaml --part pass_array   # one part of the LDO as a tile cell
     patlo analyse ldo --spec specs/ldo_ssr.yaml    # hand analysis beside ngspice, per corner (--corner tt)
-    patlo analyse ldo --spec specs/ldo_ssr.yaml --corner tt --attempt specs/ldo_ssr_miller.yaml   # and another design point's load-step dip (repeatable)
+    patlo analyse ldo --spec specs/ldo_ssr.yaml --corner tt --attempt specs/ldo_ssr_detector.yaml   # and an attempt's load-step dip (repeatable)
     signoff sim signoff/ldo.toml loadreg --schematic --corner ss_hot   # one bench on the schematic
     signoff sim signoff/ldo.toml noise --schematic --at iload=0,2m --at cload=20p   # a bench no row reads
     signoff run signoff/ldo.toml --only spec       # every row on the schematic at the seven corners
@@ -120,17 +120,26 @@ and a fault is refused with one line naming the field (`spec.ea_pair: needs w`):
 | a size the tiler would refuse | `w: 10.0001` (off the grid), `w: 1000.005`, under the PCell's Wmin or Lmin |
 | pattern letters the part does not join | `pattern: AB` for the pass array, whose one device is A |
 | a compensation other than `miller` (the default) or `cascode`, or the cascode's parts without it | `compensation: cascod`; `ea_cascode` with no `compensation: cascode`; bias_p without its D unit under it |
-| a part of an attempt that was not kept | `detector_cap`, `adaptive_sense` |
+| part of the detector's or the adaptive bias's parts without the rest | `detector_n` with no `detector_sink` |
+| a detector whose threshold does not exceed the current its mirror PD passes at rest | `detector_sink` with one B unit against one A unit |
+| an adaptive sense of another length than the pass unit | `adaptive_sense: {..., l: 0.5}` |
 
-The design point has `compensation: cascode`: the Miller capacitor ends on the source VC of a
-cascode in the EA's output sink, in place of the pass gate. The parts `ea_cascode` (the cascode)
-and `cascode_bias` (A, a diode making its gate VCN; B, gate capacitance on VCN, drawn as a column)
-join the EA's lower row, the loads stand in its upper row, and bias_p's D unit feeds VCN. With
-`compensation: miller` (the default) the capacitor sits on the pass gate, as in
-specs/ldo_ssr_miller.yaml, the design point before the cascode (doc/analysis.md, Undershoot
-attempts). The parts of attempts 2 and 3 (a class-B detector and an adaptive bias) left the
-product code; their design points stay in specs/ with the command that rebuilds them from git
-history.
+With `compensation: cascode` the Miller capacitor ends on the source VC of a cascode in the EA's
+output sink, in place of the pass gate: the parts `ea_cascode` (the cascode) and `cascode_bias`
+(A, a diode making its gate VCN; B, gate capacitance on VCN) join the EA's row, and bias_p's D
+units feed VCN. specs/ldo_ssr_cascode.yaml is such a design point, attempt 1 on the undershoot
+row, measured and not kept (doc/analysis.md, Undershoot attempts).
+
+Two more optional sets of parts follow the same rule, all of a set or none:
+
+| set | parts | cell | in |
+|---|---|---|---|
+| class-B detector (attempt 2) | `detector_cap` (coupling plates from VOUT, A down and B up), `detector_n` and `detector_p` (common gates, mirrors, outputs onto VGP), `detector_sink` (on NB: bias, thresholds, VBD's diodes), `detector_source` (on PB: bias, VBU's diodes, PU's keeper) | `detector_n`, `detector_p`, `detector_source` in the bias cell; `detector_plates`, the plates over `detector_sink` | specs/ldo_ssr_detector.yaml |
+| adaptive bias (attempt 3) | `adaptive_sense` (a pass unit's copy on VGP), `adaptive_n` and `adaptive_p` (mirrors into TAIL) | the EA cell | specs/ldo_ssr_adaptive.yaml |
+
+The letters of each part are listed in its design point's comments. Both were measured and not
+kept (doc/analysis.md, Undershoot attempts). The floorplan places `detector_plates` at the end of
+the upper shelf where the design point has it.
 
 From Python:
 
@@ -157,11 +166,9 @@ wires them into `build/gds/ldo.gds`, whose netlist is the one `patlo build ldo` 
 cells stand in two shelves about one routing channel. Below it, their tops level with its lower
 edge, are the Miller plates over the divider, the filter, the bias resistor, the filter's
 discharge diode, the follower and the pass array at the far right; above it the EA, its pair at
-the far left and its loads in a second row over the pair, top mirror, cascode and the cascode's
-bias column, and the bias core. Beside the filter, the diode's VG_F drop would meet the bias
-cell's VIN drop on Metal3, so it stands by the follower. The split of least outline for the
-two-row EA, 99,889 um2 against 116,948 um2, routes clean but lost the phase margin on
-extraction (doc/analysis.md, Area of the parts), and its test is a listed miss. Cells stand 3.6 um (twice NW.b1) apart.
+the far left, and the bias core. This split has the least outline of the 128 that keep the EA
+and the pass array apart (tests compare it with every split). Beside the filter, the diode's
+VG_F drop would meet the bias cell's VIN drop on Metal3, so it stands by the follower. Cells stand 3.6 um (twice NW.b1) apart.
 
 Each net that two cells share runs on its own Metal4 bar in the channel, the widest current
 lowest. Every cell's trunk of that net is drawn on to the bar, Metal3 where the cell has one,
@@ -303,12 +310,12 @@ of its eight cells, and every tile cell of `make gds` and `make sweep` alone.
 | `make passives` | the extracted values of `vg_filter` and `miller_divider` beside hand values from the kit's sheet and area figures, and the filter's corner beside the analysis; after `make signoff` in `make test` |
 | `make check-rules` | `patlo check rules` on every tile cell of `make gds` and `make sweep`, beside the kit deck's verdict from signoff's last reports; run after `make signoff` in `make test` |
 | `make unit` | pytest in `tests/`; listed misses are in `tests/misses.txt` |
-| `make analyse` | `patlo analyse ldo` at all seven corners, with the dip of the design point before the cascode at tt (doc/analysis.md); `make analyse-tt` at tt, as in `make test` |
+| `make analyse` | `patlo analyse ldo` at all seven corners, with the three attempts' dips at tt (doc/analysis.md); `make analyse-tt` at tt, as in `make test` |
 | `make signoff` | `signoff run signoff/ldo.toml` |
 | `make bench-tiler` | time per unit to tile 256, 1,024 and 4,096 units (doc/ci-time.md) |
 | `make bench-rules` | time per unit of `patlo check rules` on the same arrays (doc/ci-time.md) |
 | `make probe-tiles` | 150 random tiles (seed 1) judged by signoff's drc and lvs; a score, not in CI |
-| `make attempt` | another design point `ATTEMPT` (default `specs/ldo_ssr_miller.yaml`) beside the design point on the schematic: every bench at the seven corners with the 40 mismatch samples, the shorted filter resistor and the open Miller capacitor at each corner, and whether it holds every binding row (`kept`); not in CI (doc/runs/attempt-NAME.txt) |
+| `make attempt` | the undershoot attempt `ATTEMPT` (default `specs/ldo_ssr_cascode.yaml`; also `specs/ldo_ssr_detector.yaml`, `specs/ldo_ssr_adaptive.yaml`) beside the design point on the schematic: every bench at the seven corners with the 40 mismatch samples, the shorted filter resistor and the open Miller capacitor at each corner, and whether the attempt is kept; not in CI (doc/runs/attempt-NAME.txt) |
 | `make crossings` | `op` and `startup` at the corner crossings outside the seven corners, once, not in CI (doc/runs/crossings.txt) |
 | `make drc`, `make lvs`, `make pex` | `make gds`, then `signoff run signoff/ldo.toml --only` that check, on the LDO and its cells |
 | `make sim` | `make gds`, then `signoff sim` of every bench at tt on the extracted LDO, with all that each prints |
@@ -320,11 +327,11 @@ of its eight cells, and every tile cell of `make gds` and `make sweep` alone.
     patlo/      placement.py patterns.py primitives.py netlist.py kit.py metal.py checks.py rules.py reports.py sweep.py cli.py
     patlo/tiler/  units.py (PCell units, gate contacts) routing.py (channels, cuts, space check) channel.py (trunks dropped onto Metal4 bars) mim.py (MIM arrays) rings.py draw.py
     patlo/ldo/  design.py (spec -> description tree, parts, stacks and rows) floorplan.py analysis.py (hand analysis) sim.py (own ngspice runs) passives.py area.py attempt.py (an attempt beside the design point)
-    specs/      ldo_ssr.yaml, the LDO's design point; ldo_ssr_miller.yaml, the one before the cascode;
-                ldo_ssr_detector.yaml and ldo_ssr_adaptive.yaml, undershoot attempts 2 and 3 (not kept)
+    specs/      ldo_ssr.yaml, the LDO's design point; ldo_ssr_cascode.yaml, ldo_ssr_detector.yaml and
+                ldo_ssr_adaptive.yaml, undershoot attempts 1 to 3 (none kept)
     cells/      generated SPICE views, each headed with the command that made it
     signoff/    ldo.toml ldo.limits.toml (locked) sweep.toml (the size sweep) pending
-    tests/      unit tests, misses.txt, bench_tiler.py, bench_rules.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs, specs/*.yaml)
+    tests/      unit tests, misses.txt, bench_tiler.py, bench_rules.py, probe_tiles.py; cases/ (inputs written here: sweep.txt, faults/*.patch, the deliberate test bugs, specs/*.yaml, detector_standin.sp)
     benches/    ngspice decks op, lstb, psrr, psrr_tran, linereg, loadreg, step, startup, noise (README.md)
     doc/        design_review.rst (findings of the reviews and what covers each), ci-time.md,
                 analysis.md (hand analysis, corner budgets, crossings), runs/ (generated figures)

@@ -27,10 +27,7 @@ Every deck carries `.nodeset v(VOUT)=1.2`. Without it the .op at ss_cold with a 
 Newton, gmin and source stepping, and ngspice's transient fallback returns an unsettled state
 with VOUT at -0.19 V, which the step bench then reported as an undershoot of 1.69 V. The nodeset
 is only a first guess, so the .op is still a true DC solution. A DC solution can be the dead
-state of the bias, which is why start-up has its own row. An .op that Newton and gmin stepping
-still fail ends in 50 ms of transient at full supply (`init` in signoff/ldo.toml), long enough
-for the follower's filter to settle. The start-up deck runs at reltol 1e-4, since at the default
-1e-3 the bias's regenerative turn-on stopped two of its ramps with "timestep too small".
+state of the bias, which is why start-up has its own row.
 
 ## Start-up
 

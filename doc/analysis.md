@@ -3,32 +3,10 @@
 The block's own study before its layout: `patlo analyse ldo --spec specs/ldo_ssr.yaml`
 (patlo/ldo/analysis.py). Every small-signal value is read from one ngspice `.op` of the netlist
 that `patlo build ldo` writes, at each corner and load; none is typed by hand. The .op deck
-carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice
-completes only by its transient fallback (after gmin and source stepping have failed) stops the
-analysis with an error, because the state it leaves may not be settled.
+carries `.nodeset v(VOUT)=1.2`, as the benches do, and an .op that ngspice completes only by its
+transient fallback (after gmin and source stepping have failed) stops the analysis with an error,
+because the state it leaves is not settled. Each figure below names its run:
 
-The design point is the cascode form of the EA (specs/ldo_ssr.yaml, `compensation: cascode`),
-attempt 1 of the Undershoot attempts section, made the design point once its lost runs were traced
-(Lost runs of the cascode) and every row held on the schematic. The sections whose runs are
-marked [A], [L], [G], [E] and [S] below were run on the design point before it, the Miller
-capacitor on the pass gate (now specs/ldo_ssr_miller.yaml); they stand as its record, and the
-runs [T], [U2], [A2] and [E2] hold the cascode. Each figure below names its run:
-
-- **[T]** traces of the three runs that attempt 1 lost in [U], 2026-12-25: copies of each run's
-  deck in its own folder, changed as the Lost runs section says; and the psrr bench at tt, 2 mA,
-  20 pF on the cascode's schematic with PB or NB held by 1 nF, or the bias from a clean supply.
-  Their output was not kept.
-- **[U2]** `python -m patlo.ldo.attempt --spec specs/ldo_ssr.yaml --base specs/ldo_ssr_miller.yaml`
-  with the 50 ms transient fallback of signoff/ldo.toml and the start-up bench at reltol 1e-4,
-  2026-12-25: every bench on the schematic of both design
-  points at the seven corners with the 40 mismatch samples, and the two schematic faults at each
-  corner. The report is doc/runs/attempt-ldo_ssr_cascode.txt.
-- **[A2]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner tt --attempt specs/ldo_ssr_miller.yaml`,
-  2026-12-25, on the cascode design point; and the same at ss_hot and ff_hot on an earlier form of
-  the analysis (the load regulation integrated on three loads).
-- **[M]** 200 mismatch samples at tt, 0 A and 2 mA, of the op bench and of the psrr bench (20 and
-  100 pF), `signoff sim --schematic --samples 200` in a copy of the project whose signoff/ldo.toml
-  gives psrr a row of 200 samples, on the cascode's schematic, 2026-12-25: a score, not a gate.
 - **[A]** `patlo analyse ldo --spec specs/ldo_ssr.yaml --corner C`, one process a corner, the
   seven corners, at tt with `--attempt` for each of the three attempts, 2026-12-25, on the design
   point of this commit (Miller capacitor of 20 plates, EA pair 4/2 um x 4 a side, loads and top
@@ -76,10 +54,7 @@ section 3): an NMOS follower whose gate is filtered by rhigh and cap_cmim makes 
 VMID; VMID is the source and n-well of the PMOS pass array. The error amplifier (EA) is one
 stage, a symmetrical OTA: PMOS pair at 0.6 V (VFB, VREF; an NMOS pair has no room at 0.6 V, ss,
 cold, architecture section 3), NMOS diode loads mirrored 1:1, and a PMOS top mirror whose sources
-sit on VMID; it drives the pass gate, and the Miller capacitor from VOUT ends on the source VC
-of an NMOS cascode (2 units of 4/2 um) between the EA's sink and the gate, whose gate VCN comes
-from one bias_p unit into a 1/20 um diode held by ten 1/20 um gates (current-buffer
-compensation, attempt 1 of the Undershoot attempts section). The tail is 8 bias_p units. Bias:
+sit on VMID; it drives the pass gate directly, with Miller compensation to VOUT. Bias:
 constant-gm cell (NMOS 1:4, rppd source resistor, PMOS 1:1 from VIN) with a start-up branch; a 4x
 NMOS bleed from VOUT keeps the pass device's gm, and with it the zero-load output pole, above the
 loop's crossing.
@@ -121,31 +96,6 @@ plus divider; v_fb = beta v1 closed, beta v_s with the loop opened at VSENSE. Th
 T = -v1 / v_s; the supply transfer is v1 / vin with the loop closed. The output resistance is
 v1 / i_out with the loop closed, where i_out is a test current driven into VOUT.
 
-VIN also reaches the loop through the bias core, whose PB node follows VIN only as far as its
-diode's gm holds it against the gate capacitance of the mirror outputs. Three more nodes, PB (p),
-NB (n) and RS (r), are solved first (bpa the diode on PB, bpb the mirror into the diode nbd on NB,
-nb4 the 4x device from PB to RS):
-
-    PB: -(gm_bpa + gds_bpa)(vin - p) + i_4 + s C_pb,vin (p - vin) + s C_pb,gnd p = 0
-    NB: -gm_bpb (vin - p) - gds_bpb (vin - n) + (gm_nbd + gds_nbd) n + s C_nb n + s C_nb,vin (n - vin) = 0
-    RS: r / R_bias - i_4 = 0,   i_4 = gm_nb4 (n - r) - gmb_nb4 r + gds_nb4 (p - r)
-
-The tail then carries gm_tail (vin - p), which enters D1 and D2 alike, so the sink pulls and the
-top mirror pushes it and only what the two paths do not cancel reaches VGP. NB's ripple drives
-the bleed, gm_bleed n out of VOUT. At tt this path sets PSRR at 1 MHz with the cascode: holding
-PB to VIN with 1 nF in a copy of the psrr bench [T] raised psrr_1m_db at 2 mA from 46.6 to 64.2 dB.
-
-With the Miller capacitor on the source VC (v4) of a cascode in the sink (specs/ldo_ssr.yaml,
-`compensation: cascode`), the sink's half of Gm(s) enters VC and the top mirror's half VGP, the
-cascode's gate VCN moves only by the bias ripple above, and its drain current
-i_c = gm_c (vcn - v4) - gmb_c v4 + gds_c (v0 - v4) leaves VGP:
-
-    VGP : g_t (v0 - v2) - g_nb v2 + s Cgs_p (v0 - v2) + s Cgd_p (v0 - v1) + s C_cd v0 + i_c = top(s) v_fb
-    VC  : g_na v4 - i_c + s Cm (v4 - v1) + s C_vc v4 = sink(s) v_fb
-    VCN : (g_vcn + s C_vcn) vcn = gm_cbd (vin - p)
-
-and Cm moves from VGP to VC in VOUT's row.
-
 Closed forms (two-stage Miller, pass device degenerated by the follower's 1/gm at VMID):
 
 | figure | equation |
@@ -158,21 +108,6 @@ Closed forms (two-stage Miller, pass device degenerated by the follower's 1/gm a
 | crossing | (fu / fc) sqrt(1 + (fc/z)^2) / sqrt(1 + (fc/p2)^2) = 1, fu = beta gm_1 / (2 pi Cm) |
 | phase margin | 90 - atan(fc/p2) - atan(fc/z) + arg Gm(j fc) |
 | filter corner | f_f = 1 / (2 pi R_f C_f) |
-
-With the cascode, Cm's current reaches VGP through the cascode, so no zero passes forward in the
-right half plane, and the sink's half of the EA current reaches VOUT through Cm once 1/g_c is
-small against it, which gives a zero in the left half plane:
-
-| figure | equation |
-|---|---|
-| gate resistance | R1 = 1 / (g_t + g_na gds_c / (gm_c + gmb_c + gds_c)) |
-| output pole | p2 = gm_pe Cm / (2 pi C1 (C2 + Cm)), C1 = Cgs_p + Cgd_p + C_cd |
-| left-half-plane zero | z = 2 (gm_c + gmb_c) / (2 pi Cm) |
-| phase margin | 90 - atan(fc/p2) + atan(fc/z) + arg Gm(j fc) |
-
-The output resistance of the cascode's loop is within an ohm of zero and VMID's share through the
-top mirror can take it below zero, so its load regulation is the trapezoid on Rout, not the
-conductance form of the Load and line regulation section.
 
 ## PSRR: the three supply paths and the three regions
 
@@ -337,9 +272,19 @@ gm_cascode), printed 134 mV against the bench's 61 mV, because both currents gro
 within the first 60 ns; the integrated model reads 64.9 mV, with VOUT lowest at 63 ns against the
 bench's 64 ns (VOUT's minimum at 10.064 us in [P]).
 
-Attempts 2 and 3 had models of their own in the analysis: the class-B detector's current into
-the gate above its threshold, and the adaptive bias's tail as the mean of its two ends. Both left
-the product code with their parts; the table keeps what [A] printed with them.
+The class-B detector (attempt 2) adds a second current into the gate. A fall v of VOUT takes XD
+down until the common-gate device, exponential in its drive, has carried the plates' charge, and
+what it carries above the threshold's gap (I_th - I_d0) reaches VGP N times:
+
+    C_L dv/dt = S t - I_pass0 (exp(x / k) - 1)    dq/dt = i_d = I_d0 (exp((v - q / C_d) / nVt_d) - 1)
+    C_gate dx/dt = N max(i_d - (I_th - I_d0), 0) + c_out dv/dt + min(I_tail, gm_ea beta v)
+
+Here k = (dVSG + dVMID) / ln(I_high / I_low) is the gate drive of one e-fold of pass current with
+VMID's fall included, from the two .op, and the EA's answer is kept in. It runs in the same
+40,000 steps, the dip is the largest v, and the onset is v where the output first conducts, the
+dip that the threshold lets through. The mirrors' own delay (DN charging from 0 V to its
+threshold) and their drain-voltage gain are left out. With adaptive bias (attempt 3) the tail in
+the charge balance is the mean of the tail's current at 10 uA and at 1 mA.
 
 | figure at tt [A] | ldo_ssr | ldo_ssr_cascode | ldo_ssr_detector | ldo_ssr_adaptive |
 |---|---|---|---|---|
@@ -352,9 +297,10 @@ the product code with their parts; the table keeps what [A] printed with them.
 | dip, model | 483.4 mV (slewing) | 64.9 mV (fast path) | 120.3 mV (detector) | 472.2 mV (slewing) |
 | `undershoot_mv`, step at 20 pF | 500.7 mV | 61.1 mV | 134.6 mV | 404.6 mV |
 
-Each is printed at tt as `dip_mv@20p` and must be within 1.5x of the bench; the ldo_ssr column
-is now specs/ldo_ssr_miller.yaml and the ldo_ssr_cascode column the design point. The Miller
-design point's
+Each is printed at tt as `dip_mv@20p` and must be within 1.5x of the bench. The adaptive bias's
+tail is printed beside the sense ratio times the pass current at 0 A and 2 mA (`tail_ua@0`,
+`tail_ua@2m`), within 25 %: 0.717 against 0.720 uA and 5.72 against 6.35 uA at tt. The sense
+unit sits at 1.5 V of VSD against the pass device's 1.2 V, so it reads a little high. The design point's
 dip is set by the EA's slew (Q0 is 6.57 pC against 0.71 pC of tail charge), so a larger tail alone
 buys little: doubling it took the schematic's worst undershoot from 605 to 550 mV (attempt 1/3's
 first step in signoff/pending).
@@ -525,16 +471,14 @@ ratio_error (worst -0.21 % at ss_hot, 2 mA).
 
 ## Undershoot attempts [U]
 
-The undershoot row is a stretch row. Each attempt was a variant of the design point of the
-time (now specs/ldo_ssr_miller.yaml) measured on the schematic at the seven corners with every
-row and the 40 mismatch samples, beside that design point, and with the filter resistor shorted
-and the Miller capacitor opened at each corner (`make attempt`). An attempt is judged on the
-binding rows, the project's own rows, the Iq room and every run of every bench finishing, never
-on whether a planted fault still fails (DR-14, corrected): a design is not made weaker so that a
-fault is caught. The runs [U] below applied the first rule, which also asked both faults to fail
-at every corner; the table keeps their figures.
+The undershoot row is a stretch row. Each attempt is a variant of specs/ldo_ssr.yaml measured
+on the schematic at the seven corners with every row and the 40 mismatch samples, beside the
+design point, and with the filter resistor shorted and the Miller capacitor opened at each
+corner (`make attempt`). It is kept only where every row the design point meets still holds and
+both faults still fail their rows at every corner, because a larger loop gain can make the
+filter redundant and hide its short.
 
-Attempt 1 (`compensation: cascode`, now the design point) moves the Miller capacitor from
+Attempt 1 (specs/ldo_ssr_cascode.yaml, `compensation: cascode`) moves the Miller capacitor from
 the pass gate to the source VC of an NMOS cascode (2 units of 4/2 um) in the EA's output sink,
 and doubles the tail (8 bias_p units). The cascode's gate VCN comes from one more bias_p unit
 into a 1/20 um diode, which sets VC at 0.20 to 0.32 V over the corners, and ten 1/20 um gates
@@ -601,22 +545,17 @@ doubled tail, which the EA's two branches carry, and the cascode's bias unit. At
 2.2 uA there: five bias branches of one unit each (XD, PD's mirror, XU, VBD, VBU). Attempt 3
 spends 0.05 uA, since at zero load the pass device carries only the divider and the bleed.
 
-In [U] attempt 1 met the undershoot row at every corner and load, and was set aside under the
-first rule: the shorted filter no longer fails `psrr_1k`, since the cascode's loop gain alone
-holds 52 dB at 1 kHz, and three runs stopped. At mismatch sample 16 (tt, 2 mA) the .op failed
-gmin and source stepping and ngspice's transient fallback returned VOUT at -3.37 V; two of the
-56 start-up runs stopped with "timestep too small", a cold start at ss_cold (0 A, 10 us ramp, on
-the bias resistor's node RS) and a restart at sf (0 A, on VOUT). The Lost runs section traces
-the three and gives [U2], where every run finishes. Its trial layout was 177,422 um2, because
-the EA row grew to 455 um with the cascode bias's eleven 20 um gates in one row; drawn as a
-column, with the EA's loads in a second row, the LDO is 400.70 x 291.86 um (116,948 um2,
-`make gds` on this commit). The split of least outline for the two-row EA (the bias, the
-discharge diode, the follower and the pass array below the channel; the EA, the bias resistor,
-the Miller plates and the filter above) draws 403.71 x 247.43 um (99,889 um2); 996 of its 1,152
-orders of the cells route, and the one tried passed drc and lvs, but on its extracted netlist
-`phase_margin` read -32.5 deg at ff_cold, 0 A, 100 pF, two of 42 runs under 45 deg (CI run of
-6f598b4), where the earlier split met every row. It was not traced, and the floorplan keeps the
-earlier split.
+Attempt 1 is not kept. It meets the undershoot row at every corner and load, but the shorted
+filter no longer fails `psrr_1k`, since the cascode's loop gain alone holds 52 dB at 1 kHz. It
+also loses three rows that the design point meets. At mismatch sample 16 (tt, 2 mA) the .op fails
+gmin and source stepping and ngspice's transient fallback returns VOUT at -3.37 V. Two of the
+56 start-up runs stop with "timestep too small": a cold start at ss_cold (0 A, 10 us ramp, on the
+bias resistor's node RS) and a restart at sf (0 A, on VOUT). The other 13 restarts peak at
+1.224 V at most (ff_hot, 0 A). The attempt's parts lay out clean: in a copy of the project with its design
+point, `make gds` and `signoff run --only drc,lvs` passed drc on all 13 cells and matched every
+cell's devices, and only three port-order items failed, since signoff/ldo.toml lists the design
+point's ports (the EA cell gains VC and VCN, the bias cell VCN). Its layout is 177,422 um2,
+because the EA row grows to 455 um with the cascode bias's eleven 20 um gates in one row.
 
 Attempt 2 is not kept, by one start-up run: at ss_cold, 2 mA, 10 us ramp, ngspice stops at 25 us
 with "timestep too small" on VOUT, while VIN passes 1.1 V and every bias is still off. The
@@ -649,81 +588,9 @@ charge from some 50 mV to its threshold. A 1 mA/us ramp on 20 pF lowers VOUT by 
 at 50 ns and 250 mV at 100 ns, and at ss_hot VOUT's lowest point came at 100 ns into the edge, as
 DN reached 0.76 V. More outputs ring (160 mV with 48, 191 mV with 96 at tt) and a higher
 threshold delays the onset further (208 mV with four units). Attempt 1 met the row at 73.2 mV,
-because its cascode is biased at rest and answers within the first tens of ns, and it is now the
-design point.
-
-## The cascode design point at tt [A2]
-
-[A2] at tt, with the nodal model of the Small-signal model section (the cascode's VC node and the
-bias ripple), holds every comparison within its tolerance (`analysis_misses = 0`):
-
-| figure | hand | ngspice | where |
-|---|---|---|---|
-| iq_ua | 6.749 | 6.749 (op) | 0 A |
-| pm_deg, closed form / nodal model | 94.8 / 95.1 | 93.7 (lstb) | 0 A, 100 pF, the least |
-| psrr_1k_db | 75.22 | 74.97 (psrr) | 2 mA, 20 pF, the least |
-| psrr_1m_db | 42.49 | 41.10 (psrr) | 0 A, 100 pF, the least |
-| loadreg_dvout_mv | -0.208 | -0.197 (loadreg) | 0 to 2 mA |
-| linereg_dvout_mv | -1.367 | -1.405 (linereg) | 2 mA |
-| fault_filter_short_psrr_1k_db | 57.34 | 57.10 (psrr on the shorted copy) | 2 mA, 20 pF |
-| fault_miller_open_pm_deg | -11.0 | -19.6 (lstb on the open copy) | 0 A, 100 pF |
-| dip_mv@20p (the cascode's fast path) | 64.9 | 61.1 (step) | 20 pF |
-
-At ss_hot and ff_hot the earlier form missed three comparisons. The load regulation read
-+0.83 mV by hand against -0.33 mV at ss_hot and 52.4 against 1.89 mV at ff_hot, because Rout falls
-about as 1/I^2 at small loads and crosses zero with the cascode's gain; integrated on three
-points a decade from 0 to 2 mA (`ROUT_LOADS`), the same .op give -0.313 against -0.330 mV at
-ss_hot and 2.20 against 1.86 mV at ff_hot (the .op's own VOUT difference), and tt reads -0.208
-against -0.197 mV. psrr_10_db at ff_hot, 0 A reads 60.9 dB by hand against 69.6 dB: a miss of
-the model, not traced, where the loop gain is lowest (T0 55 dB, p1 at 162 Hz). The other four
-corners were not run on the cascode.
-
-The loop's gain at 1 kHz is 37.9 dB of the 75.2 dB at 2 mA, 20 pF, the follower's share 20.2 dB
-and the open-loop coupling -17.2 dB (psrr_1k_split). Shorting the filter removes the follower's
-share, so the loop and the coupling alone hold 57.3 dB by hand (57.1 dB on the shorted copy),
-over the 40 dB row: the shorted filter survives `psrr_1k` at this corner, and [U2] gives the
-others. The dip of the design point before the cascode reads 483.4 mV by hand against 500.7 mV
-on the step bench.
-
-## Lost runs of the cascode [T]
-
-Attempt 1 lost three runs in [U], each of which the trace below finds numerical, with one state of
-the circuit at its end. Every copy was run in the run's own folder with its deck and netlist, and
-changed only as the table says (2026-12-25).
-
-| run | where ngspice stopped | state there | runs of the same deck that finish | end state |
-|---|---|---|---|---|
-| `op`, mismatch sample 16 (tt, 2 mA) | Newton, gmin stepping and source stepping fail from the first guess VOUT = 1.2 V; the transient fallback returns VOUT = -3.37 V | the fallback's, not the circuit's: it starts from zero, and the filter (60 MOhm, 25 pF, 1.5 ms) has left VG_F at 10 mV and VMID at -21 mV under the 2 mA sink | no first guess at all; a first guess for any one of VC, VCN, VGP, VMID with VG_F, the EA's mirror nodes or the bias nodes; reltol 1e-4; gmin 1e-11; the start-up bench on the same sample (10 us ramp, 2 mA) | VOUT 1.195723 to 1.195725 V (ratio -0.356 %); the start-up run -0.3563 % |
-| `startup`, ss_cold, 0 A, 10 us ramp, cold start | "timestep too small" on RS at 24.70 us, VIN 1.00 V | the start-up branch begins to turn the bias on: SU rises from 18 mV at 24.7 us to 384 mV at 25.0 us and PB falls from 0.99 to 0.25 V by 25.5 us, the regenerative turn-on of the constant-gm cell; every other node within 1 mV of ground | the step capped at 2 ns (traced to 45 us), at 1 us, Gear integration, 20 breakpoints on the ramp, reltol 1e-4 | VOUT at 19 to 20 ms -0.1972 to -0.1973 % |
-| `startup`, sf, 0 A, 10 us ramp, restart | "timestep too small" on VOUT at 22.74 us, VIN 0.47 V | VIN's fall pushed VC and VGP to -0.74 V through C_M and the pass gate; VC still at -0.137 V on the junctions, VCN at 0.264 V on its gate capacitance; in a trace at 2 ns steps no node moves by more than 15 mV from 22.5 to 23 us | the step capped at 2 ns (traced to 40 us), Gear, breakpoints, reltol 1e-4 | -0.2081 %, peak 1.2088 to 1.2096 V |
-
-None of the three is a second state, a node without a DC path or a device out of its range, so
-none has a circuit mend, and the circuit was not changed. Two settings of the benches stand
-instead, each of which chooses no state:
-
-- An .op that Newton and gmin stepping fail goes on to a transient of 50 ms at full supply, 33
-  time constants of the filter (`init = ["optran 1 1 0 10u 50m 0"]` in signoff/ldo.toml), in
-  place of source stepping and ngspice's 10 us transient from zero, which left VG_F at tens of
-  millivolts. Source stepping is left out because, where it stopped, ngspice ran the transient at
-  the supply it had reached: at 97.5 % of VIN, VG_F ended at 3.216 V. With this setting and the
-  benches' first guess of VOUT alone, the fourteen decks that lost their .op in [U], in reruns of
-  [U] and in a first [M] (the design point before the cascode at mismatch samples 11 and 21, tt,
-  0 A; the cascode at tt, 0 A, at ff_cold, 2 mA, and at samples 8, 16, 85, 101, 120 and 140; psrr
-  at samples 41, 99, 126 and 140) all finish: twelve by Newton or gmin stepping, two by the
-  transient, whose VG_F ends within 0.2 mV of VIN and whose ratio error is within 0.006 % of the
-  Newton solution (sample 16: -0.3616 against -0.3562 %). Tried and dropped: reltol 1e-4 for every
-  bench (it moved the lost .op to other samples and corners), first guesses of PB and NB (the .op
-  of the cascode at tt, 0 A then fell to the fallback), of VG_F (a bench on the extracted LDO with
-  the filter shorted has no such net, so the fault's runs failed), of VMID and VGP (the line
-  regulation bench at tt, 2 mA then fell to the fallback in `patlo analyse`), and gmin 1e-11 (it
-  lost the same linereg run).
-- The start-up bench runs at reltol 1e-4 (`.option reltol=1e-4` in benches/startup.sp): at the
-  default 1e-3 the bias's regenerative turn-on stopped the two ramps above, and every other
-  solver setting tried reaches the same end.
-
-signoff judges the figures of a run whose .op fell back to the transient, since ngspice prints no
-error for it; the analysis refuses such a run, and the run folders of [U2] and [M] were searched
-for it.
+because its cascode is biased at rest and answers within the first tens of ns, and lost it to
+DR-14: the shorted filter survives. The best figure is therefore attempt 1's, and the row stays
+printed as unmet with it in signoff/pending.
 
 ## Every row on the extracted LDO [E]
 
