@@ -68,6 +68,28 @@ def test_two_milliamp_wires_against_a_hand_figure(placed, net):
     assert len(cuts) == 5 * drops
 
 
+CUT_METALS = [("Cont", "Metal1", None), ("Via1", "Metal1", None), ("Via1", "Metal2", None),
+              ("Via2", "Metal2", None), ("Via2", "Metal3", None), ("Via3", "Metal3", None),
+              ("Via3", "Metal4", None), ("Via4", "Metal4", None), ("Via4", "Metal5", None),
+              ("TopVia1", "Metal5", "TV1_c"), ("TopVia1", "TopMetal1", "TV1_d"),
+              ("TopVia2", "TopMetal1", "TV2_c"), ("TopVia2", "TopMetal2", "TV2_d")]
+
+
+@pytest.mark.parametrize("cut, layer, rule", CUT_METALS, ids=lambda v: v or "")
+def test_every_cut_lies_in_its_metals(ldo, cut, layer, rule):
+    # the kit deck's TV2.d measures only the via edges that TopMetal2 covers
+    _, layout, cell = ldo
+    kit = Kit()
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+    cuts = region(cut)
+    assert not cuts.is_empty()
+    enclosure = round((kit.rule(rule) if rule else 0.0) / layout.dbu)
+    bare = cuts.sized(enclosure) - region(layer)
+    assert bare.is_empty(), [str(p.bbox().to_dtype(layout.dbu)) for p in list(bare.each())[:3]]
+
+
 def test_a_missing_cell_in_the_shelves_fails(monkeypatch):
     monkeypatch.setattr(floorplan, "SHELVES", (("pass_array",), ("ea",)))
     with pytest.raises(design.DescriptionError, match="the shelves hold pass_array, ea"):

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from patlo import metal
@@ -7,7 +8,7 @@ from patlo.kit import Kit
 from patlo.ldo import design
 from patlo.placement import Device, Ring
 from patlo.placement import DescriptionError
-from patlo.tiler import Tiler, rings, units
+from patlo.tiler import Tiler, channel, rings, units
 from patlo.tiler.draw import Box, Canvas
 from patlo.tiler.routing import Cuts, RoutingError, check_space
 
@@ -37,6 +38,33 @@ def test_space_beside_a_wide_line(kit, layer, width, run, want):
 def test_space_of_an_unknown_layer_fails(kit):
     with pytest.raises(metal.MetalError):
         metal.space_um(kit, "Metal9", 1.0, 1.0)
+
+
+def uncovered_um2(canvas, cut, layer, enclosure):
+    """Area of the cuts, grown by the enclosure, that LAYER leaves bare."""
+    dbu = canvas.layout.dbu
+
+    def region(name):
+        return db.Region(canvas.top.begin_shapes_rec(canvas.layer(name))).merged()
+    cuts = region(cut)
+    assert not cuts.is_empty(), "no %s drawn" % cut
+    return (cuts.sized(round(enclosure / dbu)) - region(layer)).area() * dbu ** 2
+
+
+# the Metal4 bar is the floorplan's, so Via4 is held to Metal5 alone
+DROP_CUTS = [("TopVia2", "TopMetal2", "TV2_d"), ("TopVia2", "TopMetal1", "TV2_c"),
+             ("TopVia1", "TopMetal1", "TV1_d"), ("TopVia1", "Metal5", "TV1_c"), ("Via4", "Metal5", None)]
+
+
+@pytest.mark.parametrize("width", [0.29, 1.895, 1.9, 2.5])
+@pytest.mark.parametrize("above", [False, True], ids=["trunk_below", "trunk_above"])
+def test_drop_from_topmetal2_encloses_its_cuts(kit, width, above):
+    c = Canvas(kit, "t")
+    trunk = Box(0, 10, 2.0, 30) if above else Box(0, -20, 2.0, 0)
+    channel.drop(c, "A", "TopMetal2", trunk, 5.0, width, 1)
+    for cut, layer, rule in DROP_CUTS:
+        assert uncovered_um2(c, cut, layer, kit.rule(rule) if rule else 0.0) == 0, (cut, layer)
+    check_space(c)
 
 
 def canvas_with(kit, shapes):

@@ -76,7 +76,7 @@ def place(spec, kit=None):
         bar_y[n] = y
         y += widths[n] / 2
         last = widths[n]
-    # the TopMetal1 and Metal5 pads of a drop from TopMetal2 stand out of the bars they serve
+    # the pads and the trunk end of a drop from TopMetal2 stand out of the bars they serve
     height = on_grid(kit, y + channel.pad(kit) + kit.rule("TM1_b"))
     low_pad = on_grid(kit, channel.pad(kit) + kit.rule("TM1_b"))
     bar_y = {n: v + low_pad for n, v in bar_y.items()}

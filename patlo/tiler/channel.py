@@ -51,6 +51,9 @@ def drop(canvas, net, layer, box, y, width, count):
     if layer not in DROPS:
         raise RoutingError("routing: no drop from %s" % layer)
     half = width / 2
+    if layer == "TopMetal2":
+        # the trunk's end encloses the TopVia2 cut
+        half = max(half, even_grid(k, k.rule("TV2_a") + 2 * k.rule("TV2_d")) / 2)
     canvas.box(layer, Box(box.x0, min(box.y0, y - half), box.x1, max(box.y1, y + half)), net)
     if layer != "TopMetal2":
         cuts(canvas, DROPS[layer][0], net, box.cx, y, box.w, width, count)
