@@ -1,6 +1,7 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from patlo.ldo import sim
@@ -32,3 +33,12 @@ def spec_row(name):
             rows += [r for r in tomllib.load(f)["spec"] if r["name"] == name]
     assert len(rows) == 1
     return rows[0]
+
+
+def bare_cuts(kit, layout, cell, cut, layer, enclosure):
+    """The cuts of CELL, grown by the enclosure, where LAYER does not cover them."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+    cuts = region(cut)
+    assert not cuts.is_empty(), "no %s drawn" % cut
+    return cuts.sized(round(enclosure / layout.dbu)) - region(layer)

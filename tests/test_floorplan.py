@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from benchlib import bare_cuts
 from patlo import cli, metal
 from patlo.kit import Kit
 from patlo.ldo import design, floorplan
@@ -80,13 +81,7 @@ def test_every_cut_lies_in_its_metals(ldo, cut, layer, rule):
     # the kit deck's TV2.d measures only the via edges that TopMetal2 covers
     _, layout, cell = ldo
     kit = Kit()
-
-    def region(name):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
-    cuts = region(cut)
-    assert not cuts.is_empty()
-    enclosure = round((kit.rule(rule) if rule else 0.0) / layout.dbu)
-    bare = cuts.sized(enclosure) - region(layer)
+    bare = bare_cuts(kit, layout, cell, cut, layer, kit.rule(rule) if rule else 0.0)
     assert bare.is_empty(), [str(p.bbox().to_dtype(layout.dbu)) for p in list(bare.each())[:3]]
 
 

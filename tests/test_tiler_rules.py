@@ -1,8 +1,8 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from benchlib import bare_cuts
 from patlo import metal
 from patlo.kit import Kit
 from patlo.ldo import design
@@ -40,17 +40,6 @@ def test_space_of_an_unknown_layer_fails(kit):
         metal.space_um(kit, "Metal9", 1.0, 1.0)
 
 
-def uncovered_um2(canvas, cut, layer, enclosure):
-    """Area of the cuts, grown by the enclosure, that LAYER leaves bare."""
-    dbu = canvas.layout.dbu
-
-    def region(name):
-        return db.Region(canvas.top.begin_shapes_rec(canvas.layer(name))).merged()
-    cuts = region(cut)
-    assert not cuts.is_empty(), "no %s drawn" % cut
-    return (cuts.sized(round(enclosure / dbu)) - region(layer)).area() * dbu ** 2
-
-
 # the Metal4 bar is the floorplan's, so Via4 is held to Metal5 alone
 DROP_CUTS = [("TopVia2", "TopMetal2", "TV2_d"), ("TopVia2", "TopMetal1", "TV2_c"),
              ("TopVia1", "TopMetal1", "TV1_d"), ("TopVia1", "Metal5", "TV1_c"), ("Via4", "Metal5", None)]
@@ -63,7 +52,8 @@ def test_drop_from_topmetal2_encloses_its_cuts(kit, width, above):
     trunk = Box(0, 10, 2.0, 30) if above else Box(0, -20, 2.0, 0)
     channel.drop(c, "A", "TopMetal2", trunk, 5.0, width, 1)
     for cut, layer, rule in DROP_CUTS:
-        assert uncovered_um2(c, cut, layer, kit.rule(rule) if rule else 0.0) == 0, (cut, layer)
+        bare = bare_cuts(kit, c.layout, c.top, cut, layer, kit.rule(rule) if rule else 0.0)
+        assert bare.area() == 0, (cut, layer)
     check_space(c)
 
 
